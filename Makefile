@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# Makefile : Dewsar build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/dewsar.toml
+COSIM   := build/cosim
+CORNER  ?= typical
+
+.PHONY: all deps cosim sizing test sim review signoff check clean
+
+all: cosim
+
+# ---- packages the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+# ---- controller for d_cosim
+# vlnggen names its library after the first .v file and writes outputs.h in
+# the order it found the ports; the harness lists out_word ahead of
+# out_control, so any other order stops the build.
+cosim: $(COSIM)/sar_cosim.so
+
+$(COSIM)/sar_cosim.so: rtl/sar_ctrl.sv rtl/sar_cosim.v
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	cp rtl/sar_cosim.v rtl/sar_ctrl.sv $(COSIM)/
+	cd $(COSIM) && ngspice vlnggen sar_cosim.v sar_ctrl.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	grep -o 'out_[a-z]*' $(COSIM)/sar_cosim_obj_dir/outputs.h | tr '\n' ' ' | grep -qx 'out_word out_control ' \
+		|| (echo "vlnggen changed the order of the output vectors"; cat $(COSIM)/sar_cosim_obj_dir/outputs.h; exit 1)
+	test -f $@
+
+# ---- gm/ID and inverter tables (generated, committed with tools/sizing.py)
+sizing:
+	$(PYTHON) tools/sizing.py
+
+# ---- project tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ---- whole channel at one corner, with its spectrum
+sim: deps cosim
+	signoff sim $(CONFIG) sine --corner $(CORNER)
+	$(PYTHON) tools/plot_spectrum.py build/signoff/dewsar.sim.sine/spec/sine/$(CORNER)/codes.txt doc/plots/spectrum_$(CORNER).png
+
+# ---- design-review runs outside the rows (results in doc/design_review.rst)
+review: cosim
+	signoff sim $(CONFIG) arrays --corner typical,slow_cold,fast_hot
+	signoff sim $(CONFIG) bootstrap --corner slow_cold,fast_hot
+	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
+
+# ---- sign-off
+signoff: cosim
+	signoff run $(CONFIG)
+
+check: deps cosim test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Dewsar channel: measurements, array simulation and model."""

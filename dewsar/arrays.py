@@ -1,0 +1,340 @@
+# -----------------------------------------------------------------------------
+# arrays.py : block simulation of the two capacitive arrays
+# -----------------------------------------------------------------------------
+"""Bit steps, eta, bridge scale and settling of both cdac instances."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+RADIX = 1.8
+BITS = 12
+LSB_V = 3.2 / 1024
+SAMPLING_BITS = (11, 7, 5)
+TERM = "t"
+CAPACITORS = (*range(BITS - 1, -1, -1), TERM)
+
+# Timing in ns. The bridge output is the PWL edge at a kit buffer input, and
+# the whole 5 ns logic allowance is spent after it, so the strobe is taken
+# 5 + 18 ns after that edge.
+EDGE_NS = 0.3
+RESET_NS = 150
+CYCLE_NS = 62.5
+STROBE_NS = 23.0
+SETTLED_HOLD_NS = 200
+STEP_HOLD_NS = 100
+PROBE_BEFORE_NS = 1.0
+
+SOURCE_OHMS = 50
+REFERENCE_OHMS = 2
+VCM = 0.8
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BUFFER = "sky130_fd_sc_hd__buf_2"
+
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"Timestep too small|Unable to open input file|^Undefined parameter|"
+                     r"^Too (few|many) parameters for subcircuit|no such command", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+
+class ArrayError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Codes
+# -----------------------------------------------------------------------------
+
+def nominal_weights():
+    """Unit weights by capacitor: 1.8^i for bit i, 1 for the termination."""
+    weights = {bit: RADIX ** bit for bit in range(BITS)}
+    weights[TERM] = 1.0
+    return weights
+
+
+def code(bits=(), term=0):
+    """A P-side code: the set of bits at logic 1 and the termination state."""
+    for bit in bits:
+        if not 0 <= bit < BITS:
+            raise ArrayError(f"bit {bit} is outside 0 to {BITS - 1}")
+    return (frozenset(bits), int(bool(term)))
+
+
+SAMPLING_CODE = code(SAMPLING_BITS)
+
+
+def level(state, capacitor):
+    bits, term = state
+    return term if capacitor == TERM else int(capacitor in bits)
+
+
+def units(state, weights=None):
+    weights = weights or nominal_weights()
+    return sum(weights[capacitor] * level(state, capacitor) for capacitor in CAPACITORS)
+
+
+def direct_tests(reset_state, weights=None):
+    """The 12 test codes of an ideal direct conversion of the level set by a reset code.
+
+    Resetting both top nodes to VCM under reset_state and then moving to the
+    sampling code is an input of (reset - sampling) units, so a test code is
+    kept where its sum does not exceed the reset code's.
+    """
+    target = units(reset_state, weights)
+    decided, tests = set(), []
+    for bit in range(BITS - 1, -1, -1):
+        test = code(decided | {bit})
+        tests.append(test)
+        if units(test, weights) <= target:
+            decided.add(bit)
+    return tests
+
+
+# Bits 11 and 7 off and 10 and 8 on, so the first decision is 0 and bit 11 moves
+RESET_CODE = code((10, 8, 5))
+
+
+# -----------------------------------------------------------------------------
+# Stimulus plan
+# -----------------------------------------------------------------------------
+
+def plan():
+    """Code changes and probe times in ns.
+
+    Returns (changes, probes): changes is a list of (time, code); probes maps a
+    measure name to its time. Settling runs first, while the floating nodes
+    are closest to their reset charge.
+    """
+    changes, probes = [(0.0, RESET_CODE)], {}
+    time = RESET_NS + 50
+    changes.append((time, SAMPLING_CODE))
+    time += SETTLED_HOLD_NS
+
+    tests = direct_tests(RESET_CODE)
+    for index, test in enumerate(tests):
+        changes.append((time, test))
+        probes[f"fast{index}"] = time + STROBE_NS
+        time += CYCLE_NS
+    changes.append((time, SAMPLING_CODE))
+    time += SETTLED_HOLD_NS
+    for index, test in enumerate(tests):
+        changes.append((time, test))
+        time += SETTLED_HOLD_NS
+        probes[f"slow{index}"] = time - PROBE_BEFORE_NS
+    changes.append((time, SAMPLING_CODE))
+    time += STEP_HOLD_NS
+
+    for capacitor in CAPACITORS:
+        low, high = stepped(SAMPLING_CODE, capacitor)
+        for name, state in (("lo", low), ("hi", high)):
+            changes.append((time, state))
+            time += STEP_HOLD_NS
+            probes[f"{name}{capacitor}"] = time - PROBE_BEFORE_NS
+
+    for name, state in (("all0", code()), ("all1", code(range(BITS), 1))):
+        changes.append((time, state))
+        time += STEP_HOLD_NS
+        probes[name] = time - PROBE_BEFORE_NS
+    return changes, probes, time, tests
+
+
+def stepped(state, capacitor):
+    """The reference code with one capacitor at 0, then at 1."""
+    bits, term = state
+    if capacitor == TERM:
+        return (bits, 0), (bits, 1)
+    return (bits - {capacitor}, term), (bits | {capacitor}, term)
+
+
+def pwl(events, high):
+    """PWL text of a logic signal from (time ns, level) changes; the first sets the start."""
+    if not events:
+        raise ArrayError("a PWL needs at least one level")
+    points, current = [(0.0, events[0][1])], events[0][1]
+    for time, value in events[1:]:
+        if value == current:
+            continue
+        if time <= points[-1][0]:
+            raise ArrayError(f"PWL change at {time} ns is not after {points[-1][0]} ns")
+        points += [(time, current), (time + EDGE_NS, value)]
+        current = value
+    text = " ".join(f"{time:.4f}n {'{' + high + '}' if value else '0'}" for time, value in points)
+    return f"PWL({text})"
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def kit_cells(names, source):
+    """The kit's subcircuits named, as text."""
+    text = Path(source).read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise ArrayError(f"{source} holds no subcircuit {name}")
+        found.append(match[0])
+    return "\n".join(found) + "\n"
+
+
+def deck(header, netlist, cells):
+    changes, probes, stop, _ = plan()
+    lines = ["* dewsar array block simulation",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', ""]
+
+    lines += ["* supplies and references",
+              "VDDA VDDA 0 {vdd}", "VSSA VSSA 0 0", "VDDD VDDD 0 {vddd}", "VSSD VSSD 0 0",
+              "VREFPS REFPS 0 {vrefp}", f"RREFP REFPS VREFP {REFERENCE_OHMS}",
+              "VREFNS REFNS 0 0", f"RREFN REFNS VREFN {REFERENCE_OHMS}",
+              f"VINPS INPS 0 {VCM}", f"RINP INPS VINP {SOURCE_OHMS}",
+              f"VINNS INNS 0 {VCM}", f"RINN INNS VINN {SOURCE_OHMS}", ""]
+
+    lines += ["* arrays and their neighbours",
+              "Xbp VINP TOPP SAMPLE ENA VDDA VSSA bootstrap",
+              "Xbn VINN TOPN SAMPLE ENA VDDA VSSA bootstrap",
+              "Xrst TOPP TOPN LSBP LSBN RSTTOP HOLDLSB ENA VCMSTART VCM VREFP VREFN VDDA VSSA tp_reset",
+              "Xcmp TOPP TOPN CMPCLK OUTP OUTN VDDA VSSA comparator",
+              "Xdacp TOPP LSBP " + " ".join(f"DP{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMP VREFP VREFN cdac",
+              "Xdacn TOPN LSBN " + " ".join(f"DN{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMN VREFP VREFN cdac", ""]
+
+    controls = {"ENA": [(0.0, 1)], "SAMPLE": [(0.0, 0)], "CMPCLK": [(0.0, 0)],
+                "RSTTOP": [(0.0, 1), (RESET_NS, 0)], "HOLDLSB": [(0.0, 1), (RESET_NS + 10, 0)],
+                "VCMSTART": [(0.0, 1), (RESET_NS + 20, 0)]}
+    for capacitor in CAPACITORS:
+        suffix = "" if capacitor == TERM else str(capacitor)
+        positive, negative = ("TERMP", "TERMN") if capacitor == TERM else (f"DP{suffix}", f"DN{suffix}")
+        controls[positive] = [(time, level(state, capacitor)) for time, state in changes]
+        controls[negative] = [(time, 1 - level(state, capacitor)) for time, state in changes]
+
+    lines.append("* logic through kit buffers")
+    for name, events in controls.items():
+        lines.append(f"V{name}L {name}_L 0 {pwl(events, 'vddd')}")
+        lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {BUFFER}")
+    lines.append("")
+
+    lines += ["* probes", f".tran 0.1n {stop:.4f}n", ".save v(topp) v(topn) v(vrefp) v(vrefn)"]
+    for name, time in probes.items():
+        if name.startswith("all"):
+            lines.append(f".meas tran {name}p find v(topp) at={time:.4f}n")
+            lines.append(f".meas tran {name}n find v(topn) at={time:.4f}n")
+            lines.append(f".meas tran {name}r find v(vrefp,vrefn) at={time:.4f}n")
+        else:
+            lines.append(f".meas tran {name} find v(topp,topn) at={time:.4f}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", measure_names(probes)
+
+
+def measure_names(probes):
+    names = []
+    for name in probes:
+        names += [name + side for side in "pnr"] if name.startswith("all") else [name]
+    return names
+
+
+# -----------------------------------------------------------------------------
+# Results
+# -----------------------------------------------------------------------------
+
+def parse(log, names):
+    """{name: value} of the measures asked for; any error, failure or absence raises."""
+    if found := FAILURE.search(log):
+        raise ArrayError(f"ngspice reported: {found[0].strip()}")
+    values = {}
+    for name, text in VALUE.findall(log):
+        try:
+            values[name.lower()] = float(text)
+        except ValueError:
+            values[name.lower()] = math.nan
+    missing = [name for name in names if not math.isfinite(values.get(name, math.nan))]
+    if missing:
+        raise ArrayError(f"measures missing or failed: {', '.join(missing[:6])}")
+    return {name: values[name] for name in names}
+
+
+def figures(values, tests=None):
+    """Figures from the measures: steps in mV with sign, eta, bridge scale, settling in LSB."""
+    result = {}
+    for capacitor in CAPACITORS:
+        result[f"w{capacitor}" if capacitor != TERM else "wterm"] = \
+            1e3 * (values[f"hi{capacitor}"] - values[f"lo{capacitor}"])
+
+    reference = values["all1r"]
+    if not reference > 0.5:
+        raise ArrayError(f"VREFP - VREFN is {reference} V at the array")
+    result["eta_p"] = (values["all0p"] - values["all1p"]) / reference
+    result["eta_n"] = (values["all1n"] - values["all0n"]) / reference
+
+    weights = nominal_weights()
+    lsb = sum(result[f"w{bit}"] for bit in range(BITS // 2)) + result["wterm"]
+    msb = sum(result[f"w{bit}"] for bit in range(BITS // 2, BITS))
+    if msb == 0:
+        raise ArrayError("the MSB section gives no step")
+    nominal = (sum(weights[bit] for bit in range(BITS // 2)) + weights[TERM]) / \
+        sum(weights[bit] for bit in range(BITS // 2, BITS))
+    result["lsb_scale"] = lsb / msb / nominal
+
+    errors = [(values[f"fast{index}"] - values[f"slow{index}"]) / LSB_V for index in range(BITS)]
+    for index, error in enumerate(errors):
+        result[f"strobe{index}_err_lsb"] = error
+    result["settle_err_lsb"] = max(map(abs, errors))
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+def simulate(header, netlist, folder):
+    """Write the deck in folder, run ngspice on one thread, and return the figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ArrayError(f"{path} is not a file")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ArrayError("PDK_ROOT is not set, so the kit buffers can't be read")
+    cells = folder / "arrays_kit.spice"
+    cells.write_text(kit_cells([BUFFER], Path(root, KIT_CELLS)))
+
+    text, names = deck(Path(header).resolve(), Path(netlist).resolve(), cells.resolve())
+    path = folder / "arrays.sp"
+    path.write_text(text)
+
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / "arrays.log").write_text(log)
+    if done.returncode != 0:
+        raise ArrayError(f"ngspice exited with {done.returncode}; see {folder / 'arrays.log'}")
+    return figures(parse(log, names))
+
+
+ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale", "settle_err_lsb")
+
+
+def main():
+    try:
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        if missing := [name for name in names if not os.environ.get(name)]:
+            raise ArrayError(f"{', '.join(missing)} not set")
+        result = simulate(*(os.environ[name] for name in names[:2]), Path(os.environ["SIGNOFF_DIR"]) / "arrays")
+    except (ArrayError, OSError, subprocess.SubprocessError) as error:
+        print(f"arrays: {error}", file=sys.stderr)
+        return 1
+    for name in ORDER + tuple(f"strobe{index}_err_lsb" for index in range(BITS)):
+        print(f"{name} = {result[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+# -----------------------------------------------------------------------------
+# channel.py : whole-channel transients for the command benches
+# -----------------------------------------------------------------------------
+"""Writes and runs the channel deck around the co-simulation harness."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, vcd
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 62.5e-9
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                           r"Unable to open|could not find a valid modelname|no such vector", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Environment:
+    """What signoff gives a command bench: models header, cells, run folder."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+
+    @classmethod
+    def from_signoff(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        found = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                    Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", ""))
+        for path in (found.header, found.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        return found
+
+
+def harness():
+    """The co-simulation harness with the project's root filled in."""
+    library = ROOT / "build" / "cosim" / "sar_cosim.so"
+    if not library.is_file():
+        raise SimulationError(f"{library} is missing: run make cosim")
+    text = (ROOT / "benches" / "harness.spice").read_text()
+    return text.replace("$ROOT", str(ROOT))
+
+
+def clock_source(start=0.0):
+    """16 MHz, 50 % duty at the half-swing points, 1 ns edges, through 50 ohm."""
+    return (f"Vclk clk_src 0 pulse(0 {{vddd}} {start:.6g} 1n 1n 30.25n 62.5n)\n"
+            "Rclk clk_src clkin 50\n")
+
+
+def supplies():
+    return ("Vdda vdda 0 {vdd}\n"
+            "Vddd vddd 0 {vddd}\n"
+            "Vrefp vrefp_src 0 {vrefp}\n"
+            "Rrefp vrefp_src vrefp 2\n"
+            "Rrefn vrefn 0 2\n")
+
+
+def deck(environment, title, stimulus, stop, measures="", saves="", initial="", events=(), tables=()):
+    """A channel transient that dumps the controller's words to words.vcd."""
+    outputs = " ".join([*(f"dout{bit}" for bit in range(11, -1, -1)), "dir", "valid", *events])
+    return "\n".join([
+        f"* {title}",
+        f'.include "{environment.header}"',
+        f'.include "{environment.netlist}"',
+        f'.include "{ROOT / "analog" / "channel.spice"}"',
+        harness(),
+        supplies(),
+        stimulus,
+        initial,
+        measures,
+        ".control",
+        f"save {saves or 'vdda#branch'}",
+        f"tran 0.1n {stop:.6g} 0 2n",
+        f"eprvcd {outputs} > words.vcd",
+        *(f"wrdata {name}.txt {vector}" for name, vector in tables),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+class Transient:
+    """One ngspice run in the background, in its own folder."""
+
+    def __init__(self, folder, name, text):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = self.folder / f"{name}.log"
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=stream,
+                                            stderr=subprocess.STDOUT)
+
+    def wait(self):
+        """The log text; raises if ngspice failed. Keeps the run's CPU seconds."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = code = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        text = self.log.read_text(errors="replace")
+        if code != 0 or (bad := NGSPICE_ERROR.search(text)):
+            line = bad[0] if code == 0 else f"exit code {code}"
+            raise SimulationError(f"{self.name}: ngspice failed ({line.strip()}); see {self.log}")
+        return text
+
+    def words(self):
+        path = self.folder / "words.vcd"
+        if not path.is_file():
+            raise SimulationError(f"{self.name}: no words.vcd was written")
+        return measure.words(vcd.read(path.read_text()))
+
+
+def probe(folder, name, time):
+    """A saved waveform's value at one time, from the table that wrdata wrote."""
+    path = Path(folder) / f"{name}.txt"
+    if not path.is_file():
+        raise SimulationError(f"no table {path.name} was written")
+    rows = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 2:
+            try:
+                rows.append((float(words[0]), float(words[1])))
+            except ValueError:
+                raise SimulationError(f"{path.name}: unreadable line {line!r}") from None
+        elif words:
+            raise SimulationError(f"{path.name}: unreadable line {line!r}")
+    if not rows or not rows[0][0] <= time <= rows[-1][0]:
+        raise SimulationError(f"{path.name} does not reach {time:.4g} s")
+    times, values = zip(*rows)
+    return float(np.interp(time, times, values))
+
+
+def measured(text, name):
+    """The value of one .meas in a log; a failed or absent measure raises."""
+    found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise SimulationError(f"the measure {name} was not printed")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise SimulationError(f"the measure {name} failed: {found[-1]}") from None
+    if re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{name}\b.*failed|^error: measure\s+{name}\b", text):
+        raise SimulationError(f"the measure {name} failed")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# DC levels
+# -----------------------------------------------------------------------------
+
+# Clocks from the sampling edge (SAMPLE falling) to the VALID of each word.
+SAMPLE_TO_VALID = {(0, 0): 12.5, (1, 0): 12.5, (1, 1): 26.5}
+
+
+def dc_inputs(schedule, edge=2e-9):
+    """Differential PWL inputs around 0.8 V through 50 ohm.
+
+    schedule holds (start time, differential volts); each level holds until
+    the next start, and moves with the given edge.
+    """
+    if not schedule or schedule[0][0] != 0:
+        raise SimulationError("a DC schedule starts at time 0")
+    points = {"p": [], "n": []}
+    for index, (start, level) in enumerate(schedule):
+        if index and start <= schedule[index - 1][0] + edge:
+            raise SimulationError("DC schedule times must rise by more than one edge")
+        for side, sign in (("p", 1), ("n", -1)):
+            if index:
+                points[side].append(f"{start:.6g} {0.8 + sign * schedule[index - 1][1] / 2:.6f}")
+            points[side].append(f"{start + edge * bool(index):.6g} {0.8 + sign * level / 2:.6f}")
+    return "\n".join(f"Vin{side} vin{side}_src 0 pwl({' '.join(points[side])})\nRin{side} vin{side}_src vin{side} 50"
+                     for side in ("p", "n"))
+
+
+def level_at(schedule, time):
+    level = None
+    for start, value in schedule:
+        if start <= time:
+            level = value
+    return level
+
+
+def sampled_level(schedule, word_time, mode, direction):
+    """The input level that a word converted, from the time of its VALID."""
+    instant = word_time - SAMPLE_TO_VALID[(mode, direction)] * CLOCK_PERIOD
+    return level_at(schedule, instant), instant
