@@ -17,14 +17,16 @@ deps:
 
 # ---- controller for d_cosim
 # vlnggen names its library after the first .v file and writes outputs.h in
-# the order it found the ports; the harness lists out_word ahead of
-# out_control, so any other order stops the build.
+# the order it found the ports. --x-initial-edge gives EN's low level at time
+# zero the effect of a falling edge, so the controller starts in power-down as
+# its asynchronous clear makes it do on silicon. The harness lists out_word
+# ahead of out_control, so any other order stops the build.
 cosim: $(COSIM)/sar_cosim.so
 
 $(COSIM)/sar_cosim.so: rtl/sar_ctrl.sv rtl/sar_cosim.v
 	rm -rf $(COSIM) && mkdir -p $(COSIM)
 	cp rtl/sar_cosim.v rtl/sar_ctrl.sv $(COSIM)/
-	cd $(COSIM) && ngspice vlnggen sar_cosim.v sar_ctrl.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	cd $(COSIM) && ngspice vlnggen -- --x-initial-edge sar_cosim.v sar_ctrl.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	grep -o 'out_[a-z]*' $(COSIM)/sar_cosim_obj_dir/outputs.h | tr '\n' ' ' | grep -qx 'out_word out_control ' \
 		|| (echo "vlnggen changed the order of the output vectors"; cat $(COSIM)/sar_cosim_obj_dir/outputs.h; exit 1)
 	test -f $@

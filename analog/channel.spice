@@ -4,12 +4,13 @@
 
 * Ports ending in _L are the logic side of the kit buffers, where the
 * controller's bridges connect. CLKIN is the clock pin, CLK_L its buffered copy.
+* VCM is brought out for probing and for the wake-up bench's initial state.
 
 .subckt dewsar_channel VINP VINN VREFP VREFN VDDA VSSA VDDD VSSD CLKIN CLK_L
 + SAMPLE_L RSTTOP_L HOLDLSB_L CMPCLK_L ENA_L VCMSTART_L
 + DACP_L11 DACP_L10 DACP_L9 DACP_L8 DACP_L7 DACP_L6 DACP_L5 DACP_L4 DACP_L3 DACP_L2 DACP_L1 DACP_L0 TERMP_L
 + DACN_L11 DACN_L10 DACN_L9 DACN_L8 DACN_L7 DACN_L6 DACN_L5 DACN_L4 DACN_L3 DACN_L2 DACN_L1 DACN_L0 TERMN_L
-+ OUTP_L OUTN_L
++ OUTP_L OUTN_L VCM
 
 * ---- analog blocks
 Xbsp     VINP TOPP SAMPLE ENA VDDA VSSA bootstrap
@@ -34,32 +35,34 @@ Xbena    ENA_L VSSD VSSD VDDD VDDD ENA sky130_fd_sc_hd__buf_2
 Xbvcm    VCMSTART_L VSSD VSSD VDDD VDDD VCMSTART sky130_fd_sc_hd__buf_2
 
 * ---- DAC drivers, matched on both sides
-Xbdp11   DACP_L11 VSSD VSSD VDDD VDDD DP11 sky130_fd_sc_hd__buf_2
-Xbdp10   DACP_L10 VSSD VSSD VDDD VDDD DP10 sky130_fd_sc_hd__buf_2
-Xbdp9    DACP_L9 VSSD VSSD VDDD VDDD DP9 sky130_fd_sc_hd__buf_2
-Xbdp8    DACP_L8 VSSD VSSD VDDD VDDD DP8 sky130_fd_sc_hd__buf_2
-Xbdp7    DACP_L7 VSSD VSSD VDDD VDDD DP7 sky130_fd_sc_hd__buf_2
-Xbdp6    DACP_L6 VSSD VSSD VDDD VDDD DP6 sky130_fd_sc_hd__buf_2
-Xbdp5    DACP_L5 VSSD VSSD VDDD VDDD DP5 sky130_fd_sc_hd__buf_2
-Xbdp4    DACP_L4 VSSD VSSD VDDD VDDD DP4 sky130_fd_sc_hd__buf_2
-Xbdp3    DACP_L3 VSSD VSSD VDDD VDDD DP3 sky130_fd_sc_hd__buf_2
-Xbdp2    DACP_L2 VSSD VSSD VDDD VDDD DP2 sky130_fd_sc_hd__buf_2
-Xbdp1    DACP_L1 VSSD VSSD VDDD VDDD DP1 sky130_fd_sc_hd__buf_2
-Xbdp0    DACP_L0 VSSD VSSD VDDD VDDD DP0 sky130_fd_sc_hd__buf_2
-Xbtp     TERMP_L VSSD VSSD VDDD VDDD TERMP sky130_fd_sc_hd__buf_2
-Xbdn11   DACN_L11 VSSD VSSD VDDD VDDD DN11 sky130_fd_sc_hd__buf_2
-Xbdn10   DACN_L10 VSSD VSSD VDDD VDDD DN10 sky130_fd_sc_hd__buf_2
-Xbdn9    DACN_L9 VSSD VSSD VDDD VDDD DN9 sky130_fd_sc_hd__buf_2
-Xbdn8    DACN_L8 VSSD VSSD VDDD VDDD DN8 sky130_fd_sc_hd__buf_2
-Xbdn7    DACN_L7 VSSD VSSD VDDD VDDD DN7 sky130_fd_sc_hd__buf_2
-Xbdn6    DACN_L6 VSSD VSSD VDDD VDDD DN6 sky130_fd_sc_hd__buf_2
-Xbdn5    DACN_L5 VSSD VSSD VDDD VDDD DN5 sky130_fd_sc_hd__buf_2
-Xbdn4    DACN_L4 VSSD VSSD VDDD VDDD DN4 sky130_fd_sc_hd__buf_2
-Xbdn3    DACN_L3 VSSD VSSD VDDD VDDD DN3 sky130_fd_sc_hd__buf_2
-Xbdn2    DACN_L2 VSSD VSSD VDDD VDDD DN2 sky130_fd_sc_hd__buf_2
-Xbdn1    DACN_L1 VSSD VSSD VDDD VDDD DN1 sky130_fd_sc_hd__buf_2
-Xbdn0    DACN_L0 VSSD VSSD VDDD VDDD DN0 sky130_fd_sc_hd__buf_2
-Xbtn     TERMN_L VSSD VSSD VDDD VDDD TERMN sky130_fd_sc_hd__buf_2
+* buf_1 drives one inverter gate of the array in well under a nanosecond, and
+* its four transistors keep the channel transient within its CPU budget.
+Xbdp11   DACP_L11 VSSD VSSD VDDD VDDD DP11 sky130_fd_sc_hd__buf_1
+Xbdp10   DACP_L10 VSSD VSSD VDDD VDDD DP10 sky130_fd_sc_hd__buf_1
+Xbdp9    DACP_L9 VSSD VSSD VDDD VDDD DP9 sky130_fd_sc_hd__buf_1
+Xbdp8    DACP_L8 VSSD VSSD VDDD VDDD DP8 sky130_fd_sc_hd__buf_1
+Xbdp7    DACP_L7 VSSD VSSD VDDD VDDD DP7 sky130_fd_sc_hd__buf_1
+Xbdp6    DACP_L6 VSSD VSSD VDDD VDDD DP6 sky130_fd_sc_hd__buf_1
+Xbdp5    DACP_L5 VSSD VSSD VDDD VDDD DP5 sky130_fd_sc_hd__buf_1
+Xbdp4    DACP_L4 VSSD VSSD VDDD VDDD DP4 sky130_fd_sc_hd__buf_1
+Xbdp3    DACP_L3 VSSD VSSD VDDD VDDD DP3 sky130_fd_sc_hd__buf_1
+Xbdp2    DACP_L2 VSSD VSSD VDDD VDDD DP2 sky130_fd_sc_hd__buf_1
+Xbdp1    DACP_L1 VSSD VSSD VDDD VDDD DP1 sky130_fd_sc_hd__buf_1
+Xbdp0    DACP_L0 VSSD VSSD VDDD VDDD DP0 sky130_fd_sc_hd__buf_1
+Xbtp     TERMP_L VSSD VSSD VDDD VDDD TERMP sky130_fd_sc_hd__buf_1
+Xbdn11   DACN_L11 VSSD VSSD VDDD VDDD DN11 sky130_fd_sc_hd__buf_1
+Xbdn10   DACN_L10 VSSD VSSD VDDD VDDD DN10 sky130_fd_sc_hd__buf_1
+Xbdn9    DACN_L9 VSSD VSSD VDDD VDDD DN9 sky130_fd_sc_hd__buf_1
+Xbdn8    DACN_L8 VSSD VSSD VDDD VDDD DN8 sky130_fd_sc_hd__buf_1
+Xbdn7    DACN_L7 VSSD VSSD VDDD VDDD DN7 sky130_fd_sc_hd__buf_1
+Xbdn6    DACN_L6 VSSD VSSD VDDD VDDD DN6 sky130_fd_sc_hd__buf_1
+Xbdn5    DACN_L5 VSSD VSSD VDDD VDDD DN5 sky130_fd_sc_hd__buf_1
+Xbdn4    DACN_L4 VSSD VSSD VDDD VDDD DN4 sky130_fd_sc_hd__buf_1
+Xbdn3    DACN_L3 VSSD VSSD VDDD VDDD DN3 sky130_fd_sc_hd__buf_1
+Xbdn2    DACN_L2 VSSD VSSD VDDD VDDD DN2 sky130_fd_sc_hd__buf_1
+Xbdn1    DACN_L1 VSSD VSSD VDDD VDDD DN1 sky130_fd_sc_hd__buf_1
+Xbdn0    DACN_L0 VSSD VSSD VDDD VDDD DN0 sky130_fd_sc_hd__buf_1
+Xbtn     TERMN_L VSSD VSSD VDDD VDDD TERMN sky130_fd_sc_hd__buf_1
 
 * ---- decision to the logic
 Xboutp   OUTP VSSD VSSD VDDD VDDD OUTP_L sky130_fd_sc_hd__buf_2

@@ -41,7 +41,7 @@ def main():
     pairs, direct = {}, None
     for time, direction, word in run.words():
         level, instant = channel.sampled_level(schedule, time, 1, direction)
-        code = measure.decode([word], arrays.bit_weights(weights))[0]
+        code = measure.decode([word], channel.bit_weights(weights))[0]
         if direction == 0:
             direct = (round(instant * 1e9), level, code)
         elif direct and direct[0] == round(instant * 1e9):

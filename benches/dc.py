@@ -43,7 +43,7 @@ def main():
     codes = {}
     for time, direction, word in run.words():
         level, _ = channel.sampled_level(schedule, time, 0, direction)
-        codes[level] = measure.decode([word], arrays.bit_weights(weights))[0]
+        codes[level] = measure.decode([word], channel.bit_weights(weights))[0]
     missing = [level for level in LEVELS if float(level) not in codes]
     if missing:
         raise channel.SimulationError(f"no word converted the levels {missing}")

@@ -3,14 +3,15 @@
 * ------------------------------------------------------------------------------
 
 * Included by the channel benches, which supply the pins: vinp, vinn, clkin,
-* en, mode, vrefp, vrefn, vdda and vddd. $ROOT is the project's root.
+* en, mode, vrefp, vrefn, vdda and vddd. $ROOT is the project's root. The
+* common-mode node vcm is left to the bench.
 
 * ---- channel
 Xchan vinp vinn vrefp vrefn vdda 0 vddd 0 clkin clk_l
 + sample_l rsttop_l holdlsb_l cmpclk_l ena_l vcmstart_l
 + dacp_l11 dacp_l10 dacp_l9 dacp_l8 dacp_l7 dacp_l6 dacp_l5 dacp_l4 dacp_l3 dacp_l2 dacp_l1 dacp_l0 termp_l
 + dacn_l11 dacn_l10 dacn_l9 dacn_l8 dacn_l7 dacn_l6 dacn_l5 dacn_l4 dacn_l3 dacn_l2 dacn_l1 dacn_l0 termn_l
-+ outp_l outn_l dewsar_channel
++ outp_l outn_l vcm dewsar_channel
 
 * ---- logic inputs
 abin [clk_l en mode outp_l outn_l] [d_clk d_en d_mode d_outp d_outn] logic_in

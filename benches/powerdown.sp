@@ -25,6 +25,7 @@ Ven    en        0 pwl(0 0 50n 0 51n {vddd} 2.5u {vddd} 2.501u 0)
 Vmode  mode      0 0
 
 .save i(vdda) i(vrefp)
+.option xtrtol=7
 .tran 0.1n 9u 0 5n
 
 * ---- currents

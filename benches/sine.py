@@ -51,7 +51,7 @@ def main():
     if len(found) < POINTS + SKIPPED:
         raise channel.SimulationError(f"only {len(found)} words arrived, {POINTS + SKIPPED} needed")
     record = found[SKIPPED:SKIPPED + POINTS]
-    codes = measure.decode([word for _, _, word in record], arrays.bit_weights(weights))
+    codes = measure.decode([word for _, _, word in record], channel.bit_weights(weights))
     figures = measure.spectrum(codes, signal_bin)
     np.savetxt(folder / "codes.txt", codes, fmt="%.2f", header="sine record, LSB of 3.125 mV, unrounded to 0.25")
 

@@ -30,14 +30,19 @@ def main():
         f"Ven en 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 1e-9:.6g} {{vddd}})",
         "Vmode mode 0 0",
     ])
-    initial = ".ic v(xchan.vcm)=0 v(xchan.topp)=0 v(xchan.topn)=0 v(xchan.lsbp)=0 v(xchan.lsbn)=0"
+    # A long power-down leaves VCM, and the top and LSB nodes tied to it, at
+    # 0 V. A kit NMOS of the bench pulls VCM down until 150 ns, before EN.
+    initial = "\n".join([
+        "Vdischarge discharge 0 pwl(0 {vddd} 150n {vddd} 151n 0)",
+        "Xdischarge vcm discharge 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ])
     measures = "\n".join([
         f".meas tran lsbp_min min v(xchan.lsbp) from={ENABLE_AT:.6g} to={STOP:.6g}",
         f".meas tran lsbn_min min v(xchan.lsbn) from={ENABLE_AT:.6g} to={STOP:.6g}",
     ])
     run = channel.Transient(folder / "channel", "wakeup", channel.deck(
         environment, "Dewsar wake-up", stimulus, STOP, measures, initial=initial,
-        saves="v(xchan.vcm) v(xchan.lsbp) v(xchan.lsbn)", events=("d_sample",), tables=(("vcm", "v(xchan.vcm)"),)))
+        saves="v(vcm) v(xchan.lsbp) v(xchan.lsbn)", events=("d_sample",), tables=(("vcm", "v(vcm)"),)))
     weights = arrays.simulate(environment.header, environment.netlist, folder / "arrays")
     log = run.wait()
 
@@ -50,7 +55,7 @@ def main():
         raise channel.SimulationError(f"no word arrived within {HELD_AFTER * 1e6:g} us of enable")
     if len(found) < len(held) + SETTLED_WORDS:
         raise channel.SimulationError("too few words to know the settled code")
-    bit_weights = arrays.bit_weights(weights)
+    bit_weights = channel.bit_weights(weights)
     held_code = measure.decode([held[-1]], bit_weights)[0]
     settled = float(np.mean(measure.decode([word for _, _, word in found[-SETTLED_WORDS:]], bit_weights)))
 

@@ -26,7 +26,9 @@ CYCLE_NS = 62.5
 STROBE_NS = 23.0
 SETTLED_HOLD_NS = 200
 STEP_HOLD_NS = 100
+ETA_HOLD_NS = 40
 PROBE_BEFORE_NS = 1.0
+MAX_STEP_NS = 2
 
 SOURCE_OHMS = 50
 REFERENCE_OHMS = 2
@@ -103,17 +105,18 @@ RESET_CODE = code((10, 8, 5))
 # -----------------------------------------------------------------------------
 
 def plan():
-    """Code changes and probe times in ns.
+    """Code changes, resets and probe times in ns.
 
-    Returns (changes, probes): changes is a list of (time, code); probes maps a
-    measure name to its time. Settling runs first, while the floating nodes
-    are closest to their reset charge.
+    Returns (changes, resets, probes, stop, tests): changes is a list of
+    (time, code), resets a list of (start, end) of RSTTOP, probes maps a probe
+    name to its time, and tests are the direct test codes.
     """
-    changes, probes = [(0.0, RESET_CODE)], {}
+    changes, resets, probes = [(0.0, RESET_CODE)], [(0.0, RESET_NS)], {}
     time = RESET_NS + 50
     changes.append((time, SAMPLING_CODE))
     time += SETTLED_HOLD_NS
 
+    # Settling of one direct conversion, then the same codes held
     tests = direct_tests(RESET_CODE)
     for index, test in enumerate(tests):
         changes.append((time, test))
@@ -126,7 +129,11 @@ def plan():
         time += SETTLED_HOLD_NS
         probes[f"slow{index}"] = time - PROBE_BEFORE_NS
     changes.append((time, SAMPLING_CODE))
-    time += STEP_HOLD_NS
+
+    # A second reset under the sampling code centres both tops on VCM, so the
+    # widest swings below stay above 0 V.
+    resets.append((time + 20, time + 20 + RESET_NS))
+    time += RESET_NS + 70
 
     for capacitor in CAPACITORS:
         low, high = stepped(SAMPLING_CODE, capacitor)
@@ -135,11 +142,13 @@ def plan():
             time += STEP_HOLD_NS
             probes[f"{name}{capacitor}"] = time - PROBE_BEFORE_NS
 
-    for name, state in (("all0", code()), ("all1", code(range(BITS), 1))):
+    # Eta is the mean of a falling and a rising swing, so that the leakage of
+    # whichever top node sits near 0 V spoils one of each side's two swings.
+    for name, state in (("alla", code()), ("allb", code(range(BITS), 1)), ("allc", code())):
         changes.append((time, state))
-        time += STEP_HOLD_NS
+        time += ETA_HOLD_NS
         probes[name] = time - PROBE_BEFORE_NS
-    return changes, probes, time, tests
+    return changes, resets, probes, time, tests
 
 
 def stepped(state, capacitor):
@@ -183,9 +192,12 @@ def kit_cells(names, source):
 
 
 def deck(header, netlist, cells):
-    changes, probes, stop, _ = plan()
+    changes, resets, probes, stop, _ = plan()
     lines = ["* dewsar array block simulation",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', ""]
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', "",
+             "* The smallest step is 2 mV and settling is judged to 0.3 mV, so the",
+             "* default tolerance of 1e-3 (0.7 LSB of noise here) is too coarse.",
+             ".option reltol=1e-5", ""]
 
     lines += ["* supplies and references",
               "VDDA VDDA 0 {vdd}", "VSSA VSSA 0 0", "VDDD VDDD 0 {vddd}", "VSSD VSSD 0 0",
@@ -199,15 +211,18 @@ def deck(header, netlist, cells):
               "Xbn VINN TOPN SAMPLE ENA VDDA VSSA bootstrap",
               "Xrst TOPP TOPN LSBP LSBN RSTTOP HOLDLSB ENA VCMSTART VCM VREFP VREFN VDDA VSSA tp_reset",
               "Xcmp TOPP TOPN CMPCLK OUTP OUTN VDDA VSSA comparator",
+              f"XBOUTP OUTP VSSD VSSD VDDD VDDD OUTP_L {BUFFER}",
+              f"XBOUTN OUTN VSSD VSSD VDDD VDDD OUTN_L {BUFFER}",
               "Xdacp TOPP LSBP " + " ".join(f"DP{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMP VREFP VREFN cdac",
               "Xdacn TOPN LSBN " + " ".join(f"DN{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMN VREFP VREFN cdac", ""]
 
     controls = {"ENA": [(0.0, 1)], "SAMPLE": [(0.0, 0)], "CMPCLK": [(0.0, 0)],
-                "RSTTOP": [(0.0, 1), (RESET_NS, 0)], "HOLDLSB": [(0.0, 1), (RESET_NS + 10, 0)],
-                "VCMSTART": [(0.0, 1), (RESET_NS + 20, 0)]}
+                "RSTTOP": [], "HOLDLSB": [], "VCMSTART": [(0.0, 1), (RESET_NS + 20, 0)]}
+    for start, end in resets:
+        controls["RSTTOP"] += [(start, 1), (end, 0)]
+        controls["HOLDLSB"] += [(start, 1), (end + 10, 0)]
     for capacitor in CAPACITORS:
-        suffix = "" if capacitor == TERM else str(capacitor)
-        positive, negative = ("TERMP", "TERMN") if capacitor == TERM else (f"DP{suffix}", f"DN{suffix}")
+        positive, negative = ("TERMP", "TERMN") if capacitor == TERM else (f"DP{capacitor}", f"DN{capacitor}")
         controls[positive] = [(time, level(state, capacitor)) for time, state in changes]
         controls[negative] = [(time, 1 - level(state, capacitor)) for time, state in changes]
 
@@ -217,23 +232,19 @@ def deck(header, netlist, cells):
         lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {BUFFER}")
     lines.append("")
 
-    lines += ["* probes", f".tran 0.1n {stop:.4f}n", ".save v(topp) v(topn) v(vrefp) v(vrefn)"]
+    lines += ["* probes", f".tran {MAX_STEP_NS}n {stop:.4f}n", ".save v(topp) v(topn) v(vrefp) v(vrefn)"]
     for name, time in probes.items():
+        for side, node in (("p", "topp"), ("n", "topn")):
+            lines.append(f".meas tran {name}{side} find v({node}) at={time:.4f}n")
         if name.startswith("all"):
-            lines.append(f".meas tran {name}p find v(topp) at={time:.4f}n")
-            lines.append(f".meas tran {name}n find v(topn) at={time:.4f}n")
-            lines.append(f".meas tran {name}r find v(vrefp,vrefn) at={time:.4f}n")
-        else:
-            lines.append(f".meas tran {name} find v(topp,topn) at={time:.4f}n")
+            for side, node in (("r", "vrefp"), ("z", "vrefn")):
+                lines.append(f".meas tran {name}{side} find v({node}) at={time:.4f}n")
     lines.append(".end")
     return "\n".join(lines) + "\n", measure_names(probes)
 
 
 def measure_names(probes):
-    names = []
-    for name in probes:
-        names += [name + side for side in "pnr"] if name.startswith("all") else [name]
-    return names
+    return [name + side for name in probes for side in ("pnrz" if name.startswith("all") else "pn")]
 
 
 # -----------------------------------------------------------------------------
@@ -256,18 +267,25 @@ def parse(log, names):
     return {name: values[name] for name in names}
 
 
-def figures(values, tests=None):
+def difference(values, probe):
+    return values[probe + "p"] - values[probe + "n"]
+
+
+def figures(values):
     """Figures from the measures: steps in mV with sign, eta, bridge scale, settling in LSB."""
+    if missing := [name for name in measure_names(plan()[2]) if name not in values]:
+        raise ArrayError(f"measures missing: {', '.join(missing[:6])}")
     result = {}
     for capacitor in CAPACITORS:
         result[f"w{capacitor}" if capacitor != TERM else "wterm"] = \
-            1e3 * (values[f"hi{capacitor}"] - values[f"lo{capacitor}"])
+            1e3 * (difference(values, f"hi{capacitor}") - difference(values, f"lo{capacitor}"))
 
-    reference = values["all1r"]
+    reference = values["allbr"] - values["allbz"]
     if not reference > 0.5:
         raise ArrayError(f"VREFP - VREFN is {reference} V at the array")
-    result["eta_p"] = (values["all0p"] - values["all1p"]) / reference
-    result["eta_n"] = (values["all1n"] - values["all0n"]) / reference
+    for side, sign in (("p", 1), ("n", -1)):
+        swings = values[f"alla{side}"] - values[f"allb{side}"], values[f"allc{side}"] - values[f"allb{side}"]
+        result[f"eta_{side}"] = sign * sum(swings) / 2 / reference
 
     weights = nominal_weights()
     lsb = sum(result[f"w{bit}"] for bit in range(BITS // 2)) + result["wterm"]
@@ -278,7 +296,7 @@ def figures(values, tests=None):
         sum(weights[bit] for bit in range(BITS // 2, BITS))
     result["lsb_scale"] = lsb / msb / nominal
 
-    errors = [(values[f"fast{index}"] - values[f"slow{index}"]) / LSB_V for index in range(BITS)]
+    errors = [(difference(values, f"fast{index}") - difference(values, f"slow{index}")) / LSB_V for index in range(BITS)]
     for index, error in enumerate(errors):
         result[f"strobe{index}_err_lsb"] = error
     result["settle_err_lsb"] = max(map(abs, errors))
@@ -332,7 +350,7 @@ def main():
         print(f"arrays: {error}", file=sys.stderr)
         return 1
     for name in ORDER + tuple(f"strobe{index}_err_lsb" for index in range(BITS)):
-        print(f"{name} = {result[name]:.6g}")
+        print(f"{name} = {result[name]:.6f}")
     return 0
 
 

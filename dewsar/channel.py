@@ -81,6 +81,9 @@ def deck(environment, title, stimulus, stop, measures="", saves="", initial="", 
         stimulus,
         initial,
         measures,
+        # XSPICE devices make ngspice cut trtol to 1, which doubles the
+        # timepoints of this mostly analog circuit; xtrtol restores the default.
+        ".option xtrtol=7",
         ".control",
         f"save {saves or 'vdda#branch'}",
         f"tran 0.1n {stop:.6g} 0 2n",
@@ -199,3 +202,18 @@ def sampled_level(schedule, word_time, mode, direction):
     """The input level that a word converted, from the time of its VALID."""
     instant = word_time - SAMPLE_TO_VALID[(mode, direction)] * CLOCK_PERIOD
     return level_at(schedule, instant), instant
+
+
+def bit_weights(figures):
+    """Bits 11 to 0 as positive mV steps of the converted input.
+
+    A logic 1 drives a bottom plate to VREFN, so every differential step that
+    the array simulation gives has the same sign; a mixed sign is a broken bit.
+    """
+    try:
+        steps = [float(figures[f"w{bit}"]) for bit in range(11, -1, -1)]
+    except KeyError as missing:
+        raise SimulationError(f"the array simulation gave no weight {missing}") from None
+    if not (all(step < 0 for step in steps) or all(step > 0 for step in steps)):
+        raise SimulationError(f"the bit steps have mixed signs: {steps}")
+    return [abs(step) for step in steps]

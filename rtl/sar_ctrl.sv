@@ -63,6 +63,7 @@ module sar_ctrl (
     logic        cmp_enable;
     logic [11:0] dac;
     logic        term;
+    logic        reset_top;
 
     logic [4:0] last;
     logic [4:0] next_count;
@@ -91,7 +92,7 @@ module sar_ctrl (
             cmp_enable <= 1'b0;
             dac        <= SAMPLING_CODE;
             term       <= 1'b0;
-            rsttop     <= 1'b1;
+            reset_top  <= 1'b0;
             dout       <= 12'd0;
             dir        <= 1'b0;
             valid      <= 1'b0;
@@ -129,12 +130,12 @@ module sar_ctrl (
                     dac        <= SAMPLING_CODE;
                     term       <= 1'b0;
                     if (reverse || !cal)
-                        rsttop <= 1'b1;
+                        reset_top <= 1'b1;
                 end
             end
 
             if (next_count == last)
-                rsttop <= 1'b0;
+                reset_top <= 1'b0;
         end
     end
 
@@ -167,6 +168,10 @@ module sar_ctrl (
 
     // The gate enable changes only on falling edges, while clk is low, so the
     // strobe has no glitch.
+    // In power-down the top nodes are tied to VCM. They are let go as soon as
+    // ENA rises, so that the start-up string charges only the LSB nodes
+    // before the first sampling.
+    assign rsttop   = reset_top | ~ena;
     assign cmpclk   = clk & cmp_enable;
     assign vcmstart = ena & ~first_done;
     assign dacp     = dac;

@@ -1,0 +1,77 @@
+* ------------------------------------------------------------------------------
+* bootstrap.spice : bootstrapped NMOS sampling switch
+* ------------------------------------------------------------------------------
+
+.subckt bootstrap VIN TOP SAMPLE ENA VDDA VSSA
+
+* ------------------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------------------
+
+* Logic PMOS are high-threshold, as in the kit cells: a regular 0.84 um PMOS
+* leaked 37 nA at fast_hot with its inverter output low.
+
+* ENA sits next to the output in the NAND stack, so a SAMPLE edge with ENA low
+* moves no charge from VDDA.
+XMNA1 ON_N    ENA    STACK   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width, drives two gates
+XMNA2 STACK   SAMPLE VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+XMPA1 ON_N    ENA    VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+XMPA2 ON_N    SAMPLE VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+
+XMNON ON      ON_N   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+XMPON ON      ON_N   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ inverter table, 0.15 ns into 10 fF
+
+XMNEN ENA_N   ENA    VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+XMPEN ENA_N   ENA    VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+
+* KICK drives the source of the gate cascode. Its weak pull-down lets the
+* cascode discharge GATE as a follower, which limits the cascode Vds when GATE
+* starts to fall from VIN + VDDA.
+XMNK  KICK    ON_N   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ long, so GATE leads KICK down, stress run
+XMPK  KICK    ON_N   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ inverter table
+
+* The bottom plate is released at once and pulled down only after KICK is low,
+* so the sampling edge is set by GATE and not by the bottom plate.
+XMNR1 RELEASE ON     VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+XMNR2 RELEASE KICK   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+XMPR1 RELEASE ON     RSTACK  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two in series
+XMPR2 RSTACK  KICK   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two in series
+
+* ------------------------------------------------------------------------------
+* Boost capacitor and its charge path
+* ------------------------------------------------------------------------------
+
+XCB   BOOST   BOTTOM sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                               $ 295 fF, about ten times the boosted-node load, estimated
+* The header leaves the boost side unpowered with ENA low, because its
+* off-state leakage at fast_hot was 170 nA through XMTOP and XMPG1/2.
+XMHD  VBOOST  ENA_N  VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ precharge run, in series with XMCH
+XMCH  BOOST   GATE   VBOOST  BOOST sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ precharge run, 1.620 V in one clock at slow_cold
+XMCL  BOTTOM  RELEASE VSSA   VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ precharge run
+
+* ------------------------------------------------------------------------------
+* Boosted gate
+* ------------------------------------------------------------------------------
+
+XMTOP GATE    PGATE  BOOST   BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ first guess, Ron settles in the Ron run
+XMBIN BOTTOM  GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ first guess, Ron settles in the Ron run
+XMPG1 PGATE   ON     BOTTOM  VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turn-on kick, twice XMPGU
+XMPG2 PGATE   GATE   BOTTOM  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds PGATE on BOTTOM at high VIN
+XMPGU PGATE   ON     VBOOST  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
+XMOFC GATE    VDDA   KICK    VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold lets KICK follow higher, stress run
+
+* ------------------------------------------------------------------------------
+* Switch
+* ------------------------------------------------------------------------------
+
+XMSW  TOP     GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 217 ohm at slow_cold, 0.07 LSB droop at fast_hot
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+CWG   GATE    VSSA 4f    $ gate wiring, estimated
+CWB   BOOST   VSSA 4f    $ boosted-node wiring, estimated
+CWBB  BOTTOM  VSSA 6f    $ MIM met3 plate to substrate, about 2 %, estimated
+CWT   TOP     VSSA 2f    $ switch to array wiring, estimated
+
+.ends bootstrap

@@ -1,0 +1,105 @@
+Dewsar comparator: input-referred noise estimate from .noise
+* ------------------------------------------------------------------------------
+* cmpnoise.sp : comparator input-referred noise estimate
+* ------------------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so vn_mv is an estimate. The input
+* pair integrates its noise current on the integration nodes until the latch
+* regenerates. A second copy of the comparator is frozen in that phase
+* (CMPCLK high, integration nodes held 0.3 V below VDDA by noiseless sources,
+* so the cross-coupled pair is off) and .noise gives the input-referred
+* density of the held-node currents. The integration time T_int runs from the
+* strobe to the regeneration nodes' common mode falling by the latch PMOS
+* threshold (or to VDDA/2 where that threshold is larger), taken from a
+* transient of the first copy. The density is weighted by sinc^2(pi f T_int),
+* the response of an integrator over T_int, and integrated from 10 kHz to
+* 200 GHz. White noise then gives exactly S/(2 T_int).
+
+.include ../analog/comparator.spice
+
+.param vcm=0.8 vdiff=0.4m tclk=62.5n hold=0.3
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* ------------------------------------------------------------------------------
+* Transient copy, for T_int
+* ------------------------------------------------------------------------------
+
+vsrcp srcp 0 {vcm+vdiff/2}
+vsrcn srcn 0 {vcm-vdiff/2}
+rsrcp srcp inp 1k
+rsrcn srcn inn 1k
+xctopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xctopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+vclk    clksrc 0 pulse(0 {vddd} 10n 1n 1n 30.25n {tclk})
+rclk    clksrc clkin 50
+xclkbuf clkin 0 0 vddd vddd cmpclk sky130_fd_sc_hd__clkbuf_4
+
+xdut  inp inn cmpclk outp outn vdda 0 comparator
+xbufp outp 0 0 vddd vddd bufp sky130_fd_sc_hd__buf_2
+xbufn outn 0 0 vddd vddd bufn sky130_fd_sc_hd__buf_2
+cbufp bufp 0 5f
+cbufn bufn 0 5f
+
+* ------------------------------------------------------------------------------
+* Noise copy, frozen in the integration phase
+* ------------------------------------------------------------------------------
+
+* The 50 ohm source resistors are noiseless, so only the comparator is counted.
+vnoisep nsrcp 0 dc {vcm} ac 1
+vnoisen nsrcn 0 dc {vcm}
+rnoisep nsrcp ninp 50 noisy=0
+rnoisen nsrcn ninn 50 noisy=0
+
+xnclkbuf vddd 0 0 vddd vddd ncmpclk sky130_fd_sc_hd__clkbuf_4
+
+xnoise ninp ninn ncmpclk noutp noutn vdda 0 comparator
+xnbufp noutp 0 0 vddd vddd nbufp sky130_fd_sc_hd__buf_2
+xnbufn noutn 0 0 vddd vddd nbufn sky130_fd_sc_hd__buf_2
+cnbufp nbufp 0 5f
+cnbufn nbufn 0 5f
+
+* held integration nodes, their currents read out at 1 kV/A
+vholdp  xnoise.intp 0 {vdd-hold}
+vholdn  xnoise.intn 0 {vdd-hold}
+hsensep sensep 0 vholdp 1k
+hsensen sensen 0 vholdn 1k
+
+* latch PMOS threshold, same size as the latch PMOS at zero bias
+xvthp vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Analyses
+* ------------------------------------------------------------------------------
+
+.control
+op
+let vthp = abs(@m.xvthp.msky130_fd_pr__pfet_01v8[vth])
+print vthp
+set vthp_value = "$&vthp"
+
+* integration time at strobe 2
+tran 5p 140n
+let regcm = (v(xdut.regp)+v(xdut.regn))/2
+let level = max(v(vdda)[0] - $vthp_value, v(vdda)[0]/2)
+let half  = v(vdda)[0]/2
+meas tran tstrobe when v(cmpclk)=$&half rise=2
+meas tran tend    when regcm=$&level td=70n fall=1
+let tint_ns = (tend - tstrobe)*1e9
+print tint_ns
+set tint_value = "$&tint_ns"
+
+* weighted input-referred noise
+noise v(sensep,sensen) vnoisep dec 200 10k 200g
+setplot noise1
+let x          = pi*frequency*$tint_value*1e-9
+let weighted   = inoise_spectrum^2*(sin(x)/x)^2
+let total      = integ(weighted)
+let vn_mv      = sqrt(total[length(total)-1])*1e3
+let density_nv = inoise_spectrum[1000]*1e9
+print density_nv vn_mv
+.endc
+
+.end

@@ -1,0 +1,112 @@
+=====================
+Dewsar design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification and the locked limits before
+any design work. Each finding below was fixed in the plan, and each has a test
+or a run in the project. Figures come from the schematic unless a row says
+otherwise, and every figure names the run that made it.
+
+The table below holds the failing case, the severity, the fix and the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The raw weighted sum already steps by w0 (0.62 mV rms). Rounding it
+       to ten bits adds 0.90 mV, and an ideal channel fell to 59.3 dB at
+       -1 dBFS.
+     - high
+     - The calibrated code is the unrounded weighted sum with two fractional
+       bits of the 10-bit LSB, in every bench (``measure.decode``).
+     - ``tests/test_decoder.py``: an ideal channel with exact weights gives
+       62 to 66 dB on 64 and 4096 points; rounding the same record to ten
+       bits falls below 62 dB.
+   * - R2
+     - A divider of at most 2 uA cannot bring VCM from 0 V to 0.8 V by the
+       end of the first sampling, and the first direct test drives the LSB
+       node negative.
+     - high
+     - A start-up string of kit poly resistors (22 kOhm Thevenin) runs while
+       VCMSTART is high, from ENA to the end of the first sampling; the hold
+       divider takes over afterwards.
+     - The wakeup bench starts from power-down with VCM and the held nodes at
+       0 V at every corner, and prints ``vcm_first_sample_v`` and
+       ``lsb_min_v`` beside ``code_error_lsb``. The vcmstart bench
+       (``make review``) gives the string's charge and the divider current.
+   * - R3
+     - With C0A never switched, direct minus reverse averages -0.87 units
+       with exact capacitors, and the LMS bends the low weights to null it.
+     - medium
+     - C0A is switched with the direction: low in direct, high in reverse
+       (``sar_ctrl``, ``cdac``).
+     - ``tests/test_decoder.py`` shows the mean difference of the ideal
+       search at -0.87 units without C0A and below 0.2 units with it. The
+       LMS test comes with the model.
+   * - R4
+     - The decision cycle was budgeted as one block, and the settling had to
+       fit the half clock after the capture edge.
+     - medium
+     - Each half clock is budgeted apart. The controller captures on the
+       falling edge and moves the DAC on the same edge; an unresolved
+       decision reads as the SR latch's held state.
+     - The arrays bench at slow_cold prints the DAC error at each strobe of
+       one direct conversion, the first step from the sampling code and the
+       MSB step included (``strobe0_err_lsb`` to ``strobe11_err_lsb``,
+       ``settle_err_lsb``).
+   * - R5
+     - Two instances of one cdac with the same inputs switch alike, so the
+       differential step is zero.
+     - medium
+     - DACP and DACN (and TERMP, TERMN) are separate complementary vectors
+       through matched kit buffers.
+     - The arrays bench prints each bit's differential step with its sign
+       (``w0`` to ``w11``, ``wterm``) at every corner; ``channel.bit_weights``
+       refuses a set with mixed signs.
+   * - R6
+     - Ron, flatness and leakage of the bootstrap conflicted, and the stress
+       rule failed for any boosted substrate NMOS.
+     - medium
+     - Ron at most 350 Ohm at slow_cold, droop at most 0.25 LSB at fast_hot,
+       stress as abs(Vgs), abs(Vgd), abs(Vds) at most 1.98 V.
+     - The bootstrap bench (``make review``) prints ``ron_max_ohm`` at
+       slow_cold, ``droop_lsb`` and ``vmax_dev_v`` at fast_hot.
+   * - R7
+     - A receiver that stops CLK with EN left ENA high behind the
+       synchroniser, and the divider drew more than 2 uA.
+     - medium
+     - EN low clears the synchroniser and ENA without a clock edge; only the
+       release is synchronised.
+     - The powerdown bench measures with CLK running and with CLK stopped and
+       reports the worse.
+   * - R8
+     - With top-plate sampling the converted range is plus or minus
+       eta times 1.6 V.
+     - medium
+     - eta of at least 0.97; the range is stated in the datasheet, DC levels
+       stay within 1.45 V.
+     - The arrays bench prints ``eta_p`` and ``eta_n`` at every corner.
+   * - R9
+     - The sine transient was estimated at 20 minutes and left no room in a
+       30-minute CI.
+     - low
+     - The channel transient starts first and the array simulation runs
+       beside it. The channel runs at ngspice's default tolerance with
+       buf_1 drivers on the DAC bits (see the note on the channel
+       transient's tolerance).
+     - The sine bench prints ``cpu_ms_per_clock`` and ``cpu_s`` of the
+       channel transient.
+
+2. Results of the review runs
+=============================
+
+RESULTS

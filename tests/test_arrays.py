@@ -1,0 +1,222 @@
+# -----------------------------------------------------------------------------
+# test_arrays.py : codes, parsing and figures of the array simulation
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from dewsar import arrays
+from dewsar.arrays import ArrayError, TERM
+
+UNIT_MV = 2.0
+
+
+def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference=1.6):
+    """Measures of an ideal array: every step is -unit_mv per unit, split over both tops."""
+    weights = arrays.nominal_weights()
+    values = {}
+    for capacitor in arrays.CAPACITORS:
+        gain = lsb_gain if capacitor == TERM or capacitor < 6 else 1.0
+        step = -unit_mv * 1e-3 * weights[capacitor] * gain
+        values[f"lo{capacitor}p"], values[f"lo{capacitor}n"] = 0.8, 0.8
+        values[f"hi{capacitor}p"], values[f"hi{capacitor}n"] = 0.8 + step / 2, 0.8 - step / 2
+    swing = eta * reference / 2
+    for name, sign in (("alla", 1), ("allb", -1), ("allc", 1)):
+        values[f"{name}p"], values[f"{name}n"] = 0.8 + sign * swing, 0.8 - sign * swing
+        values[f"{name}r"], values[f"{name}z"] = reference, 0.0
+    for index in range(arrays.BITS):
+        error = (settle or {}).get(index, 0.0)
+        values[f"slow{index}p"], values[f"slow{index}n"] = 0.8, 0.8
+        values[f"fast{index}p"], values[f"fast{index}n"] = 0.8 + error / 2, 0.8 - error / 2
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Codes
+# -----------------------------------------------------------------------------
+
+def test_nominal_weights_total():
+    assert sum(arrays.nominal_weights().values()) == pytest.approx(1445.7, abs=0.1)
+
+
+def test_sampling_code_is_half_scale():
+    assert arrays.units(arrays.SAMPLING_CODE) == pytest.approx(1445.7 / 2, abs=0.1)
+
+
+def test_direct_tests_first_code_is_msb_alone():
+    tests = arrays.direct_tests(arrays.RESET_CODE)
+    assert len(tests) == arrays.BITS
+    assert tests[0] == arrays.code((11,))
+
+
+def test_direct_tests_move_the_msb():
+    # The reset code lies below bit 11 alone, so the second test drops it
+    tests = arrays.direct_tests(arrays.RESET_CODE)
+    assert tests[1] == arrays.code((10,))
+
+
+def test_direct_tests_converge_on_the_reset_level():
+    target = arrays.units(arrays.RESET_CODE)
+    last = arrays.direct_tests(arrays.RESET_CODE)[-1]
+    final = arrays.units(last) if arrays.units(last) <= target else arrays.units(last) - 1.0
+    assert 0.0 <= target - final < 1.0
+
+
+def test_code_rejects_bit_out_of_range():
+    with pytest.raises(ArrayError):
+        arrays.code((12,))
+
+
+def test_stepped_termination_and_bit():
+    low, high = arrays.stepped(arrays.SAMPLING_CODE, 11)
+    assert 11 not in low[0] and 11 in high[0]
+    low, high = arrays.stepped(arrays.SAMPLING_CODE, TERM)
+    assert (low[1], high[1]) == (0, 1)
+
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+
+def test_pwl_edges():
+    text = arrays.pwl([(0.0, 0), (10.0, 1), (20.0, 1), (30.0, 0)], "vddd")
+    assert text == "PWL(0.0000n 0 10.0000n 0 10.3000n {vddd} 30.0000n {vddd} 30.3000n 0)"
+
+
+def test_pwl_rejects_backward_time():
+    with pytest.raises(ArrayError):
+        arrays.pwl([(0.0, 0), (10.0, 1), (5.0, 0)], "vddd")
+
+
+def test_plan_strobes_and_probes_in_order():
+    changes, resets, probes, stop, tests = arrays.plan()
+    times = [time for time, _ in changes]
+    assert times == sorted(times) and stop > times[-1]
+    assert len(resets) == 2 and resets[0][0] == 0.0
+    assert not any(start <= time <= end for time in probes.values() for start, end in resets)
+    first = next(time for time, state in changes if state == tests[0])
+    assert probes["fast0"] - first == pytest.approx(arrays.STROBE_NS)
+    assert probes["fast1"] - probes["fast0"] == pytest.approx(arrays.CYCLE_NS)
+
+
+def test_deck_drives_both_sides_complementary():
+    text, names = arrays.deck("header.spice", "cells.spice", "kit.spice")
+    assert "Xdacp TOPP LSBP DP11" in text and "Xdacn TOPN LSBN DN11" in text
+    positive = next(line for line in text.split("\n") if line.startswith("VDP5L"))
+    negative = next(line for line in text.split("\n") if line.startswith("VDN5L"))
+    assert positive.split("PWL(")[1].split()[1] == "{vddd}"
+    assert negative.split("PWL(")[1].split()[1] == "0"
+    assert "fast0p" in names and "allbr" in names
+
+
+def test_kit_cells_missing_name(tmp_path):
+    source = tmp_path / "kit.spice"
+    source.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    assert "buf_2" in arrays.kit_cells(["sky130_fd_sc_hd__buf_2"], source)
+    with pytest.raises(ArrayError):
+        arrays.kit_cells(["sky130_fd_sc_hd__buf_4"], source)
+
+
+# -----------------------------------------------------------------------------
+# Parsing
+# -----------------------------------------------------------------------------
+
+def test_parse_reads_measures():
+    log = "fast0p              =  8.012345e-01\nfast0n = 7.9e-01 at= 4.2e-07\n"
+    assert arrays.parse(log, ["fast0p", "fast0n"]) == {"fast0p": 0.8012345, "fast0n": 0.79}
+
+
+def test_parse_failed_measure():
+    with pytest.raises(ArrayError):
+        arrays.parse("fast0p = failed\nfast0n = 0.79\n", ["fast0p", "fast0n"])
+
+
+def test_parse_missing_measure():
+    with pytest.raises(ArrayError):
+        arrays.parse("fast0p = 0.8\n", ["fast0p", "fast0n"])
+
+
+def test_parse_garbled_number():
+    with pytest.raises(ArrayError):
+        arrays.parse("fast0p = 0.8.1\n", ["fast0p"])
+
+
+def test_parse_simulator_error():
+    with pytest.raises(ArrayError):
+        arrays.parse("Error: no such vector\nfast0p = 0.8\n", ["fast0p"])
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def test_figures_steps_are_signed_millivolts():
+    result = arrays.figures(ideal_values())
+    assert result["w0"] == pytest.approx(-UNIT_MV)
+    assert result["w11"] == pytest.approx(-UNIT_MV * 1.8 ** 11)
+    assert result["wterm"] == pytest.approx(-UNIT_MV)
+
+
+def test_figures_eta_both_sides():
+    result = arrays.figures(ideal_values(eta=0.975))
+    assert result["eta_p"] == pytest.approx(0.975)
+    assert result["eta_n"] == pytest.approx(0.975)
+
+
+def test_figures_eta_uses_measured_reference():
+    values = ideal_values(eta=0.975)
+    for name in ("alla", "allb", "allc"):
+        values[f"{name}r"] = 1.5
+    assert arrays.figures(values)["eta_p"] == pytest.approx(0.975 * 1.6 / 1.5)
+
+
+def test_figures_swapped_side_gives_negative_eta():
+    values = ideal_values()
+    for name in ("alla", "allb", "allc"):
+        values[f"{name}p"], values[f"{name}n"] = values[f"{name}n"], values[f"{name}p"]
+    result = arrays.figures(values)
+    assert result["eta_p"] < 0 and result["eta_n"] < 0
+
+
+def test_figures_lsb_scale():
+    assert arrays.figures(ideal_values())["lsb_scale"] == pytest.approx(1.0)
+    assert arrays.figures(ideal_values(lsb_gain=1.2))["lsb_scale"] == pytest.approx(1.2)
+    assert arrays.figures(ideal_values(lsb_gain=0.5))["lsb_scale"] == pytest.approx(0.5)
+
+
+def test_figures_settling_worst_in_both_orders():
+    one = arrays.figures(ideal_values(settle={1: 0.2 * arrays.LSB_V, 7: -0.05 * arrays.LSB_V}))
+    two = arrays.figures(ideal_values(settle={1: 0.05 * arrays.LSB_V, 7: -0.2 * arrays.LSB_V}))
+    assert one["settle_err_lsb"] == pytest.approx(0.2)
+    assert two["settle_err_lsb"] == pytest.approx(0.2)
+    assert two["strobe7_err_lsb"] == pytest.approx(-0.2)
+
+
+def test_figures_missing_measure():
+    values = ideal_values()
+    del values["hi5p"]
+    with pytest.raises(ArrayError):
+        arrays.figures(values)
+
+
+def test_figures_dead_reference():
+    values = ideal_values()
+    values["allbr"] = 0.0
+    with pytest.raises(ArrayError):
+        arrays.figures(values)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def test_main_fails_without_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert arrays.main() == 1
+
+
+def test_main_fails_on_missing_files(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert arrays.main() == 1
