@@ -41,37 +41,41 @@ XC0A LSB BT  sky130_fd_pr__cap_mim_m3_1 w=3.975  l=3.975    $ termination, 1 uni
 * Bottom-plate drivers
 * ------------------------------------------------------------------------------
 
-* A rising bottom plate goes through the PMOS, which in triode at slow_cold
-* has 5.0 kOhm um against 0.87 kOhm um for the NMOS, so only the PMOS of the
-* large capacitors is widened.
+* Every driver gives its capacitor the same rise and fall time, so that a
+* code change with plates moving both ways drags no floating node beyond its
+* final value. Times are from the input edge to 63 % of the plate swing, with
+* the capacitor and its wiring to ground and a kit buf_2 at the input. The
+* PMOS is about 3.7 times the NMOS W/L, between the saturated and triode
+* ratios, and the small capacitors get a long channel, not the large ones a
+* wide one.
 
-XMP11  B11  D11   VREFP VREFP sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ MSB rising step at slow_cold, array simulation (0.84 um left 2.9 LSB)
-XMN11  B11  D11   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP10  B10  D10   VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ rising step at slow_cold, array simulation
-XMN10  B10  D10   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP9   B9   D9    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   $ rising step at slow_cold, array simulation
-XMN9   B9   D9    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP8   B8   D8    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMN8   B8   D8    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP7   B7   D7    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMN7   B7   D7    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP6   B6   D6    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMN6   B6   D6    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
+XMP11  B11  D11   VREFP VREFP sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ rises in 3.1 ns at slow_cold
+XMN11  B11  D11   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                  $ falls in 3.1 ns at slow_cold
+XMP10  B10  D10   VREFP VREFP sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98                  $ rises in 3.1 ns at slow_cold
+XMN10  B10  D10   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ falls in 3.1 ns at slow_cold
+XMP9   B9   D9    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ rises in 3.1 ns at slow_cold
+XMN9   B9   D9    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.1 ns at slow_cold
+XMP8   B8   D8    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ rises in 3.2 ns at slow_cold
+XMN8   B8   D8    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.0 ns at slow_cold
+XMP7   B7   D7    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ rises in 3.1 ns at slow_cold
+XMN7   B7   D7    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.0 ns at slow_cold
+XMP6   B6   D6    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ rises in 3.1 ns at slow_cold
+XMN6   B6   D6    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=2.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.0 ns at slow_cold
 
-XMP5   B5   D5    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as C11
-XMN5   B5   D5    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP4   B4   D4    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ as C10
-XMN4   B4   D4    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP3   B3   D3    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   $ as C9
-XMN3   B3   D3    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP2   B2   D2    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMN2   B2   D2    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP1   B1   D1    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMN1   B1   D1    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMP0   B0   D0    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMN0   B0   D0    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMPT   BT   TERM  VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
-XMNT   BT   TERM  VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
+XMP5   B5   D5    VREFP VREFP sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ as C11
+XMN5   B5   D5    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                  $ as C11
+XMP4   B4   D4    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98                  $ as C10
+XMN4   B4   D4    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ as C10
+XMP3   B3   D3    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as C9
+XMN3   B3   D3    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C9
+XMP2   B2   D2    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ as C8
+XMN2   B2   D2    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C8
+XMP1   B1   D1    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C7
+XMN1   B1   D1    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C7
+XMP0   B0   D0    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
+XMN0   B0   D0    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=2.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
+XMPT   BT   TERM  VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
+XMNT   BT   TERM  VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=2.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

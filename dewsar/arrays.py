@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
 # arrays.py : block simulation of the two capacitive arrays
 # -----------------------------------------------------------------------------
-"""Bit steps, eta, bridge scale and settling of both cdac instances."""
+"""Bit steps, eta, bridge scale, settling and held-node excursions of both cdac instances."""
 
 import math
 import os
@@ -96,8 +96,32 @@ def direct_tests(reset_state, weights=None):
     return tests
 
 
+def reverse_tests(reset_state, weights=None):
+    """The 12 test codes of an ideal reverse conversion of the level set by a reset code.
+
+    The bit under test is low, the untested bits and the termination high, and
+    a decided bit keeps its decision. Bit i is decided 1 where the test code's
+    sum does not exceed the reset code's, as in the direct search.
+    """
+    target = units(reset_state, weights)
+    decided, tests = set(), []
+    for bit in range(BITS - 1, -1, -1):
+        test = code(decided | set(range(bit)), term=1)
+        tests.append(test)
+        if units(test, weights) <= target:
+            decided.add(bit)
+    return tests
+
+
 # Bits 11 and 7 off and 10 and 8 on, so the first decision is 0 and bit 11 moves
 RESET_CODE = code((10, 8, 5))
+
+# Held inputs of about -1.2 V and +1.2 V differential (tops at VCM -/+ 0.6 V).
+# Only MSB bits differ from the sampling code, so the LSB nodes start at VCM
+# under the sampling code as they do after a real sampling.
+HELD_CODES = {"neg": code((8, 6, 5)), "pos": code((11, 10, 9, 7, 5))}
+RESTORE_NS = 125
+HELD_NODES = {"top": ("topp", "topn"), "lsb": ("lsbp", "lsbn")}
 
 
 # -----------------------------------------------------------------------------
@@ -107,9 +131,10 @@ RESET_CODE = code((10, 8, 5))
 def plan():
     """Code changes, resets and probe times in ns.
 
-    Returns (changes, resets, probes, stop, tests): changes is a list of
-    (time, code), resets a list of (start, end) of RSTTOP, probes maps a probe
-    name to its time, and tests are the direct test codes.
+    Returns (changes, resets, probes, stop, tests, windows): changes is a list
+    of (time, code), resets a list of (start, end) of RSTTOP, probes maps a
+    probe name to its time, tests are the direct test codes, and windows maps
+    a held input to the (start, end) of its conversions.
     """
     changes, resets, probes = [(0.0, RESET_CODE)], [(0.0, RESET_NS)], {}
     time = RESET_NS + 50
@@ -148,7 +173,31 @@ def plan():
         changes.append((time, state))
         time += ETA_HOLD_NS
         probes[name] = time - PROBE_BEFORE_NS
-    return changes, resets, probes, time, tests
+
+    # Direct conversion, restore, reverse conversion and restore of each held
+    # input, as the controller runs them in calibration mode
+    windows = {}
+    for name, held in HELD_CODES.items():
+        changes.append((time, held))
+        resets.append((time + 20, time + 20 + RESET_NS))
+        time += RESET_NS + 70
+        changes.append((time, SAMPLING_CODE))
+        time += SETTLED_HOLD_NS
+        probes[f"{name}_before"] = time - PROBE_BEFORE_NS
+        start = time
+        for test in direct_tests(held):
+            changes.append((time, test))
+            time += CYCLE_NS
+        changes.append((time, SAMPLING_CODE))
+        time += RESTORE_NS
+        for test in reverse_tests(held):
+            changes.append((time, test))
+            time += CYCLE_NS
+        changes.append((time, SAMPLING_CODE))
+        time += STEP_HOLD_NS
+        probes[f"{name}_after"] = time - PROBE_BEFORE_NS
+        windows[name] = (start - PROBE_BEFORE_NS, time - PROBE_BEFORE_NS)
+    return changes, resets, probes, time, tests, windows
 
 
 def stepped(state, capacitor):
@@ -192,7 +241,7 @@ def kit_cells(names, source):
 
 
 def deck(header, netlist, cells):
-    changes, resets, probes, stop, _ = plan()
+    changes, resets, probes, stop, _, windows = plan()
     lines = ["* dewsar array block simulation",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', "",
              "* The smallest step is 2 mV and settling is judged to 0.3 mV, so the",
@@ -232,19 +281,28 @@ def deck(header, netlist, cells):
         lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {BUFFER}")
     lines.append("")
 
-    lines += ["* probes", f".tran {MAX_STEP_NS}n {stop:.4f}n", ".save v(topp) v(topn) v(vrefp) v(vrefn)"]
+    lines += ["* probes", f".tran {MAX_STEP_NS}n {stop:.4f}n",
+              ".save v(topp) v(topn) v(lsbp) v(lsbn) v(vrefp) v(vrefn)"]
     for name, time in probes.items():
         for side, node in (("p", "topp"), ("n", "topn")):
             lines.append(f".meas tran {name}{side} find v({node}) at={time:.4f}n")
         if name.startswith("all"):
             for side, node in (("r", "vrefp"), ("z", "vrefn")):
                 lines.append(f".meas tran {name}{side} find v({node}) at={time:.4f}n")
+    for name, (start, end) in windows.items():
+        for node in (node for pair in HELD_NODES.values() for node in pair):
+            for extreme in ("min", "max"):
+                lines.append(f".meas tran {name}_{node}_{extreme} {extreme} v({node}) "
+                             f"from={start:.4f}n to={end:.4f}n")
     lines.append(".end")
-    return "\n".join(lines) + "\n", measure_names(probes)
+    return "\n".join(lines) + "\n", measure_names(probes, windows)
 
 
-def measure_names(probes):
-    return [name + side for name in probes for side in ("pnrz" if name.startswith("all") else "pn")]
+def measure_names(probes, windows=()):
+    names = [name + side for name in probes for side in ("pnrz" if name.startswith("all") else "pn")]
+    names += [f"{name}_{node}_{extreme}" for name in windows for pair in HELD_NODES.values()
+              for node in pair for extreme in ("min", "max")]
+    return names
 
 
 # -----------------------------------------------------------------------------
@@ -272,8 +330,10 @@ def difference(values, probe):
 
 
 def figures(values):
-    """Figures from the measures: steps in mV with sign, eta, bridge scale, settling in LSB."""
-    if missing := [name for name in measure_names(plan()[2]) if name not in values]:
+    """Figures from the measures: steps in mV with sign, eta, bridge scale, settling in LSB,
+    held-node extremes in V and the drift of each held input over its conversions in LSB."""
+    _, _, probes, _, _, windows = plan()
+    if missing := [name for name in measure_names(probes, windows) if name not in values]:
         raise ArrayError(f"measures missing: {', '.join(missing[:6])}")
     result = {}
     for capacitor in CAPACITORS:
@@ -300,6 +360,17 @@ def figures(values):
     for index, error in enumerate(errors):
         result[f"strobe{index}_err_lsb"] = error
     result["settle_err_lsb"] = max(map(abs, errors))
+
+    # Extremes are the raw node voltages, with no input-dependent part removed
+    for group, nodes in HELD_NODES.items():
+        for extreme, pick in (("min", min), ("max", max)):
+            result[f"{group}_{extreme}_v"] = pick(values[f"{name}_{node}_{extreme}"]
+                                                  for name in windows for node in nodes)
+    drifts = {name: (difference(values, f"{name}_after") - difference(values, f"{name}_before")) / LSB_V
+              for name in windows}
+    for name, drift in drifts.items():
+        result[f"hold_{name}_drift_lsb"] = drift
+    result["hold_drift_lsb"] = max(map(abs, drifts.values()))
     return result
 
 
@@ -337,7 +408,9 @@ def simulate(header, netlist, folder):
     return figures(parse(log, names))
 
 
-ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale", "settle_err_lsb")
+ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale", "settle_err_lsb",
+         "top_min_v", "top_max_v", "lsb_min_v", "lsb_max_v", "hold_drift_lsb",
+         *(f"hold_{name}_drift_lsb" for name in HELD_CODES))
 
 
 def main():

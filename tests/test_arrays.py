@@ -10,7 +10,7 @@ from dewsar.arrays import ArrayError, TERM
 UNIT_MV = 2.0
 
 
-def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference=1.6):
+def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference=1.6, drift=None):
     """Measures of an ideal array: every step is -unit_mv per unit, split over both tops."""
     weights = arrays.nominal_weights()
     values = {}
@@ -27,6 +27,12 @@ def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference
         error = (settle or {}).get(index, 0.0)
         values[f"slow{index}p"], values[f"slow{index}n"] = 0.8, 0.8
         values[f"fast{index}p"], values[f"fast{index}n"] = 0.8 + error / 2, 0.8 - error / 2
+    for name in arrays.HELD_CODES:
+        for node in ("topp", "topn", "lsbp", "lsbn"):
+            values[f"{name}_{node}_min"], values[f"{name}_{node}_max"] = 0.1, 1.5
+        error = (drift or {}).get(name, 0.0)
+        values[f"{name}_beforep"], values[f"{name}_beforen"] = 0.2, 1.4
+        values[f"{name}_afterp"], values[f"{name}_aftern"] = 0.2 + error / 2, 1.4 - error / 2
     return values
 
 
@@ -61,6 +67,39 @@ def test_direct_tests_converge_on_the_reset_level():
     assert 0.0 <= target - final < 1.0
 
 
+def test_reverse_tests_start_and_first_decision():
+    # Bits 10 to 0 with the termination sum to 803.1 units, above the reset level
+    tests = arrays.reverse_tests(arrays.RESET_CODE)
+    assert len(tests) == arrays.BITS
+    assert tests[0] == arrays.code(range(11), 1)
+    assert arrays.units(tests[0]) == pytest.approx(803.1, abs=0.1)
+    assert tests[1] == arrays.code(range(10), 1)
+
+
+def test_reverse_tests_keep_a_bit_below_the_level():
+    # 1278.2 units lie above bits 10 to 0 and the termination, so bit 11 stays
+    tests = arrays.reverse_tests(arrays.HELD_CODES["pos"])
+    assert tests[1] == arrays.code({11, *range(10)}, 1)
+
+
+def test_reverse_tests_converge_on_the_reset_level():
+    for held in (arrays.RESET_CODE, *arrays.HELD_CODES.values()):
+        target = arrays.units(held)
+        sums = [arrays.units(test) for test in arrays.reverse_tests(held)]
+        assert all(test[1] == 1 for test in arrays.reverse_tests(held))
+        assert min(abs(total - target) for total in sums[-3:]) < 1.0
+
+
+def test_held_codes_leave_the_lsb_section_alone():
+    # Tops near VCM -/+ 0.6 V at an eta of 0.98, LSB bits as the sampling code
+    sampling = arrays.units(arrays.SAMPLING_CODE)
+    for name, sign in (("neg", -1), ("pos", 1)):
+        held = arrays.HELD_CODES[name]
+        top = (arrays.units(held) - sampling) / 1445.7 * 1.6 * 0.98
+        assert top == pytest.approx(sign * 0.6, abs=0.02)
+        assert {bit for bit in held[0] if bit < 6} == {5} and held[1] == 0
+
+
 def test_code_rejects_bit_out_of_range():
     with pytest.raises(ArrayError):
         arrays.code((12,))
@@ -88,14 +127,37 @@ def test_pwl_rejects_backward_time():
 
 
 def test_plan_strobes_and_probes_in_order():
-    changes, resets, probes, stop, tests = arrays.plan()
+    changes, resets, probes, stop, tests, windows = arrays.plan()
     times = [time for time, _ in changes]
     assert times == sorted(times) and stop > times[-1]
-    assert len(resets) == 2 and resets[0][0] == 0.0
+    assert len(resets) == 2 + len(arrays.HELD_CODES) and resets[0][0] == 0.0
     assert not any(start <= time <= end for time in probes.values() for start, end in resets)
     first = next(time for time, state in changes if state == tests[0])
     assert probes["fast0"] - first == pytest.approx(arrays.STROBE_NS)
     assert probes["fast1"] - probes["fast0"] == pytest.approx(arrays.CYCLE_NS)
+
+
+def test_plan_windows_hold_both_conversions():
+    changes, resets, probes, stop, _, windows = arrays.plan()
+    for name, held in arrays.HELD_CODES.items():
+        start, end = windows[name]
+        assert not any(begin <= end and finish >= start for begin, finish in resets)
+        inside = [state for time, state in changes if start < time < end]
+        # 12 direct tests, restore, 12 reverse tests, restore
+        assert len(inside) == 2 * arrays.BITS + 2
+        assert inside[:arrays.BITS] == arrays.direct_tests(held)
+        assert inside[arrays.BITS] == arrays.SAMPLING_CODE
+        assert inside[arrays.BITS + 1] == arrays.code(range(11), 1)
+        assert inside[-1] == arrays.SAMPLING_CODE
+        assert start < probes[f"{name}_after"] <= end
+        assert probes[f"{name}_before"] <= start
+
+
+def test_deck_measures_held_node_extremes():
+    text, names = arrays.deck("header.spice", "cells.spice", "kit.spice")
+    start, end = arrays.plan()[5]["neg"]
+    assert f".meas tran neg_lsbn_min min v(lsbn) from={start:.4f}n to={end:.4f}n" in text
+    assert "pos_topp_max" in names and "v(lsbp)" in text
 
 
 def test_deck_drives_both_sides_complementary():
@@ -189,6 +251,43 @@ def test_figures_settling_worst_in_both_orders():
     assert one["settle_err_lsb"] == pytest.approx(0.2)
     assert two["settle_err_lsb"] == pytest.approx(0.2)
     assert two["strobe7_err_lsb"] == pytest.approx(-0.2)
+
+
+def test_figures_held_extremes_worst_in_both_orders():
+    values = ideal_values()
+    values["neg_topp_min"], values["pos_topn_min"] = -0.3, -0.1
+    values["neg_lsbn_max"], values["pos_lsbp_max"] = 1.7, 1.9
+    result = arrays.figures(values)
+    assert result["top_min_v"] == pytest.approx(-0.3)
+    assert result["lsb_max_v"] == pytest.approx(1.9)
+    values["neg_topp_min"], values["pos_topn_min"] = -0.1, -0.3
+    values["neg_lsbn_max"], values["pos_lsbp_max"] = 1.9, 1.7
+    result = arrays.figures(values)
+    assert result["top_min_v"] == pytest.approx(-0.3)
+    assert result["lsb_max_v"] == pytest.approx(1.9)
+    assert result["top_max_v"] == pytest.approx(1.5) and result["lsb_min_v"] == pytest.approx(0.1)
+
+
+def test_figures_hold_drift_signed_and_worst():
+    one = arrays.figures(ideal_values(drift={"neg": -0.5 * arrays.LSB_V, "pos": 0.2 * arrays.LSB_V}))
+    two = arrays.figures(ideal_values(drift={"neg": 0.2 * arrays.LSB_V, "pos": -0.5 * arrays.LSB_V}))
+    assert one["hold_neg_drift_lsb"] == pytest.approx(-0.5)
+    assert one["hold_drift_lsb"] == pytest.approx(0.5)
+    assert two["hold_drift_lsb"] == pytest.approx(0.5)
+    assert two["hold_pos_drift_lsb"] == pytest.approx(-0.5)
+
+
+def test_figures_missing_extreme():
+    values = ideal_values()
+    del values["pos_lsbn_max"]
+    with pytest.raises(ArrayError):
+        arrays.figures(values)
+
+
+def test_parse_failed_extreme():
+    log = "neg_topp_min = -2.1e-01\nneg_topp_max = failed\n"
+    with pytest.raises(ArrayError):
+        arrays.parse(log, ["neg_topp_min", "neg_topp_max"])
 
 
 def test_figures_missing_measure():
