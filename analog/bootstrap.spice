@@ -15,6 +15,9 @@
 * moves no charge from VDDA.
 XMNA1 ON_N    ENA    STACK   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width, drives two gates
 XMNA2 STACK   SAMPLE VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
+* STACK is tied down with ENA low. Left floating, SAMPLE edges pulled it to
+* -0.36 V, which XMNA1 then saw against ON_N at VDDA.
+XMNAS STACK   ENA_N  VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 XMPA1 ON_N    ENA    VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 XMPA2 ON_N    SAMPLE VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 
@@ -24,18 +27,17 @@ XMPON ON      ON_N   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0
 XMNEN ENA_N   ENA    VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 XMPEN ENA_N   ENA    VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 
-* KICK drives the source of the gate cascode. Its weak pull-down lets the
-* cascode discharge GATE as a follower, which limits the cascode Vds when GATE
-* starts to fall from VIN + VDDA.
-XMNK  KICK    ON_N   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ long, so GATE leads KICK down, stress run
+* KICK drives the source of the gate cascode. Its pull-down works as a current
+* sink, so the cascode discharges GATE as a follower with KICK near VDDA minus
+* a low threshold, which keeps the cascode Vds below 1.98 V at VIN = 1.6 V.
+XMNK  KICK    ON_N   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ bootstrap bench, aperture_ps 73 at fast_hot against XMOFC Vds
 XMPK  KICK    ON_N   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ inverter table
 
-* The bottom plate is released at once and pulled down only after KICK is low,
-* so the sampling edge is set by GATE and not by the bottom plate.
-XMNR1 RELEASE ON     VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
-XMNR2 RELEASE KICK   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
-XMPR1 RELEASE ON     RSTACK  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two in series
-XMPR2 RSTACK  KICK   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ two in series
+* RELEASE follows KICK alone. A series PMOS stack left a floating node that
+* edges pushed 0.24 V above VDDA. The slow pull-down holds the bottom plate
+* on VSSA while GATE starts to rise, to limit its dip below ground.
+XMNR  RELEASE KICK   VSSA    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ bootstrap bench, turn-on dip of BOTTOM -0.28 V at l=0.15, -0.10 V here
+XMPR  RELEASE KICK   VDDA    VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 
 * ------------------------------------------------------------------------------
 * Boost capacitor and its charge path
@@ -56,8 +58,12 @@ XMTOP GATE    PGATE  BOOST   BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 XMBIN BOTTOM  GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ first guess, Ron settles in the Ron run
 XMPG1 PGATE   ON     BOTTOM  VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turn-on kick, twice XMPGU
 XMPG2 PGATE   GATE   BOTTOM  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds PGATE on BOTTOM at high VIN
+* Once GATE falls a threshold below BOOST, XMPGP lifts PGATE to BOOST and
+* turns XMTOP off, so the boost capacitor is not discharged with GATE at high
+* VIN. XMPGU alone reaches only VDDA, which leaves XMTOP on at high VIN.
+XMPGP PGATE   GATE   BOOST   BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ overcomes XMPG2, bootstrap bench aperture_ps
 XMPGU PGATE   ON     VBOOST  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-XMOFC GATE    VDDA   KICK    VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold lets KICK follow higher, stress run
+XMOFC GATE    VDDA   KICK    VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bootstrap bench, Vds 1.95 V at slow_cold, 2.12 V at w=4
 
 * ------------------------------------------------------------------------------
 * Switch

@@ -41,13 +41,13 @@ XC0A LSB BT  sky130_fd_pr__cap_mim_m3_1 w=3.975  l=3.975    $ termination, 1 uni
 * Bottom-plate drivers
 * ------------------------------------------------------------------------------
 
-* Every driver gives its capacitor the same rise and fall time, so that a
-* code change with plates moving both ways drags no floating node beyond its
-* final value. Times are from the input edge to 63 % of the plate swing, with
-* the capacitor and its wiring to ground and a kit buf_2 at the input. The
-* PMOS is about 3.7 times the NMOS W/L, between the saturated and triode
-* ratios, and the small capacitors get a long channel, not the large ones a
-* wide one.
+* Every capacitor rises and falls in about the same time as every other, so
+* that a code change moving plates both ways drags no floating node beyond
+* its final value. The times given run from the input edge to 63 % of the
+* plate swing, with the capacitor and its wiring to ground and a kit buf_2 at
+* the input. At equal L the PMOS is 3.4 to 3.75 times as wide as the NMOS,
+* between the saturated and triode current ratios, and a small capacitor gets
+* a long channel rather than C11 a wide one.
 
 XMP11  B11  D11   VREFP VREFP sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ rises in 3.1 ns at slow_cold
 XMN11  B11  D11   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                  $ falls in 3.1 ns at slow_cold

@@ -1,9 +1,10 @@
-Dewsar bootstrap: on-resistance, hold droop, device voltages and off current
+Dewsar bootstrap: on-resistance, hold droop, device voltages, off current and sampling instant
 * ------------------------------------------------------------------------------
 * bootstrap.sp : bootstrapped switch review runs
 * ------------------------------------------------------------------------------
 
-* ron_max_ohm is meant for slow_cold, droop_lsb and vmax_dev_v for fast_hot.
+* ron_max_ohm is meant for slow_cold, droop_lsb and vmax_dev_v for fast_hot,
+* aperture_ps for every corner.
 * The boost capacitor starts empty and stays so with ENA low, so vboost_v
 * shows one clock of precharge.
 
@@ -72,6 +73,10 @@ Itest top 0 pwl(
 + 5123.5n 2e-05 5183.5n 2e-05 5184.5n 0)
 
 .ic v(xdut.boost)=0 v(xdut.bottom)=0
+* Gear integration, because the default trapezoidal rule rings at the 0.1 ns
+* step after each edge, alternating sign every step by up to 0.09 V on the
+* logic nodes, which the device-voltage figure would count.
+.option method=gear
 .tran 0.1n 9497.5n
 
 * ------------------------------------------------------------------------------
@@ -148,301 +153,274 @@ let ron_max_ohm = vecmax(ron)
 let droop_lsb = max(abs(he0 - hs0), abs(he1 - hs1)) / 3.125e-3
 let ioff_na = abs(iavdda) * 1e9
 
-* device voltages after ENA rises, edges included
+* Device voltages after ENA rises, edges included. Each pair below is the
+* gate-source, gate-drain or drain-source of at least one device of the block.
 let awake = time gt 1000n
-let vmax_dev_v = 0
-let stress = vecmax(abs(v(ena) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(xdut.ena_n)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.ena_n) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(xdut.ena_n)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.ena_n) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.ena_n) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.ena_n) - v(xdut.vboost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.vboost) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(xdut.stack)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(xdut.on_n)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(xdut.stack)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(sample) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(sample) - v(xdut.stack)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.stack) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(ena) - v(xdut.on_n)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(sample) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(sample) - v(xdut.on_n)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(xdut.on)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(xdut.on)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(xdut.kick)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.kick) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on_n) - v(xdut.kick)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.kick) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.release)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.release) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.kick) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.kick) - v(xdut.release)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.release) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.rstack)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.release)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.release) - v(xdut.rstack)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.kick) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.kick) - v(xdut.rstack)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.rstack) - v(vdda)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.vboost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.boost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.boost) - v(xdut.vboost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.release) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.release) - v(xdut.bottom)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.bottom) - 0) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.pgate) - v(xdut.boost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.pgate) - v(xdut.gate)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.boost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(vin)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.bottom)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.bottom) - v(vin)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.bottom)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.pgate)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.pgate) - v(xdut.bottom)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.bottom)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.pgate)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.pgate) - v(xdut.bottom)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.vboost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.on) - v(xdut.pgate)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.pgate) - v(xdut.vboost)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(vdda) - v(xdut.kick)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(vdda) - v(xdut.gate)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(xdut.kick)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(vin)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(xdut.gate) - v(top)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
-let stress = vecmax(abs(v(top) - v(vin)) * awake)
-if stress > vmax_dev_v
-  let vmax_dev_v = stress
-end
+let worst = 0 * time
+let stress = abs(v(ena) - v(xdut.stack))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(ena) - v(xdut.on_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.on_n) - v(xdut.stack))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(sample))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(sample) - v(xdut.stack))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.stack))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.ena_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.ena_n) - v(xdut.stack))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(ena) - v(vdda))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.on_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(sample) - v(vdda))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(sample) - v(xdut.on_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.on_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.on) - v(xdut.on_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.on))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.on))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(ena))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(ena) - v(xdut.ena_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.ena_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.kick) - v(xdut.on_n))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.kick))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.kick))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.kick) - v(xdut.release))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.release))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.release))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.ena_n) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.gate) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.boost) - v(xdut.gate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.boost) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.bottom) - v(xdut.release))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(0 - v(xdut.bottom))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.boost) - v(xdut.pgate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.gate) - v(xdut.pgate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vin) - v(xdut.gate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.bottom) - v(xdut.gate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vin) - v(xdut.bottom))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.bottom) - v(xdut.on))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.on) - v(xdut.pgate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.bottom) - v(xdut.pgate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.on) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.pgate) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(vdda) - v(xdut.gate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.gate) - v(xdut.kick))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(top) - v(xdut.gate))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(top) - v(vin))
+let worst = worst + (stress - worst) * (stress gt worst)
+let vmax_dev_v = vecmax(worst * awake)
+
+* Sampling instant: the time from SAMPLE falling through VDDA/2 at the block's
+* pin to the switch gate-source voltage, GATE minus the lower of VIN and TOP,
+* falling through 0.3 V. aperture_ps is its spread over the 15 sampling edges
+* with VIN = 0.1 to 1.5 V.
+let lower = v(vin) + (v(top) - v(vin)) * (v(top) lt v(vin))
+let vgsw = v(xdut.gate) - lower
+let half = v(vdda)[0] / 2
+let instant = vector(15)
+let found = 0
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=1430n
+meas tran tgate when vgsw=0.3 fall=1 td=1430n
+if tsample > 1430e-9
+  if tgate > tsample
+    let instant[0] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=1680n
+meas tran tgate when vgsw=0.3 fall=1 td=1680n
+if tsample > 1680e-9
+  if tgate > tsample
+    let instant[1] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=1930n
+meas tran tgate when vgsw=0.3 fall=1 td=1930n
+if tsample > 1930e-9
+  if tgate > tsample
+    let instant[2] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=2180n
+meas tran tgate when vgsw=0.3 fall=1 td=2180n
+if tsample > 2180e-9
+  if tgate > tsample
+    let instant[3] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=2430n
+meas tran tgate when vgsw=0.3 fall=1 td=2430n
+if tsample > 2430e-9
+  if tgate > tsample
+    let instant[4] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=2680n
+meas tran tgate when vgsw=0.3 fall=1 td=2680n
+if tsample > 2680e-9
+  if tgate > tsample
+    let instant[5] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=2930n
+meas tran tgate when vgsw=0.3 fall=1 td=2930n
+if tsample > 2930e-9
+  if tgate > tsample
+    let instant[6] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=3180n
+meas tran tgate when vgsw=0.3 fall=1 td=3180n
+if tsample > 3180e-9
+  if tgate > tsample
+    let instant[7] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=3430n
+meas tran tgate when vgsw=0.3 fall=1 td=3430n
+if tsample > 3430e-9
+  if tgate > tsample
+    let instant[8] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=3680n
+meas tran tgate when vgsw=0.3 fall=1 td=3680n
+if tsample > 3680e-9
+  if tgate > tsample
+    let instant[9] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=3930n
+meas tran tgate when vgsw=0.3 fall=1 td=3930n
+if tsample > 3930e-9
+  if tgate > tsample
+    let instant[10] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=4180n
+meas tran tgate when vgsw=0.3 fall=1 td=4180n
+if tsample > 4180e-9
+  if tgate > tsample
+    let instant[11] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=4430n
+meas tran tgate when vgsw=0.3 fall=1 td=4430n
+if tsample > 4430e-9
+  if tgate > tsample
+    let instant[12] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=4680n
+meas tran tgate when vgsw=0.3 fall=1 td=4680n
+if tsample > 4680e-9
+  if tgate > tsample
+    let instant[13] = tgate - tsample
+    let found = found + 1
+  end
+end
+let tsample = 0
+let tgate = 0
+meas tran tsample when v(sample)=$&half fall=1 td=4930n
+meas tran tgate when vgsw=0.3 fall=1 td=4930n
+if tsample > 4930e-9
+  if tgate > tsample
+    let instant[14] = tgate - tsample
+    let found = found + 1
+  end
+end
+let aperture_ps = (vecmax(instant) - vecmin(instant)) * 1e12
+
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "droop_lsb = $&droop_lsb"
 echo "vmax_dev_v = $&vmax_dev_v"
 echo "ioff_na = $&ioff_na"
+if found eq 15
+  echo "aperture_ps = $&aperture_ps"
+else
+  echo "aperture edges found: $&found of 15"
+end
 .endc
 
 .end

@@ -36,6 +36,7 @@ VCM = 0.8
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
+DRIVER = "sky130_fd_sc_hd__inv_1"
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                      r"Timestep too small|Unable to open input file|^Undefined parameter|"
@@ -275,10 +276,16 @@ def deck(header, netlist, cells):
         controls[positive] = [(time, level(state, capacitor)) for time, state in changes]
         controls[negative] = [(time, 1 - level(state, capacitor)) for time, state in changes]
 
-    lines.append("* logic through kit buffers")
+    # The DAC bits go through one kit inverter each, as in the channel, so the
+    # sources carry the complement.
+    lines.append("* logic through kit cells")
     for name, events in controls.items():
-        lines.append(f"V{name}L {name}_L 0 {pwl(events, 'vddd')}")
-        lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {BUFFER}")
+        if name.startswith(("DP", "DN", "TERM")):
+            lines.append(f"V{name}L {name}_L 0 {pwl([(time, 1 - value) for time, value in events], 'vddd')}")
+            lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {DRIVER}")
+        else:
+            lines.append(f"V{name}L {name}_L 0 {pwl(events, 'vddd')}")
+            lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {BUFFER}")
     lines.append("")
 
     lines += ["* probes", f".tran {MAX_STEP_NS}n {stop:.4f}n",
@@ -389,7 +396,7 @@ def simulate(header, netlist, folder):
     if not root:
         raise ArrayError("PDK_ROOT is not set, so the kit buffers can't be read")
     cells = folder / "arrays_kit.spice"
-    cells.write_text(kit_cells([BUFFER], Path(root, KIT_CELLS)))
+    cells.write_text(kit_cells([BUFFER, DRIVER], Path(root, KIT_CELLS)))
 
     text, names = deck(Path(header).resolve(), Path(netlist).resolve(), cells.resolve())
     path = folder / "arrays.sp"

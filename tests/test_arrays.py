@@ -165,8 +165,11 @@ def test_deck_drives_both_sides_complementary():
     assert "Xdacp TOPP LSBP DP11" in text and "Xdacn TOPN LSBN DN11" in text
     positive = next(line for line in text.split("\n") if line.startswith("VDP5L"))
     negative = next(line for line in text.split("\n") if line.startswith("VDN5L"))
-    assert positive.split("PWL(")[1].split()[1] == "{vddd}"
-    assert negative.split("PWL(")[1].split()[1] == "0"
+    # Bit 5 is set on P in the sampling code; the kit inverter restores the
+    # complement that its source carries.
+    assert positive.split("PWL(")[1].split()[1] == "0"
+    assert negative.split("PWL(")[1].split()[1] == "{vddd}"
+    assert "XBDP5 DP5_L VSSD VSSD VDDD VDDD DP5 sky130_fd_sc_hd__inv_1" in text
     assert "fast0p" in names and "allbr" in names
 
 

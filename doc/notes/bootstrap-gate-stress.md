@@ -14,4 +14,12 @@ XMOFC became a 2 µm nfet_01v8_lvt and the KICK pull-down a 1 µm-long device, s
 
 ## 4. Open
 
-The bench still reads 2.27 V at fast_hot, 2.20 V at slow_cold and 2.11 V at typical. What remains is edge overshoot of 0.1 to 0.3 V beyond the rails on logic and floating nodes, with XMPR1/XMPR2 (RELEASE stack), XMPGU (PGATE against VBOOST) and XMPG1 (ON against BOTTOM) the largest, plus the cascode at its limit. Any overshoot past the rail fails a 1.98 V rule at a 1.98 V supply. Either the edges must be slowed or clamped where the overshoot is made, or the rule must say how long a voltage must last before it counts.
+The first cut still read 2.27 V at fast_hot, 2.20 V at slow_cold and 2.11 V at typical. Part of that was ringing of the trapezoidal integration, and part was real edge overshoot. The bench now integrates with Gear, the floating nodes of the RELEASE and NAND stacks are gone, and the cascode is 8 µm wide (see the notes on edge overshoot and on the sampling instant). From the schematic, benches/bootstrap.sp now reads the figures in the table below.
+
+| Corner | `vmax_dev_v` | Largest device |
+|---|---|---|
+| fast_hot | 2.11 V | XMCL, RELEASE against BOTTOM |
+| typical | 1.94 V | |
+| slow_cold | 1.91 V | |
+
+At fast_hot the supply equals the 1.98 V limit, so any excursion past a rail fails. The remaining cases are BOTTOM dipping to -0.17 V at turn-off and to -0.10 V at turn-on (XMCL, XMPG1, XMPGU, up to 2.11 V), edge overshoot of 0.03 to 0.05 V on RELEASE and ON (XMPR, XMNR, XMNON), and the SAMPLE pin itself, which the kit buffer of the bench drives to 2.015 V. The last one sets a floor of 2.015 V on XMNA2 whatever the block does, unless the pin is filtered by a series poly resistor or the rule allows for the driver.
