@@ -42,7 +42,8 @@ test:
 # ---- whole channel at one corner, with its spectrum
 sim: deps cosim
 	signoff sim $(CONFIG) sine --corner $(CORNER)
-	$(PYTHON) tools/plot_spectrum.py build/signoff/dewsar.sim.sine/spec/sine/$(CORNER)/codes.txt doc/plots/spectrum_$(CORNER).png
+	$(PYTHON) tools/plot_spectrum.py build/signoff/dewsar.sim.sine/spec/sine/$(CORNER)/codes.txt doc/plots/spectrum_$(CORNER).png \
+		"Sine bench at $(CORNER), schematic"
 
 # ---- design-review runs outside the rows (results in doc/design_review.rst)
 review: cosim

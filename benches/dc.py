@@ -36,24 +36,28 @@ def main():
         "Vmode mode 0 0",
     ])
     run = channel.Transient(folder / "channel", "dc", channel.deck(environment, "Dewsar DC levels", stimulus, stop))
-    weights = arrays.simulate(environment.header, environment.netlist, folder / "arrays")
+    steps = channel.bit_weights(arrays.simulate(environment.header, environment.netlist, folder / "arrays"))
     run.wait()
 
     # ---- one code a level, from the last word that sampled it
     codes = {}
     for time, direction, word in run.words():
         level, _ = channel.sampled_level(schedule, time, 0, direction)
-        codes[level] = measure.decode([word], channel.bit_weights(weights))[0]
+        codes[level] = measure.decode([word], steps)[0]
     missing = [level for level in LEVELS if float(level) not in codes]
     if missing:
         raise channel.SimulationError(f"no word converted the levels {missing}")
     values = [codes[float(level)] for level in LEVELS]
-    error, slope, offset = measure.fit_error(LEVELS, values)
+    error, slope, intercept = measure.fit_error(LEVELS, values)
+
+    # A zero input balances the arrays at the sampling code, so the offset is
+    # taken against that code's weight and not against mid-scale.
+    zero = sum(steps[11 - bit] for bit in (11, 7, 5)) / (measure.LSB_V * 1e3)
     for level, value in zip(LEVELS, values):
         print(f"code_{'m' if level < 0 else 'p'}{abs(level) * 1000:04.0f}mv = {value:.2f}")
     print(f"max_fit_error_lsb = {error:.3f}")
     print(f"gain_lsb_per_v = {slope:.3f}")
-    print(f"offset_lsb = {offset - 512:.3f}")
+    print(f"offset_lsb = {intercept - zero:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* Dewsar power-down current, clock running and stopped
+Dewsar power-down current, clock running and stopped
 * ------------------------------------------------------------------------------
 * powerdown.sp : analog and reference current with EN low
 * ------------------------------------------------------------------------------

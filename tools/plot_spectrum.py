@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def main(source, target):
+def main(source, target, title):
     codes = np.loadtxt(source)
     if codes.ndim != 1 or codes.size < 8 or not np.all(np.isfinite(codes)):
         sys.exit(f"{source}: not a record of codes")
@@ -29,13 +29,13 @@ def main(source, target):
     axes.set_ylabel("power (dB below the tone)")
     axes.set_ylim(-110, 5)
     axes.grid(True, linewidth=0.3)
-    axes.set_title(f"{Path(source).parent.name}: {count}-point coherent record", fontsize=9)
+    axes.set_title(f"{title}, {count}-point coherent record", fontsize=9)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_spectrum.py CODES.txt OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_spectrum.py CODES.txt OUT.png TITLE")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])
