@@ -13,7 +13,7 @@ all: cosim
 
 # ---- packages the project imports
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest matplotlib
 
 # ---- controller for d_cosim
 # vlnggen names its library after the first .v file and writes outputs.h in

@@ -109,4 +109,101 @@ The table below holds the failing case, the severity, the fix and the test.
 2. Results of the review runs
 =============================
 
-RESULTS
+The review runs are ``make review`` (arrays, bootstrap and vcmstart benches
+through ``signoff sim``) and the rows of ``signoff run``, both on commit
+d7c6b1d and on the schematic. The table below gives each finding's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 14 14 14 10
+
+   * - Finding
+     - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - R1
+     - SNDR of an ideal channel, exact weights, -1 dBFS, 64 and 4096 points
+     - 62 to 66 dB
+     -
+     -
+     - pytest
+   * - R2
+     - VCM at the end of the first sampling after EN, from 0 V
+     - 0.788 V
+     - 0.773 V
+     - 0.797 V
+     - wakeup
+   * - R2
+     - Lowest LSB-node voltage after EN
+     - -3 mV
+     - -2 mV
+     - -4 mV
+     - wakeup
+   * - R2
+     - Start-up charge from VREFP, hold-divider current
+     - 6.1 pC, 1.49 uA
+     - 5.9 pC, 1.39 uA
+     - 6.5 pC, 1.63 uA
+     - vcmstart
+   * - R4
+     - Largest DAC error at the twelve strobes of one direct conversion
+     - 0.0004 LSB
+     - 0.0002 LSB
+     - 0.0004 LSB
+     - arrays
+   * - R4
+     - Top-node extremes in multi-bit steps, held inputs of -1.2 and +1.2 V
+     - 0.008 to 1.875 V
+     - 0.020 to 1.812 V
+     - -0.051 to 1.834 V
+     - arrays
+   * - R5
+     - Differential step of bit 11 and of bit 0, with sign
+     - -1398.3 / -2.174 mV
+     - -1392.7 / -2.296 mV
+     - -1403.6 / -2.053 mV
+     - arrays
+   * - R6
+     - Ron over 0 to 1.6 V
+     -
+     - 250 Ohm
+     -
+     - bootstrap
+   * - R6
+     - Droop over one calibration frame
+     -
+     -
+     - 0.069 LSB
+     - bootstrap
+   * - R6
+     - Largest abs(Vgs), abs(Vgd), abs(Vds)
+     -
+     - 1.91 V
+     - 2.11 V (open)
+     - bootstrap
+   * - R7
+     - VDDA plus VREFP with EN low, clock running and stopped
+     -
+     -
+     - 0.211 and 0.211 uA
+     - powerdown
+   * - R8
+     - eta of the P and N arrays
+     - 0.983
+     - 0.985
+     - 0.981
+     - arrays
+   * - R9
+     - CPU of the sine transient per simulated clock (576 s for 66.5 us)
+     - 536 ms
+     -
+     -
+     - sine
+
+Every step of bit 0 to bit 11 is negative and in order at every corner, as a
+logic 1 lowers the P-side top node. The bootstrap's device voltages stay above
+the 1.98 V rule at fast_hot, and ``signoff/pending`` lists them with the
+cause. The VCM start-up charge is above the plan's 5 pC budget, since the
+LSB nodes are 1.49 pF each (see the note on VCM and the real arrays).

@@ -23,7 +23,42 @@ Every controller output reaches its analog block through a transistor-level sky1
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from the schematic (no block is drawn yet), with the controller acting in d_cosim wherever the whole channel runs. The row figures were made by `signoff run signoff/dewsar.toml` on commit d7c6b1d; the others name their own run. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with two fractional bits.
+
+The table below holds the specification's rows.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 63.8 dB | | | sine |
+| supply_current: VDDA at 1 MS/s, normal mode | <= 150 uA | 2.00 uA | | | sine |
+| conversion_corners: direct minus reverse, 5 held levels | <= 2 LSB | 0.50 LSB | 0.50 LSB | 0.75 LSB | calpair |
+| dc_linearity: 8 levels, distance from the best-fit line | <= 3 LSB | 0.375 LSB | 0.396 LSB | 0.50 LSB | dc |
+| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0.375 LSB | 0 LSB | wakeup |
+| comparator_speed: 0.4 mV, strobe to decision | <= 5 ns | | 2.03 ns | | comparator |
+| comparator_noise: input-referred, estimate from .noise | <= 0.6 mV | 0.271 mV | 0.220 mV | 0.327 mV | cmpnoise |
+| power_down_current: VDDA plus VREFP, EN low | <= 2 uA | | | 0.211 uA | powerdown |
+| model_agreement, sndr, offset, sfdr | | not built | | | model |
+| logic_bench, logic_reset, flow rows, logic_power | | not built | | | logic, flow |
+
+comparator_speed is specified on the extracted core. It is met here on the schematic only, and the layout is open. The rows of the model and of the logic flow are listed as open in `signoff/pending`.
+
+The same run gave these further figures.
+
+| Figure | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| SFDR of the sine record | 72.9 dB | | | sine |
+| VREFP current at 1 MS/s | 9.76 uA | | | sine |
+| Gain from the 8 DC levels | 319.8 LSB/V | 319.9 LSB/V | 319.9 LSB/V | dc |
+| First word after EN rises | 1.083 us | 1.083 us | 1.083 us | wakeup |
+| VCM at the end of the first sampling, from 0 V | 0.788 V | 0.773 V | 0.797 V | wakeup |
+| Lowest LSB-node voltage after EN | -3 mV | -2 mV | -4 mV | wakeup |
+| CPU of the channel transient per simulated clock | 536 ms | | | sine |
+
+The converted range is plus or minus eta times 1.6 V, with eta from the array simulation (`make review`): 0.983 at typical, 0.985 at slow_cold and 0.981 at fast_hot, so at least plus or minus 1.57 V, a gain error of -1.9 % at most. LSB and dBFS refer to the specification's plus or minus 1.6 V.
+
+![Spectrum of the sine record at typical](doc/plots/spectrum_typical.png)
+
+The spectrum is that of the sine record in the same signoff run (typical, schematic): 63.8 dB SNDR, and no spur above -72.9 dBc. `make sim` draws it again from a fresh run.
 
 ## 3. Using it
 

@@ -95,12 +95,9 @@ The worst remaining excursion is TOPP at fast_hot for the -1.2 V input,
 short NMOS of C10 falls in 1.38 ns while the PMOS of C11 rises in 1.61 ns, so
 the balance set at slow_cold is off by about 15 % at the fast corner.
 
-The channel drives the bits through kit inv_1 cells, while the array
-simulation drives them through buf_2. The same deck with inv_1 on the bits
-(scratch runs) gave the figures below, inside the targets but with only
-58 mV left above the top nodes at slow_cold. The likely cause is the skew
-of the inv_1 edges between the 3.8 um gate of the C11 driver and the small
-gates of the other drivers, which was not separated further.
+The array simulation now drives the bits through kit inv_1 cells, as the
+channel does. Run by signoff (`make review`, schematic) it gives the figures
+below, inside the targets, with 58 mV left above the top nodes at slow_cold.
 
 | Figure    | slow_cold | typical | fast_hot |
 |-----------|-----------|---------|----------|
@@ -108,3 +105,7 @@ gates of the other drivers, which was not separated further.
 | top_max_v | 1.812     | 1.875   | 1.834    |
 | lsb_min_v | -0.086    | -0.072  | -0.067   |
 | lsb_max_v | 1.677     | 1.677   | 1.671    |
+
+In the whole channel (`signoff run`, schematic) the calpair bench now reads
+0.50, 0.50 and 0.75 LSB of direct-minus-reverse difference at typical,
+slow_cold and fast_hot, against 15.25 LSB at typical before the fix.
