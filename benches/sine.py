@@ -17,26 +17,23 @@ POINTS = 64
 SKIPPED = 2
 FREQUENCY = 31 / POINTS * RATE
 AMPLITUDE = 1.6 * 10 ** (-1 / 20) / 2
-ENABLE_AT = 50e-9
 
 
 def main():
     environment = channel.Environment.from_signoff()
     folder = environment.folder
     signal_bin = measure.coherent_bin(FREQUENCY, RATE, POINTS)
-    stop = ENABLE_AT + 1.2e-6 + (POINTS + SKIPPED) / RATE
+    stop = channel.ENABLE_AT + 1.2e-6 + (POINTS + SKIPPED) / RATE
 
     # ---- whole channel first, array beside it
     stimulus = "\n".join([
-        channel.clock_source(),
+        channel.pins(mode=0),
         f"Vinp vinp_src 0 sin(0.8 {AMPLITUDE:.6f} {FREQUENCY:.6g} 0 0 20)",
         "Rinp vinp_src vinp 50",
         f"Vinn vinn_src 0 sin(0.8 {-AMPLITUDE:.6f} {FREQUENCY:.6g} 0 0 20)",
         "Rinn vinn_src vinn 50",
-        f"Ven en 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 1e-9:.6g} {{vddd}})",
-        "Vmode mode 0 0",
     ])
-    window = f"from={ENABLE_AT + 3e-6:.6g} to={stop:.6g}"
+    window = f"from={channel.ENABLE_AT + 3e-6:.6g} to={stop:.6g}"
     measures = "\n".join([
         f".meas tran iavdd avg i(vdda) {window}",
         f".meas tran iref avg i(vrefp) {window}",
@@ -67,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (channel.SimulationError, measure.MeasureError, arrays.ArrayError) as error:
-        print(f"sine: {error}", file=sys.stderr)
-        sys.exit(1)
+    channel.run_bench("sine", main)

@@ -24,12 +24,7 @@ def main():
     folder = environment.folder
 
     # ---- power-down start: every held node at 0 V
-    stimulus = "\n".join([
-        channel.clock_source(),
-        channel.dc_inputs([(0, LEVEL)]),
-        f"Ven en 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 1e-9:.6g} {{vddd}})",
-        "Vmode mode 0 0",
-    ])
+    stimulus = channel.pins(mode=0, enable_at=ENABLE_AT) + "\n" + channel.dc_inputs([(0, LEVEL)])
     # A long power-down leaves VCM, and the top and LSB nodes tied to it, at
     # 0 V. A kit NMOS of the bench pulls VCM down until 150 ns, before EN.
     initial = "\n".join([
@@ -75,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (channel.SimulationError, measure.MeasureError, arrays.ArrayError) as error:
-        print(f"wakeup: {error}", file=sys.stderr)
-        sys.exit(1)
+    channel.run_bench("wakeup", main)

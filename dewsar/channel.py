@@ -7,6 +7,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -217,3 +218,49 @@ def bit_weights(figures):
     if not (all(step < 0 for step in steps) or all(step > 0 for step in steps)):
         raise SimulationError(f"the bit steps have mixed signs: {steps}")
     return [abs(step) for step in steps]
+
+
+# -----------------------------------------------------------------------------
+# Bench scaffolding
+# -----------------------------------------------------------------------------
+
+FIRST_FRAME = 0.25e-6
+ENABLE_AT = 50e-9
+SETTLE = 20e-9
+
+
+def pins(mode, enable_at=ENABLE_AT):
+    """Clock, EN rising once, and MODE held."""
+    return "\n".join([
+        clock_source(),
+        f"Ven en 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 1e-9:.6g} {{vddd}})",
+        f"Vmode mode 0 {'{vddd}' if mode else '0'}",
+    ])
+
+
+def level_schedule(levels, frame, warm_up):
+    """One level a frame after the warm-up frames, and the stop time.
+
+    Levels change 20 ns before a sampling starts, in the reset, and never
+    while a sample is held, since an input step couples through the off
+    sampling switch into the held top node.
+    """
+    schedule = [(0, float(levels[0]))]
+    for index, level in enumerate(levels[1:], start=1):
+        schedule.append((FIRST_FRAME + (warm_up + index) * frame - SETTLE, float(level)))
+    return schedule, FIRST_FRAME + (warm_up + len(levels)) * frame + 0.2e-6
+
+
+def level_name(level):
+    """A figure name for a differential level in volts: m1200mv, p0150mv."""
+    return f"{'m' if level < 0 else 'p'}{abs(level) * 1000:04.0f}mv"
+
+
+def run_bench(name, main):
+    """Runs a bench's main; a failed simulation or measure exits non-zero."""
+    from . import arrays
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, arrays.ArrayError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

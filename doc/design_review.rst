@@ -196,8 +196,9 @@ d7c6b1d and on the schematic. The table below gives each finding's figures.
      - 0.981
      - arrays
    * - R9
-     - CPU of the sine transient per simulated clock (576 s for 66.5 us)
-     - 536 ms
+     - CPU of the sine transient per simulated clock; 698 s for 66.5 us in
+       a CI run of 14 min 44 s on 8 cores (fresh clone of 6836d98)
+     - 649 ms
      -
      -
      - sine

@@ -201,3 +201,31 @@ def test_bit_weights_keep_order_and_refuse_a_broken_bit():
     del figures["w3"]
     with pytest.raises(channel.SimulationError):
         channel.bit_weights(figures)
+
+
+# ---- bench scaffolding
+
+def test_level_schedule_changes_before_each_sampling():
+    from dewsar import channel
+    schedule, stop = channel.level_schedule([-1.0, 0.5, 1.0], 2e-6, 1)
+    assert schedule[0] == (0, -1.0)
+    assert schedule[1][0] == pytest.approx(0.25e-6 + 2 * 2e-6 - 20e-9)
+    assert schedule[2] == (pytest.approx(0.25e-6 + 3 * 2e-6 - 20e-9), 1.0)
+    assert stop == pytest.approx(0.25e-6 + 4 * 2e-6 + 0.2e-6)
+
+
+def test_level_names_keep_the_sign():
+    from dewsar import channel
+    assert channel.level_name(-1.2) == "m1200mv"
+    assert channel.level_name(0.15) == "p0150mv"
+
+
+def test_a_failing_bench_exits_non_zero():
+    from dewsar import channel
+
+    def broken():
+        raise channel.SimulationError("no words")
+
+    with pytest.raises(SystemExit) as stop:
+        channel.run_bench("test", broken)
+    assert stop.value.code == 1

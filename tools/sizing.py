@@ -24,8 +24,15 @@ CORNERS = {
     "ss": {"temp": -40, "vdd": 1.62},
     "ff": {"temp": 85, "vdd": 1.98},
 }
-DEVICES    = ("nfet_01v8", "pfet_01v8")
 LENGTHS    = (0.15, 0.3, 0.5, 1.0)
+# The low-threshold PMOS has no model below 0.35 um.
+DEVICES    = {
+    "nfet_01v8":     LENGTHS,
+    "pfet_01v8":     LENGTHS,
+    "nfet_01v8_lvt": LENGTHS,
+    "pfet_01v8_lvt": (0.35, 0.5, 1.0),
+    "pfet_01v8_hvt": LENGTHS,
+}
 WIDTH      = 2.0
 VGS_STEP   = 0.02
 INV_WN     = (0.42, 1.0, 2.0, 4.0)
@@ -69,9 +76,9 @@ def deck(corner, data_file):
 
     # Both devices see +vgs and +vds: the PMOS sits with source and bulk at 0 and everything else negative.
     lines += [f"vgs gn 0 0", "egp gp 0 gn 0 -1", f"vdn dn 0 {vdd / 2}", f"vdp dp 0 {-vdd / 2}"]
-    for device in DEVICES:
+    for device, lengths in DEVICES.items():
         gate, drain = ("gn", "dn") if device.startswith("n") else ("gp", "dp")
-        for length in LENGTHS:
+        for length in lengths:
             lines.append(f"{instance(device, length)} {drain} {gate} 0 0 sky130_fd_pr__{device} "
                          f"w={WIDTH} l={length} {junctions(WIDTH)}")
 
@@ -85,7 +92,7 @@ def deck(corner, data_file):
             lines.append(f"xmp{name} o{name} in vsup vsup sky130_fd_pr__pfet_01v8 w={2 * wn} l=0.15 {junctions(2 * wn)}")
             lines.append(f"cl{name} o{name} 0 {load:g}")
 
-    probes = [probe(device, length, quantity) for device in DEVICES for length in LENGTHS for quantity in OUTPUTS]
+    probes = [probe(device, length, quantity) for device, lengths in DEVICES.items() for length in lengths for quantity in OUTPUTS]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes), f"dc vgs 0 {vdd + 1e-6:.6f} {VGS_STEP}", f"wrdata {data_file} " + " ".join(probes),
               "save in " + " ".join(f"o{inverter_name(wn, load)}" for wn in INV_WN for load in INV_LOADS),
@@ -191,13 +198,13 @@ def run_corner(corner, folder):
 
 def tables(corner, sweep_text, log):
     vdd = CORNERS[corner]["vdd"]
-    probes = [probe(device, length, quantity) for device in DEVICES for length in LENGTHS for quantity in OUTPUTS]
+    probes = [probe(device, length, quantity) for device, lengths in DEVICES.items() for length in lengths for quantity in OUTPUTS]
     sweep = parse_wrdata(sweep_text, probes)
     vgs = next(iter(sweep.values()))
     result = {}
-    for device in DEVICES:
+    for device, lengths in DEVICES.items():
         rows = []
-        for length in LENGTHS:
+        for length in lengths:
             vectors = [sweep[probe(device, length, quantity)] for quantity in OUTPUTS]
             for row in gmid_rows(vgs, *vectors, WIDTH):
                 rows.append((length, WIDTH, row[0], vdd / 2, *row[1:]))

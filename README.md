@@ -23,7 +23,7 @@ Every controller output reaches its analog block through a transistor-level sky1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the controller acting in d_cosim wherever the whole channel runs. The row figures were made by `signoff run signoff/dewsar.toml` on commit d7c6b1d; the others name their own run. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with two fractional bits.
+Every figure below comes from the schematic (no block is drawn yet), with the controller acting in d_cosim wherever the whole channel runs. The row figures were made by `signoff run signoff/dewsar.toml` on commit d7c6b1d and again, identical, by `.ci/run` in a fresh clone of commit 6836d98; the others name their own run. No circuit changed after 6836d98. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with two fractional bits.
 
 The table below holds the specification's rows.
 
@@ -49,10 +49,11 @@ The same run gave these further figures.
 | SFDR of the sine record | 72.9 dB | | | sine |
 | VREFP current at 1 MS/s | 9.76 uA | | | sine |
 | Gain from the 8 DC levels | 319.8 LSB/V | 319.9 LSB/V | 319.9 LSB/V | dc |
+| Offset from the 8 DC levels, against the sampling code (6836d98) | -0.27 LSB | -0.36 LSB | -0.23 LSB | dc |
 | First word after EN rises | 1.083 us | 1.083 us | 1.083 us | wakeup |
 | VCM at the end of the first sampling, from 0 V | 0.788 V | 0.773 V | 0.797 V | wakeup |
 | Lowest LSB-node voltage after EN | -3 mV | -2 mV | -4 mV | wakeup |
-| CPU of the channel transient per simulated clock | 536 ms | | | sine |
+| CPU of the channel transient per simulated clock (6836d98, in CI) | 649 ms | | | sine |
 
 The converted range is plus or minus eta times 1.6 V, with eta from the array simulation (`make review`): 0.983 at typical, 0.985 at slow_cold and 0.981 at fast_hot, so at least plus or minus 1.57 V, a gain error of -1.9 % at most. LSB and dBFS refer to the specification's plus or minus 1.6 V.
 
