@@ -166,12 +166,13 @@ module sar_ctrl (
     // Outputs
     // ---------------------------------------------------------------------------
 
-    // The gate enable changes only on falling edges, while clk is low, so the
-    // strobe has no glitch.
     // In power-down the top nodes are tied to VCM. They are let go as soon as
     // ENA rises, so that the start-up string charges only the LSB nodes
     // before the first sampling.
     assign rsttop   = reset_top | ~ena;
+
+    // The gate enable changes only on falling edges, while clk is low, so the
+    // strobe has no glitch.
     assign cmpclk   = clk & cmp_enable;
     assign vcmstart = ena & ~first_done;
     assign dacp     = dac;
