@@ -115,7 +115,7 @@ def test_decode_rejects_bad_words_and_weights():
 # ---- VCD words
 
 def test_words_from_a_dump():
-    found = measure.words(vcd.read((CASES / "two_words.vcd").read_text()))
+    found = measure.words(vcd.read((CASES / "two_words_vcd.txt").read_text()))
     assert [round(time * 1e9) for time, _, _ in found] == [1000, 2000]
     assert [direction for _, direction, _ in found] == [0, 1]
     assert found[0][2] == [1] + [0] * 10 + [1]
@@ -123,7 +123,7 @@ def test_words_from_a_dump():
 
 
 def test_words_need_every_output():
-    changes = vcd.read((CASES / "two_words.vcd").read_text())
+    changes = vcd.read((CASES / "two_words_vcd.txt").read_text())
     del changes["dout3"]
     with pytest.raises(measure.MeasureError):
         measure.words(changes)
@@ -132,7 +132,7 @@ def test_words_need_every_output():
 def test_garbled_dump_fails():
     with pytest.raises(vcd.VcdError):
         vcd.read("not a dump")
-    text = (CASES / "two_words.vcd").read_text().replace("#2000000", "#2x00")
+    text = (CASES / "two_words_vcd.txt").read_text().replace("#2000000", "#2x00")
     with pytest.raises(vcd.VcdError):
         vcd.read(text)
 

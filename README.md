@@ -97,4 +97,4 @@ The project needs these tools on the machine:
 
 ## 5. Open items
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it on each run.
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it on each run. The verdict of `signoff run` is therefore SIGNOFF OPEN, not a sign-off: the model, the logic bench and flow, the drawn core, the planted faults and the mismatch runs are still to come, and the bootstrap's device voltages at fast_hot and the VCM start-up charge miss their plan targets.
