@@ -54,8 +54,8 @@ XMCL  BOTTOM  RELEASE VSSA   VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * Boosted gate
 * ------------------------------------------------------------------------------
 
-XMTOP GATE    PGATE  BOOST   BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ first guess, Ron settles in the Ron run
-XMBIN BOTTOM  GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ first guess, Ron settles in the Ron run
+XMTOP GATE    PGATE  BOOST   BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ not swept; Ron 250 ohm at slow_cold was measured with this size (bootstrap bench)
+XMBIN BOTTOM  GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ not swept; ties the boost capacitor's bottom to VIN while on, Ron and aperture measured with this size (bootstrap bench)
 XMPG1 PGATE   ON     BOTTOM  VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turn-on kick, twice XMPGU
 XMPG2 PGATE   GATE   BOTTOM  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds PGATE on BOTTOM at high VIN
 * Once GATE falls a threshold below BOOST, XMPGP lifts PGATE to BOOST and
@@ -69,7 +69,7 @@ XMOFC GATE    VDDA   KICK    VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32
 * Switch
 * ------------------------------------------------------------------------------
 
-XMSW  TOP     GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 217 ohm at slow_cold, 0.07 LSB droop at fast_hot
+XMSW  TOP     GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 250 ohm at slow_cold, 0.069 LSB droop at fast_hot (bootstrap bench)
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

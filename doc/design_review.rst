@@ -100,9 +100,9 @@ The table below holds the failing case, the severity, the fix and the test.
        30-minute CI.
      - low
      - The channel transient starts first and the array simulation runs
-       beside it. The channel runs at ngspice's default tolerance with
-       buf_1 drivers on the DAC bits (see the note on the channel
-       transient's tolerance).
+       beside it. The channel runs at ngspice's default tolerance and
+       xtrtol of 7, with kit inverters (inv_1) on the DAC bits (see the
+       note on the channel transient's tolerance).
      - The sine bench prints ``cpu_ms_per_clock`` and ``cpu_s`` of the
        channel transient.
 

@@ -19,3 +19,6 @@ The PMOS grows with the capacitor only where it must: 1.5 um for C11 and C5,
 0.9 um for C10 and C4, 0.55 um for C9 and C3. Every other device stays at
 0.42 um. The array simulation at slow_cold with the real bootstrap, reset and
 comparator blocks then gives a worst strobe error of 0.011 LSB.
+
+These drivers were later replaced by the balanced ones of the note on the
+transition glitch, which settle to 0.0005 LSB at slow_cold (schematic).

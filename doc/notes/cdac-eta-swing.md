@@ -1,7 +1,7 @@
 # Eta differed between the two sides
 
 ## What failed
-The first array simulation at fast_hot (scratch stand-ins for the
+The first array simulation at fast_hot (schematic, scratch stand-ins for the
 neighbouring blocks) gave eta_p = 0.9796 and eta_n = 0.9841, and at slow_cold
 with the real neighbours the P top node reached -0.27 V during the eta swing.
 

@@ -3,7 +3,8 @@
 ## What failed
 The LSB node of each array carries 1.49 pF (1437.6 fF of LSB capacitors and
 C0A, 43.8 fF of CB, 8 fF of estimated wiring), about 2.5 times the 0.6 pF
-that the start-up of VCM was planned for. The requirement is not met.
+that the start-up of VCM was first sized for (schematic estimate from the
+capacitor values).
 
 ## Cause
 The bridge scale and the top-node capacitance fix the LSB-node capacitance
@@ -25,3 +26,8 @@ at most 23 kOhm if nothing else loads VCM), or the split must move, for
 example bit 5 onto the top node, which nearly halves the LSB section
 (760 units at s = 1/34). The second changes the architecture and needs its
 review.
+
+## Outcome
+The string was taken down to 17 kOhm and RSTTOP now lets the top nodes go
+when ENA rises; see the note on VCM and the real arrays. The split was not
+moved.

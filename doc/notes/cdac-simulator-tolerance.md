@@ -1,7 +1,7 @@
 # Array settling read 0.22 LSB at typical
 
 ## What failed
-The array simulation run by signoff at typical gave a settling error of
+The array simulation run by signoff at typical (schematic) gave a settling error of
 0.22 LSB at the first strobe and bit steps up to 1.3 % off in the LSB section
 (wterm = -2.134 mV against -2.176 mV), while the same deck with the same
 netlist run by hand gave 0.002 LSB.

@@ -1,7 +1,7 @@
 # Channel transient over its CPU budget
 
 ## What failed
-The first whole-channel wake-up transient (6.5 us) took about six minutes of
+The first whole-channel wake-up transient (6.5 us, schematic) took about six minutes of
 CPU at reltol 1e-4, and the first sine record (66.5 us, reltol 1e-3, buf_1
 drivers) had not finished when signoff stopped it after 25 minutes. The
 budget of the sine transient is 15 minutes of CPU (design review R9).

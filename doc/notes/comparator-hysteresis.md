@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first comparator drove the NAND SR latch straight from the StrongArm regeneration nodes. The comparator testbench (benches/comparator.sp) at fast_hot decided strobe 2 wrongly. With INP 0.4 mV above INN, the latch kept OUTP low, so the decision measures found no edge. Typical and slow_cold passed, with 0.86 ns and 2.11 ns.
+The first comparator drove the NAND SR latch straight from the StrongArm regeneration nodes. The comparator testbench (benches/comparator.sp, schematic) at fast_hot decided strobe 2 wrongly. With INP 0.4 mV above INN, the latch kept OUTP low, so the decision measures found no edge. Typical and slow_cold passed, with 0.86 ns and 2.11 ns.
 
 ## 2. Cause
 

@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first sizing (4 um input pair, 4 um tail, 2 um cross-coupled NMOS, no integration capacitors) met the 0.6 mV noise limit but missed the 0.35 mV target. The cmpnoise testbench gave 0.40 mV at typical and 0.50 mV at fast_hot, with integration times of 0.41 ns and 0.17 ns.
+The first sizing (4 um input pair, 4 um tail, 2 um cross-coupled NMOS, no integration capacitors) met the 0.6 mV noise limit but missed the 0.35 mV target. The cmpnoise testbench (schematic) gave 0.40 mV at typical and 0.50 mV at fast_hot, with integration times of 0.41 ns and 0.17 ns.
 
 ## 2. Cause
 

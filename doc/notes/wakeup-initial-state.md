@@ -1,7 +1,7 @@
 # Wake-up bench started from a state that no chip reaches
 
 ## What failed
-The first wakeup run at typical printed the lowest LSB-node voltage as
+The first wakeup run at typical (schematic) printed the lowest LSB-node voltage as
 -0.36 V, reached before EN rose, while the controller was meant to be in
 power-down with every held node at VCM = 0 V.
 
