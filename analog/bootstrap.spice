@@ -78,6 +78,5 @@ XMSW  TOP     GATE   VIN     VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=
 CWG   GATE    VSSA 4f    $ gate wiring, estimated
 CWB   BOOST   VSSA 4f    $ boosted-node wiring, estimated
 CWBB  BOTTOM  VSSA 6f    $ MIM met3 plate to substrate, about 2 %, estimated
-CWT   TOP     VSSA 2f    $ switch to array wiring, estimated
 
 .ends bootstrap

@@ -20,6 +20,16 @@ Xdacn    TOPN LSBN DN11 DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 TERMN VREFP
 Xcmp     TOPP TOPN CMPCLK OUTP OUTN VDDA VSSA comparator
 Xrst     TOPP TOPN LSBP LSBN RSTTOP HOLDLSB ENA VCMSTART VCM VREFP VREFN VDDA VSSA tp_reset
 
+* ---- joins between blocks
+* The channel level is not drawn, so these routes keep their estimates here
+* whether or not the blocks they join are drawn.
+Cwtopp   TOPP VSSA 4f    $ bootstrap, reset switches and comparator to the array, estimated
+Cwtopn   TOPN VSSA 4f
+Cwlsbp   LSBP VSSA 2f    $ reset switch to the LSB section, estimated
+Cwlsbn   LSBN VSSA 2f
+Cwoutp   OUTP VSSA 3f    $ comparator to the decision buffers, estimated
+Cwoutn   OUTN VSSA 3f
+
 * ---- clock pin
 * Only the controller's input bridge loads the clock buffer.
 Xckin    CLKIN VSSD VSSD VDDD VDDD CLK_L sky130_fd_sc_hd__clkbuf_1

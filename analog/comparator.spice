@@ -94,8 +94,5 @@ Cwbufp  bufp   VSSA 1f
 Cwbufn  bufn   VSSA 1f
 Cwsetb  setb   VSSA 1f
 Cwrstb  resetb VSSA 1f
-* wire load estimate, outputs towards the controller's buffers
-Cwoutp  OUTP   VSSA 3f
-Cwoutn  OUTN   VSSA 3f
 
 .ends comparator

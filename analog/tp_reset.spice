@@ -63,9 +63,5 @@ XMHN  HD_LO  ENA      VREFN VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 * ------------------------------------------------------------------------------
 
 CWV   VCM   VSSA 20f    $ VCM routing to four switches, estimated
-CWTP  TOPP  VSSA 2f     $ switch to array wiring, estimated
-CWTN  TOPN  VSSA 2f     $ switch to array wiring, estimated
-CWLP  LSBP  VSSA 2f     $ switch to array wiring, estimated
-CWLN  LSBN  VSSA 2f     $ switch to array wiring, estimated
 
 .ends tp_reset

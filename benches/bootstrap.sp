@@ -58,6 +58,7 @@ Xbe   ena_l 0 0 vddd vddd ena sky130_fd_sc_hd__buf_2
 
 Xdut  vin top sample ena vdda 0 bootstrap
 Xarr  top 0 sky130_fd_pr__cap_mim_m3_1 w=22.76 l=22.76
+Cwtop top 0 4f    $ join to the array and reset switch, as in the channel
 Itest top 0 pwl(
 + 0n 0 1122.5n 0 1123.5n 2e-05 1183.5n 2e-05 1184.5n 0 1372.5n 0
 + 1373.5n 2e-05 1433.5n 2e-05 1434.5n 0 1622.5n 0 1623.5n 2e-05 1683.5n 2e-05

@@ -43,6 +43,12 @@ xbufn outn 0 0 vddd vddd bufn sky130_fd_sc_hd__buf_2
 cbufp bufp 0 5f
 cbufn bufn 0 5f
 
+* joins to the array and the decision buffers, as in the channel
+cwtopp inp  0 4f
+cwtopn inn  0 4f
+cwoutp outp 0 3f
+cwoutn outn 0 3f
+
 * ------------------------------------------------------------------------------
 * Noise copy, frozen in the integration phase
 * ------------------------------------------------------------------------------
@@ -60,6 +66,8 @@ xnbufp noutp 0 0 vddd vddd nbufp sky130_fd_sc_hd__buf_2
 xnbufn noutn 0 0 vddd vddd nbufn sky130_fd_sc_hd__buf_2
 cnbufp nbufp 0 5f
 cnbufn nbufn 0 5f
+cnwoutp noutp 0 3f
+cnwoutn noutn 0 3f
 
 * held integration nodes, their currents read out at 1 kV/A
 vholdp  xnoise.intp 0 {vdd-hold}

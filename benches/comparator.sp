@@ -44,6 +44,12 @@ xbufn outn 0 0 vddd vddd bufn sky130_fd_sc_hd__buf_2
 cbufp bufp 0 5f
 cbufn bufn 0 5f
 
+* joins to the array and the decision buffers, as in the channel
+cwtopp inp  0 4f
+cwtopn inn  0 4f
+cwoutp outp 0 3f
+cwoutn outn 0 3f
+
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------

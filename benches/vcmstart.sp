@@ -71,6 +71,12 @@ Xtn   topn 0 sky130_fd_pr__cap_mim_m3_1 w=26.96 l=26.96
 Xlp   lsbp 0 sky130_fd_pr__cap_mim_m3_1 w=27.14 l=27.14
 Xln   lsbn 0 sky130_fd_pr__cap_mim_m3_1 w=27.14 l=27.14
 
+* joins, as in the channel
+Cwtp  topp 0 4f
+Cwtn  topn 0 4f
+Cwlp  lsbp 0 2f
+Cwln  lsbn 0 2f
+
 .ic v(vcm)=0 v(topp)=0 v(topn)=0 v(lsbp)=0 v(lsbn)=0
 .tran 0.2n 6000n
 

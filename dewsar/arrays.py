@@ -30,6 +30,9 @@ ETA_HOLD_NS = 40
 PROBE_BEFORE_NS = 1.0
 MAX_STEP_NS = 2
 
+# Estimated loads of the routes between blocks, as in the channel netlist
+JOIN_LOADS = {"TOPP": "4f", "TOPN": "4f", "LSBP": "2f", "LSBN": "2f", "OUTP": "3f", "OUTN": "3f"}
+
 SOURCE_OHMS = 50
 REFERENCE_OHMS = 2
 VCM = 0.8
@@ -264,7 +267,9 @@ def deck(header, netlist, cells):
               f"XBOUTP OUTP VSSD VSSD VDDD VDDD OUTP_L {BUFFER}",
               f"XBOUTN OUTN VSSD VSSD VDDD VDDD OUTN_L {BUFFER}",
               "Xdacp TOPP LSBP " + " ".join(f"DP{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMP VREFP VREFN cdac",
-              "Xdacn TOPN LSBN " + " ".join(f"DN{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMN VREFP VREFN cdac", ""]
+              "Xdacn TOPN LSBN " + " ".join(f"DN{bit}" for bit in range(BITS - 1, -1, -1)) + " TERMN VREFP VREFN cdac", "",
+              "* joins between blocks, as in the channel",
+              *(f"CW{node} {node} VSSA {load}" for node, load in JOIN_LOADS.items()), ""]
 
     controls = {"ENA": [(0.0, 1)], "SAMPLE": [(0.0, 0)], "CMPCLK": [(0.0, 0)],
                 "RSTTOP": [], "HOLDLSB": [], "VCMSTART": [(0.0, 1), (RESET_NS + 20, 0)]}
