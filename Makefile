@@ -7,13 +7,13 @@ CONFIG  := signoff/dewsar.toml
 COSIM   := build/cosim
 CORNER  ?= typical
 
-.PHONY: all deps cosim sizing test sim review signoff check clean
+.PHONY: all deps cosim layout sizing test sim review crossed mismatch signoff check clean
 
-all: cosim
+all: cosim layout
 
 # ---- packages the project imports
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest matplotlib gdstk
 
 # ---- controller for d_cosim
 # vlnggen names its library after the first .v file and writes outputs.h in
@@ -30,6 +30,10 @@ $(COSIM)/sar_cosim.so: rtl/sar_ctrl.sv rtl/sar_cosim.v
 	grep -o 'out_[a-z]*' $(COSIM)/sar_cosim_obj_dir/outputs.h | tr '\n' ' ' | grep -qx 'out_word out_control ' \
 		|| (echo "vlnggen changed the order of the output vectors"; cat $(COSIM)/sar_cosim_obj_dir/outputs.h; exit 1)
 	test -f $@
+
+# ---- drawn core: bootstrap, comparator and reset switches (GDS is never committed)
+layout:
+	$(PYTHON) layout/core.py build/layout
 
 # ---- gm/ID and inverter tables (generated, committed with tools/sizing.py)
 sizing:
@@ -52,10 +56,10 @@ review: cosim
 	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
 
 # ---- sign-off
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
-check: deps cosim test
+check: deps cosim layout test
 	signoff run $(CONFIG)
 
 clean:
