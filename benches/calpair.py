@@ -41,7 +41,7 @@ def main():
     for level in LEVELS:
         difference = pairs[level][0] - pairs[level][1]
         worst = max(worst, abs(difference))
-        print(f"dir_rev_{channel.level_name(level)} = {difference:.2f}")
+        print(f"dir_rev_{channel.level_name(level)} = {difference:.4f}")
     print(f"max_dir_rev_lsb = {worst:.3f}")
 
 

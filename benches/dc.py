@@ -41,7 +41,7 @@ def main():
     # taken against that code's weight and not against mid-scale.
     zero = sum(steps[11 - bit] for bit in (11, 7, 5)) / (measure.LSB_V * 1e3)
     for level, value in zip(LEVELS, values):
-        print(f"code_{channel.level_name(level)} = {value:.2f}")
+        print(f"code_{channel.level_name(level)} = {value:.4f}")
     print(f"max_fit_error_lsb = {error:.3f}")
     print(f"gain_lsb_per_v = {slope:.3f}")
     print(f"offset_lsb = {intercept - zero:.3f}")

@@ -50,7 +50,7 @@ def main():
     record = found[SKIPPED:SKIPPED + POINTS]
     codes = measure.decode([word for _, _, word in record], channel.bit_weights(weights))
     figures = measure.spectrum(codes, signal_bin)
-    np.savetxt(folder / "codes.txt", codes, fmt="%.2f", header="sine record, LSB of 3.125 mV, unrounded to 0.25")
+    np.savetxt(folder / "codes.txt", codes, fmt="%.4f", header="sine record, LSB of 3.125 mV, four fractional bits")
 
     clocks = stop / channel.CLOCK_PERIOD
     print(f"sndr_db = {figures['sndr_db']:.3f}")

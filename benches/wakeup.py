@@ -62,8 +62,8 @@ def main():
     vcm = channel.probe(run.folder, "vcm", sampling_ends[0])
 
     print(f"code_error_lsb = {abs(held_code - settled):.3f}")
-    print(f"held_code_lsb = {held_code:.2f}")
-    print(f"settled_code_lsb = {settled:.2f}")
+    print(f"held_code_lsb = {held_code:.4f}")
+    print(f"settled_code_lsb = {settled:.4f}")
     print(f"first_word_us = {(found[0][0] - ENABLE_AT) * 1e6:.4f}")
     print(f"vcm_first_sample_v = {vcm:.4f}")
     print(f"lsb_min_v = {min(channel.measured(log, 'lsbp_min'), channel.measured(log, 'lsbn_min')):.4f}")

@@ -11,6 +11,7 @@ from . import vcd
 
 LSB_V = 3.2 / 1024
 BITS = 12
+FRACTIONAL_BITS = 4
 
 
 class MeasureError(ValueError):
@@ -84,9 +85,10 @@ def fit_error(levels, codes):
 # Words and codes
 # -----------------------------------------------------------------------------
 
-def quarter(value):
-    """A code with two fractional bits of the 10-bit LSB, never rounded further."""
-    return np.round(np.asarray(value, dtype=float) * 4) / 4
+def fractional(value):
+    """A code with four fractional bits of the 10-bit LSB, never rounded further."""
+    steps = 2 ** FRACTIONAL_BITS
+    return np.round(np.asarray(value, dtype=float) * steps) / steps
 
 
 def decode(words, weights_mv):
@@ -104,7 +106,7 @@ def decode(words, weights_mv):
         raise MeasureError("a decision is neither 0 nor 1")
     if weights.size != BITS or np.any(weights <= 0):
         raise MeasureError("weights need 12 positive values")
-    return quarter(bits @ weights / (LSB_V * 1e3))
+    return fractional(bits @ weights / (LSB_V * 1e3))
 
 
 def words(changes):

@@ -25,6 +25,18 @@ def test_ideal_channel_reaches_62_db(points, cycles):
     assert 62.0 <= sndr <= 66.0
 
 
+def test_code_keeps_four_fractional_bits():
+    codes = record(4096, 2007)
+    assert np.all(codes * 16 == np.round(codes * 16))
+    assert np.any(codes * 4 != np.round(codes * 4))
+
+
+def test_two_fractional_bits_cost_more_than_four():
+    codes = record(4096, 2007)
+    quarters = np.round(codes * 4) / 4
+    assert measure.spectrum(codes, 2007)["sndr_db"] > measure.spectrum(quarters, 2007)["sndr_db"]
+
+
 def test_rounding_to_ten_bits_would_lose_the_margin():
     codes = np.round(record(4096, 2007))
     assert measure.spectrum(codes, 2007)["sndr_db"] < 62.0

@@ -90,14 +90,22 @@ def test_fit_error_rejects_bad_input():
 
 # ---- decoding
 
-def test_decode_weights_bits_and_keeps_quarters():
+def test_decode_weights_bits_and_keeps_sixteenths():
     weights = [3.125 * 1.8 ** bit for bit in range(11, -1, -1)]
-    word = [[1] + [0] * 11, [0] * 11 + [1], [0] * 12]
+    word = [[1] + [0] * 11, [0] * 11 + [1], [0] * 12, [1] * 12]
     codes = measure.decode(word, weights)
-    assert codes[0] == pytest.approx(1.8 ** 11, abs=0.125)
+    assert codes[0] == pytest.approx(1.8 ** 11, abs=1 / 32)
     assert codes[1] == 1.0
     assert codes[2] == 0.0
-    assert codes[0] * 4 == round(codes[0] * 4)
+    assert codes[3] == pytest.approx(sum(1.8 ** bit for bit in range(12)), abs=1 / 32)
+    assert all(code * 16 == round(code * 16) for code in codes)
+
+
+def test_decode_keeps_a_sixteenth_and_not_a_quarter():
+    weights = [3.125 * 0.0625] + [3.125 * 1000] * 11
+    codes = measure.decode([[1] + [0] * 11, [0] * 12], weights)
+    assert codes[0] == 0.0625
+    assert codes[1] == 0.0
 
 
 def test_decode_rejects_bad_words_and_weights():
