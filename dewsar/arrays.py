@@ -368,6 +368,15 @@ def figures(values):
         sum(weights[bit] for bit in range(BITS // 2, BITS))
     result["lsb_scale"] = lsb / msb / nominal
 
+    # Redundancy margin of bit i: the lower bits and the termination less the
+    # bit itself. Bit 0 has only the termination below it, so its margin is
+    # C0A less C0, zero by design, and is not held positive.
+    steps = {capacitor: abs(result[f"w{capacitor}" if capacitor != TERM else "wterm"]) for capacitor in CAPACITORS}
+    for bit in range(1, BITS):
+        lower = sum(steps[below] for below in range(bit)) + steps[TERM]
+        result[f"margin{bit}_lsb"] = (lower - steps[bit]) / (LSB_V * 1e3)
+    result["margin_min_lsb"] = min(result[f"margin{bit}_lsb"] for bit in range(1, BITS))
+
     errors = [(difference(values, f"fast{index}") - difference(values, f"slow{index}")) / LSB_V for index in range(BITS)]
     for index, error in enumerate(errors):
         result[f"strobe{index}_err_lsb"] = error
@@ -420,7 +429,8 @@ def simulate(header, netlist, folder):
     return figures(parse(log, names))
 
 
-ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale", "settle_err_lsb",
+ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale",
+         *(f"margin{bit}_lsb" for bit in range(1, BITS)), "margin_min_lsb", "settle_err_lsb",
          "top_min_v", "top_max_v", "lsb_min_v", "lsb_max_v", "hold_drift_lsb",
          *(f"hold_{name}_drift_lsb" for name in HELD_CODES))
 

@@ -248,6 +248,24 @@ def test_figures_lsb_scale():
     assert arrays.figures(ideal_values(lsb_gain=0.5))["lsb_scale"] == pytest.approx(0.5)
 
 
+def test_figures_redundancy_margins_of_nominal_weights():
+    result = arrays.figures(ideal_values())
+    unit_lsb = UNIT_MV / (arrays.LSB_V * 1e3)
+    assert result["margin1_lsb"] == pytest.approx((1 + 1 - 1.8) * unit_lsb)
+    assert result["margin11_lsb"] == pytest.approx((sum(1.8 ** bit for bit in range(11)) + 1 - 1.8 ** 11) * unit_lsb)
+    assert result["margin_min_lsb"] == pytest.approx(result["margin1_lsb"])
+    assert "margin0_lsb" not in result
+
+
+def test_figures_redundancy_margin_goes_negative_with_a_large_bit():
+    values = ideal_values()
+    step = values["hi9p"] - values["lo9p"]
+    values["hi9p"], values["hi9n"] = values["lo9p"] + 1.3 * step, values["lo9n"] - 1.3 * step
+    result = arrays.figures(values)
+    assert result["margin9_lsb"] < 0 < result["margin10_lsb"]
+    assert result["margin_min_lsb"] == pytest.approx(result["margin9_lsb"])
+
+
 def test_figures_settling_worst_in_both_orders():
     one = arrays.figures(ideal_values(settle={1: 0.2 * arrays.LSB_V, 7: -0.05 * arrays.LSB_V}))
     two = arrays.figures(ideal_values(settle={1: 0.05 * arrays.LSB_V, 7: -0.2 * arrays.LSB_V}))
