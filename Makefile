@@ -55,6 +55,25 @@ review: cosim
 	signoff sim $(CONFIG) bootstrap --corner slow_cold,fast_hot
 	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
 
+# ---- crossed corners, outside CI (results in doc/crossed_corners.md)
+CROSSED := slow_hot_low,fast_cold_high,fast_hot_low,typical_cold,typical_hot,slow_passives_low,fast_passives_high
+JOBS    ?= 2
+
+crossed: cosim layout
+	mkdir -p build/crossed
+	for bench in bootstrap arrays comparator cmpnoise vcmstart powerdown; do \
+		signoff sim sweeps/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$bench \
+			2>&1 | tee build/crossed/$$bench.log; \
+	done
+
+# ---- mismatch at fixed seeds, schematic, outside CI (results in doc/mismatch.md)
+mismatch:
+	mkdir -p build/mismatch
+	signoff sim $(CONFIG) offset --schematic --corner typical,slow_cold,fast_hot --samples 30 -j $(JOBS) \
+		--out build/mismatch/offset 2>&1 | tee build/mismatch/offset.log
+	signoff sim $(CONFIG) arrays --schematic --corner typical,slow_cold,fast_hot --samples 8 -j $(JOBS) \
+		--out build/mismatch/arrays 2>&1 | tee build/mismatch/arrays.log
+
 # ---- sign-off
 signoff: cosim layout
 	signoff run $(CONFIG)
