@@ -2,8 +2,12 @@
 # Makefile : Dewsar build, tests and sign-off
 # ------------------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON  ?= python3
 CONFIG  := signoff/dewsar.toml
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim
 CORNER  ?= typical
 
@@ -52,8 +56,9 @@ sim: deps cosim
 # ---- design-review runs outside the rows (results in doc/design_review.rst)
 review: cosim
 	signoff sim $(CONFIG) arrays --corner typical,slow_cold,fast_hot
-	signoff sim $(CONFIG) bootstrap --corner slow_cold,fast_hot
+	signoff sim $(CONFIG) bootstrap --corner typical,slow_cold,fast_hot
 	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
+	signoff sim $(CONFIG) metastable --corner slow_cold
 
 # ---- crossed corners, outside CI (results in doc/crossed_corners.md)
 CROSSED := slow_hot_low,fast_cold_high,fast_hot_low,typical_cold,typical_hot,slow_passives_low,fast_passives_high
@@ -75,11 +80,11 @@ mismatch:
 		--out build/mismatch/arrays 2>&1 | tee build/mismatch/arrays.log
 
 # ---- sign-off
+# Every configuration runs, and any that fails fails the target.
 signoff: cosim layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: deps cosim layout test
-	signoff run $(CONFIG)
+check: deps cosim layout test signoff
 
 clean:
 	rm -rf build
