@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# core.py : drawn core of the Dewsar channel
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+NWELL   = (64, 20)
+DIFF    = (65, 20)
+TAP     = (65, 44)
+POLY    = (66, 20)
+LICON   = (66, 44)
+NPC     = (95, 20)
+LI      = (67, 20)
+MCON    = (67, 44)
+MET1    = (68, 20)
+VIA1    = (68, 44)
+MET2    = (69, 20)
+VIA2    = (69, 44)
+MET3    = (70, 20)
+VIA3    = (70, 44)
+MET4    = (71, 20)
+CAPM    = (89, 44)
+NSDM    = (93, 44)
+PSDM    = (94, 20)
+HVTP    = (78, 44)
+LVTN    = (125, 44)
+RPM     = (86, 20)
+POLYRES = (66, 13)
+
+LABEL = {LI: (67, 5),  MET1: (68, 5),  MET2: (69, 5),  MET3: (70, 5),  MET4: (71, 5)}
+PIN   = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+GRID = 0.005
+
+# routing layers from the bottom, with minimum width and area
+METALS     = [LI, MET1, MET2, MET3, MET4]
+MIN_WIDTH  = {LI: 0.17,   MET1: 0.14,  MET2: 0.14,   MET3: 0.30, MET4: 0.30}
+MIN_SPACE  = {LI: 0.17,   MET1: 0.14,  MET2: 0.14,   MET3: 0.30, MET4: 0.30}
+MIN_AREA   = {LI: 0.0561, MET1: 0.083, MET2: 0.0676, MET3: 0.24, MET4: 0.24}
+
+# cut below each metal: layer, size, spacing, enclosure by the metal below and
+# by the metal itself (the larger one-direction value, taken on all sides)
+CUTS = {
+    LI:   (LICON, 0.17, 0.17, 0.06,  0.08),
+    MET1: (MCON,  0.17, 0.19, 0.0,   0.06),
+    MET2: (VIA1,  0.15, 0.17, 0.085, 0.085),
+    MET3: (VIA2,  0.20, 0.20, 0.085, 0.065),
+    MET4: (VIA3,  0.20, 0.20, 0.09,  0.065),
+}
+
+# devices
+SD_LENGTH   = 0.30    # contacted source or drain strip between gates
+ENDCAP      = 0.13    # poly past diffusion
+GATE_REACH  = 0.34    # diffusion edge to the centre of the gate contact
+IMPLANT     = 0.125   # nsdm or psdm past diffusion
+WELL        = 0.18    # nwell past p diffusion or n tap
+VT_ENCLOSE  = 0.18    # hvtp or lvtn past the gate's diffusion
+NPC_ENCLOSE = 0.10    # npc past a poly contact
+
+# MIM capacitor
+CAPM_MET3   = 0.20    # bottom plate past capm
+CAPM_VIA3   = 0.20    # capm past via3
+CAPM_SPACE  = 1.40    # capm to any other metal3 (capm.11 is 1.34)
+
+# high-sheet poly resistor, as the kit draws res_high_po
+RES_HEAD    = 2.10    # contact head of poly past the body
+RES_SLOT    = 2.00    # slotted licon along the resistor
+RES_SLOT_W  = 0.19
+RES_RPM     = 0.20    # rpm past the poly
+RES_RPM_WIDTH = 1.27  # rpm.1a
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Box:
+    """Axis-aligned rectangle in um."""
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = sorted((snap(x0), snap(x1)))
+        self.y0, self.y1 = sorted((snap(y0), snap(y1)))
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
+                   max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def mirror(self, axis):
+        return Box(2 * axis - self.x1, self.y0, 2 * axis - self.x0, self.y1)
+
+
+def rect(cell, layer, box):
+    cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1),
+                             layer=layer[0], datatype=layer[1]))
+    return box
+
+
+def legal(layer, box):
+    """Grow a metal box about its centre to the layer's minimum width and area."""
+    width = max(box.width, MIN_WIDTH[layer])
+    height = max(box.height, MIN_WIDTH[layer])
+    if width * height < MIN_AREA[layer]:
+        if width >= height:
+            width = MIN_AREA[layer] / height
+        else:
+            height = MIN_AREA[layer] / width
+    width = snap(width / 2 + GRID) * 2
+    height = snap(height / 2 + GRID) * 2
+    return Box(box.cx - width / 2, box.cy - height / 2,
+               box.cx + width / 2, box.cy + height / 2)
+
+
+def cut_array(cell, metal, box):
+    """As many cuts of the layer under metal as fit in box, centred in it."""
+    layer, size, space, _, _ = CUTS[metal]
+    pitch = size + space
+    columns = max(1, int((box.width - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((box.height - size) / pitch + 1e-6) + 1)
+    x0 = snap(box.cx - ((columns - 1) * pitch + size) / 2)
+    y0 = snap(box.cy - ((rows - 1) * pitch + size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            rect(cell, layer, Box(x0 + column * pitch, y0 + row * pitch,
+                                  x0 + column * pitch + size, y0 + row * pitch + size))
+    return Box(x0, y0, x0 + (columns - 1) * pitch + size, y0 + (rows - 1) * pitch + size)
+
+
+def cut_box(metal, x, y, columns=1, rows=1):
+    _, size, space, _, _ = CUTS[metal]
+    width = (columns - 1) * (size + space) + size
+    height = (rows - 1) * (size + space) + size
+    return Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def stack(cell, x, y, bottom, top, columns=1, rows=1):
+    """Contacts and vias centred on (x, y), from bottom (DIFF, TAP, POLY or a
+    metal) up to the metal top, with legal landing pads. Diffusion and tap
+    must be drawn by the caller; a poly pad and its npc are drawn here.
+    Returns the pads by layer."""
+    pads = {}
+    if bottom in (DIFF, TAP, POLY):
+        first = 0
+        cuts = cut_array(cell, LI, cut_box(LI, x, y, columns, rows))
+        if bottom == POLY:
+            rect(cell, POLY, cuts.grow(CUTS[LI][3] + 0.02))
+            rect(cell, NPC, cuts.grow(NPC_ENCLOSE))
+    else:
+        first = METALS.index(bottom)
+    levels = METALS[first:METALS.index(top) + 1]
+    for index, metal in enumerate(levels):
+        need = None
+        if metal == LI and bottom in (DIFF, TAP, POLY):
+            need = cut_box(LI, x, y, columns, rows).grow(CUTS[LI][4], 0)
+        elif index > 0:
+            need = cut_box(metal, x, y, columns, rows).grow(CUTS[metal][4])
+        if metal != top:
+            above = METALS[METALS.index(metal) + 1]
+            upper = cut_box(above, x, y, columns, rows).grow(CUTS[above][3])
+            need = upper if need is None else need.union(upper)
+            cut_array(cell, above, cut_box(above, x, y, columns, rows))
+        if need is None:
+            need = Box(x, y, x, y)
+        pads[metal] = rect(cell, metal, legal(metal, need))
+    return pads
+
+
+def wire(cell, layer, points, width=None):
+    """Manhattan wire through points, square ends past each point."""
+    width = MIN_WIDTH[layer] if width is None else width
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(cell, layer, Box(min(xa, xb) - half, min(ya, yb) - half,
+                              max(xa, xb) + half, max(ya, yb) + half))
+
+
+def label(cell, layer, box, text):
+    """Port or probe label: pin shape and text on the metal's label layers."""
+    rect(cell, layer, box)
+    rect(cell, PIN[layer], box)
+    cell.add(gdstk.Label(text, (box.cx, box.cy), layer=LABEL[layer][0],
+                         texttype=LABEL[layer][1]))
+
+
+class Mos:
+    """Geometry of one drawn transistor, for routing."""
+
+    def __init__(self, diff, strips, gates, gate_pad):
+        self.diff = diff            # diffusion box
+        self.strips = strips        # met1 box of each source or drain strip
+        self.gates = gates          # poly box of each finger
+        self.gate_pad = gate_pad    # met1 box over the gate contacts
+
+
+def mos(cell, kind, x, y, w, l=0.15, fingers=1, gate="top", vt=None):
+    """Transistor with its diffusion's lower-left corner at (x, y). Fingers
+    share their strips, which alternate source and drain from the left, and
+    each strip is contacted up to met1. All fingers are tied by one poly bar
+    with contacts to met1 on the gate side ("top" or "bottom")."""
+    pitch = l + SD_LENGTH
+    length = fingers * l + (fingers + 1) * SD_LENGTH
+    diff = rect(cell, DIFF, Box(x, y, x + length, y + w))
+    rect(cell, NSDM if kind == "n" else PSDM, diff.grow(IMPLANT))
+    if vt == "hvt":
+        rect(cell, HVTP, diff.grow(VT_ENCLOSE))
+    elif vt == "lvt":
+        rect(cell, LVTN, diff.grow(VT_ENCLOSE))
+
+    # source and drain strips
+    licon_rows = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    mcon_rows = max(1, int((w - 0.12 - 0.17) / 0.36 + 1e-6) + 1)
+    strips = []
+    for index in range(fingers + 1):
+        cx = x + index * pitch + SD_LENGTH / 2
+        cuts = cut_array(cell, LI, cut_box(LI, cx, y + w / 2, 1, licon_rows))
+        rect(cell, LI, cuts.grow(0, 0.085))
+        mcons = cut_array(cell, MET1, cut_box(MET1, cx, y + w / 2, 1, mcon_rows))
+        strips.append(rect(cell, MET1, legal(MET1, mcons.grow(0.03, 0.06))))
+
+    # gates and the bar that ties them
+    sign = 1 if gate == "top" else -1
+    edge = y + w if gate == "top" else y
+    contact_y = edge + sign * GATE_REACH
+    first = x + SD_LENGTH
+    last = x + SD_LENGTH + (fingers - 1) * pitch + l
+    centre = (first + last) / 2
+    gates = []
+    for index in range(fingers):
+        gx = first + index * pitch
+        far = y - ENDCAP if gate == "top" else y + w + ENDCAP
+        gates.append(rect(cell, POLY, Box(gx, far, gx + l, contact_y)))
+    contacts = max(1, int((last - first - 0.17) / 0.45 + 1e-6) + 1)
+    pads = stack(cell, centre, contact_y, POLY, MET1, columns=contacts)
+    bar = Box(first, contact_y - 0.165, last, contact_y + 0.165).union(
+        Box(pads[MET1].x0, contact_y - 0.165, pads[MET1].x1, contact_y + 0.165))
+    rect(cell, POLY, bar)
+    return Mos(diff, strips, gates, pads[MET1])
+
+
+def tap(cell, kind, box):
+    """Substrate tap ("p") or well tap ("n") filling box, contacted to met1.
+    An n tap needs its nwell from the caller."""
+    rect(cell, TAP, box)
+    rect(cell, PSDM if kind == "p" else NSDM, box.grow(IMPLANT))
+    inner = box.grow(-0.12, -0.06)
+    licons = cut_array(cell, LI, inner)
+    rect(cell, LI, licons.grow(0.08, 0.0).union(licons.grow(0, 0.08)))
+    mcons = cut_array(cell, MET1, Box(licons.x0, licons.y0, licons.x1, licons.y1))
+    return rect(cell, MET1, legal(MET1, mcons.grow(0.06)))
+
+
+def nwell(cell, box):
+    return rect(cell, NWELL, box)
+
+
+def mim(cell, x, y, w, l, side="right"):
+    """cap_mim_m3_1 with its capm's lower-left corner at (x, y). The top plate
+    (capm, via3, met4) leaves on met4 towards side and drops to met2 beyond
+    the reach of capm.11, because no other metal3 may come near capm. The
+    bottom plate is met3 with its via2 on the opposite side. Returns the top
+    and bottom met2 pads and the capm box."""
+    capm = rect(cell, CAPM, Box(x, y, x + w, y + l))
+    plate = capm.grow(CAPM_MET3)
+    vias = cut_array(cell, MET4, capm.grow(-CAPM_VIA3))
+    rect(cell, MET4, vias.grow(CUTS[MET4][4]))
+    reach = CAPM_SPACE + 0.35
+    if side in ("left", "right"):
+        sign = 1 if side == "right" else -1
+        top_at = (capm.cx + sign * (capm.width / 2 + reach), capm.cy)
+        bottom_at = (capm.cx - sign * (plate.width / 2 + 0.45), capm.cy)
+        arm = Box(bottom_at[0], capm.cy - 0.4, capm.cx, capm.cy + 0.4)
+    else:
+        sign = 1 if side == "top" else -1
+        top_at = (capm.cx, capm.cy + sign * (capm.height / 2 + reach))
+        bottom_at = (capm.cx, capm.cy - sign * (plate.height / 2 + 0.45))
+        arm = Box(capm.cx - 0.4, bottom_at[1], capm.cx + 0.4, capm.cy)
+    rect(cell, MET3, plate.union(arm.grow(0.2, 0.2)))
+    wire(cell, MET4, [(vias.cx, vias.cy), top_at], 0.6)
+    top = stack(cell, top_at[0], top_at[1], MET2, MET4)
+    bottom = stack(cell, bottom_at[0], bottom_at[1], MET2, MET3, columns=2, rows=2)
+    return top[MET2], bottom[MET2], capm
+
+
+def poly_resistor(cell, x, y, w, l, top=MET1):
+    """res_high_po body w by l along y from (x, y), a slotted contact head at
+    each end; returns the two end pads on top (bottom end first)."""
+    body = Box(x, y, x + w, y + l)
+    poly = rect(cell, POLY, body.grow(0, RES_HEAD))
+    rect(cell, POLYRES, body)
+    rect(cell, RPM, poly.grow(max(RES_RPM, (RES_RPM_WIDTH - w) / 2), RES_RPM))
+    rect(cell, PSDM, poly.grow(0.11))
+    rect(cell, NPC, poly.grow(0.095))
+    ends = []
+    for sign, edge in ((-1, body.y0), (1, body.y1)):
+        near = edge + sign * 0.02
+        far = near + sign * RES_SLOT
+        slot = rect(cell, LICON, Box(x + w / 2 - RES_SLOT_W / 2, near,
+                                     x + w / 2 + RES_SLOT_W / 2, far))
+        rect(cell, LI, Box(x, slot.y0 - 0.08, x + w, slot.y1 + 0.08))
+        mcons = cut_array(cell, MET1, Box(x, slot.y0, x + w, slot.y1).grow(0, -0.05))
+        pad = rect(cell, MET1, legal(MET1, mcons.grow(0.03, 0.06)))
+        if top != MET1:
+            pad = stack(cell, pad.cx, pad.cy, MET1, top)[top]
+        ends.append(pad)
+    return ends
+
+
+# helpers ready
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+# Each block is drawn by draw_NAME(cell) into a flat top cell NAME.
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: core.py OUTDIR [CELL ...]")
+    outdir = Path(sys.argv[1])
+    outdir.mkdir(parents=True, exist_ok=True)
+    blocks = {name[len("draw_"):]: function
+              for name, function in globals().items() if name.startswith("draw_")}
+    for name in sys.argv[2:] or sorted(blocks):
+        if name not in blocks:
+            sys.exit(f"core.py: no drawing for {name}")
+        library = gdstk.Library()
+        blocks[name](library.new_cell(name))
+        library.write_gds(str(outdir / f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
