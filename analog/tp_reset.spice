@@ -58,10 +58,4 @@ XRHD1 HD_HI  VCM      VSSA  sky130_fd_pr__res_high_po w=0.35 l=537              
 XRHD2 VCM    HD_LO    VSSA  sky130_fd_pr__res_high_po w=0.35 l=537                                   $ 540 kOhm leg
 XMHN  HD_LO  ENA      VREFN VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWV   VCM   VSSA 20f    $ VCM routing to four switches, estimated
-
 .ends tp_reset

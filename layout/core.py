@@ -339,6 +339,222 @@ def poly_resistor(cell, x, y, w, l, top=MET1):
 # helpers ready
 
 # ------------------------------------------------------------------------------
+# Reset switches and VCM dividers
+# ------------------------------------------------------------------------------
+
+# Every resistor leg has an even number of straight segments, so both of its
+# ends come out on the top edge of the array, next to the switches. The reset
+# pairs of TOPP and LSBP are drawn once and mirrored about x = 0 for TOPN and
+# LSBN, so the top and LSB nodes of both sides see the same wiring.
+
+RES_PITCH      = 1.0
+HOLD_SEGMENT   = 44.75    # twelve make the 537 um leg
+START_SEGMENT  = 18.35    # two make the 36.7 um leg
+LOGIC_PITCH    = 1.6
+TRACK_WIDTH    = 0.2
+
+
+def res_column(index):
+    return (index - 13.5) * RES_PITCH
+
+
+def reset_half(half, row_n, row_p, channel, tracks):
+    """P-side reset pairs left of the axis; returns where TOPP and LSBP rise."""
+    ports = {}
+    for name, gate_x, w, low, high in (("TOPP", -2.9, 0.5, tracks["RSTTOP"], tracks["RST_N"]),
+                                       ("LSBP", -1.3, 1.0, tracks["HOLDLSB"], tracks["HOLD_N"])):
+        nmos = mos(half, "n", gate_x - 0.375, row_n - w, w, gate="bottom", vt="lvt")
+        pmos = mos(half, "p", gate_x - 0.475, row_p, w, l=0.35, gate="top", vt="lvt")
+        outer_n, inner_n = nmos.strips
+        outer_p, inner_p = pmos.strips
+        if name == "LSBP":
+            outer_n, inner_n = inner_n, outer_n
+            outer_p, inner_p = inner_p, outer_p
+
+        # source to VCM in the channel, drain up to the port on met3
+        for strip_n, strip_p in ((outer_n, outer_p), (inner_n, inner_p)):
+            wire(half, MET1, [(strip_n.cx, strip_n.cy), (strip_n.cx, channel),
+                              (strip_p.cx, channel), (strip_p.cx, strip_p.cy)], 0.23)
+        stack(half, inner_n.cx, channel, MET1, MET2)
+        stack(half, outer_n.cx, outer_n.cy, MET1, MET3)
+        ports[name] = (outer_n.cx, outer_n.cy)
+
+        # gates down to their tracks
+        wire(half, MET1, [(nmos.gate_pad.cx, nmos.gate_pad.cy), (nmos.gate_pad.cx, low)], 0.23)
+        stack(half, nmos.gate_pad.cx, low, MET1, MET2)
+        wire(half, MET1, [(pmos.gate_pad.cx, pmos.gate_pad.cy), (pmos.gate_pad.cx, high)], 0.23)
+        stack(half, pmos.gate_pad.cx, high, MET1, MET2)
+    return ports
+
+
+def draw_tp_reset(cell):
+    # ---- resistor array: RHD1, RSU1, RSU2, RHD2 from the left
+    ends = {}
+    legs = {"RHD1": list(range(0, 12)), "RSU1": [13, 12],
+            "RSU2": [14, 15], "RHD2": list(range(27, 15, -1))}
+    for leg, order in legs.items():
+        length = HOLD_SEGMENT if leg.startswith("RHD") else START_SEGMENT
+        for column in order:
+            x = res_column(column) - 0.175
+            ends[column] = poly_resistor(cell, x, -length, 0.35, length)
+        for index, (first, second) in enumerate(zip(order, order[1:])):
+            end = 0 if index % 2 == 0 else 1
+            a, b = ends[first][end], ends[second][end]
+            wire(cell, MET1, [(a.cx, a.cy), (b.cx, b.cy)], 0.3)
+    top = {column: pads[1] for column, pads in ends.items()}
+    pad_y = top[0].cy
+
+    # VCM joins the two centre pairs over the string taps
+    for left, right in ((11, 12), (15, 16)):
+        wire(cell, MET1, [(top[left].cx, pad_y), (top[right].cx, pad_y)], 0.3)
+        stack(cell, (top[left].cx + top[right].cx) / 2, pad_y, MET1, MET2)
+    wire(cell, MET2, [(-2.0, pad_y), (2.0, pad_y)], TRACK_WIDTH)
+    stack(cell, 0.0, pad_y, MET2, MET3)
+
+    # ---- string and hold switches
+    row_s = 4.0
+    mhp = mos(cell, "p", res_column(0) - 0.15, row_s, 1.0, gate="top")
+    msp = mos(cell, "p", -4.0, row_s, 1.5, fingers=4, gate="top")
+    msn = mos(cell, "n", 0.9, row_s, 1.0, gate="top")
+    mhn = mos(cell, "n", res_column(27) - 0.6, row_s, 0.42, gate="top")
+    tap_vrefp = tap(cell, "n", Box(-8.6, row_s, -7.2, row_s + 0.6))
+    nwell(cell, Box(-13.83, row_s - 0.18, -1.72, row_s + 1.68))
+
+    collector = 3.3
+    wire(cell, MET1, [(mhp.strips[0].cx, mhp.strips[0].cy), (top[0].cx, pad_y)], 0.23)
+    wire(cell, MET1, [(mhn.strips[1].cx, mhn.strips[1].cy), (top[27].cx, pad_y)], 0.23)
+    for strip in msp.strips[1::2]:
+        wire(cell, MET1, [(strip.cx, strip.cy), (strip.cx, collector)], 0.23)
+    wire(cell, MET1, [(msp.strips[1].cx, collector), (top[13].cx, collector), (top[13].cx, pad_y)], 0.23)
+    drain = msn.strips[0]
+    wire(cell, MET1, [(drain.cx, drain.cy), (drain.cx, collector), (top[14].cx, collector),
+                      (top[14].cx, pad_y)], 0.23)
+
+    rail_y = 4.3
+    vrefp = [mhp.strips[1]] + msp.strips[0::2]
+    for strip in vrefp:
+        stack(cell, strip.cx, rail_y, MET1, MET2)
+    stack(cell, tap_vrefp.cx, rail_y, MET1, MET2)
+    wire(cell, MET2, [(vrefp[0].cx, rail_y), (vrefp[-1].cx, rail_y)], TRACK_WIDTH)
+    vrefn = [msn.strips[1], mhn.strips[0]]
+    for strip in vrefn:
+        stack(cell, strip.cx, rail_y, MET1, MET2)
+    wire(cell, MET2, [(vrefn[0].cx, rail_y), (vrefn[-1].cx, rail_y)], TRACK_WIDTH)
+
+    # gate tracks of the switches
+    tracks = {"ENA": 6.3, "START_N": 6.8, "START": 7.3, "ENA_N": 7.3,
+              "HOLDLSB": 8.9, "RSTTOP": 9.4, "RST_N": 13.8, "HOLD_N": 14.3}
+    for device, net in ((mhp, "ENA_N"), (msp, "START_N"), (msn, "START"), (mhn, "ENA")):
+        pad = device.gate_pad
+        wire(cell, MET1, [(pad.cx, pad.cy), (pad.cx, tracks[net])], 0.23)
+        stack(cell, pad.cx, tracks[net], MET1, MET2)
+
+    # ---- substrate tap
+    vssa = tap(cell, "p", Box(-13.7, 7.8, 13.7, 8.4))
+
+    # ---- reset pairs, mirrored
+    row_n, row_p = 11.3, 11.98
+    channel = (row_n + row_p) / 2
+    half = gdstk.Cell("half")
+    ports = reset_half(half, row_n, row_p, channel, tracks)
+    for polygon in half.polygons:
+        cell.add(polygon.copy())
+        mirrored = polygon.copy()
+        mirrored.mirror((0, 0), (0, 1))
+        cell.add(mirrored)
+    rect(cell, LVTN, Box(-3.555, row_n - 1.18, 3.555, row_p + 1.18))
+    wire(cell, MET2, [(-2.675, channel), (2.675, channel)], TRACK_WIDTH)
+    stack(cell, 0.0, channel, MET2, MET3)
+    wire(cell, MET3, [(0.0, channel), (0.0, pad_y)], 0.4)
+
+    # ---- logic: ENA, NAND, START, HOLD and RST columns
+    column_x = {name: -4.6 - LOGIC_PITCH * index
+                for index, name in enumerate(("R", "H", "S", "B", "A", "E"))}
+    top_edge = 15.6
+    vdda = tap(cell, "n", Box(column_x["E"] - 1.0, 14.8, 3.4, 15.4))
+    nwell(cell, Box(column_x["E"] - 1.2, row_n + 0.4, 3.6, top_edge))
+    logic = {}
+    for name, x in column_x.items():
+        nmos = mos(cell, "n", x - 0.375, row_n - 0.42, 0.42, gate="top")
+        pmos = mos(cell, "p", x - 0.375, row_p, 0.42, gate="bottom", vt="hvt")
+        logic[name] = (nmos, pmos)
+        source_n, out_n = nmos.strips
+        source_p, out_p = pmos.strips
+        if name != "B":
+            wire(cell, MET1, [(source_n.cx, source_n.cy), (source_n.cx, vssa.cy)], 0.23)
+        wire(cell, MET1, [(source_p.cx, source_p.cy), (source_p.cx, vdda.cy)], 0.23)
+        stack(cell, out_p.cx, out_p.cy, MET1, MET2)
+        if name != "A":
+            stack(cell, out_n.cx, out_n.cy, MET1, MET2)
+        wire(cell, MET1, [(x, channel), (x - 0.7, channel)], 0.23)
+    rect(cell, HVTP, Box(column_x["E"] - 0.555, row_p - 0.18, column_x["R"] + 0.555, row_p + 0.6))
+
+    def output(name, end):
+        strip_n, strip_p = logic[name][0].strips[1], logic[name][1].strips[1]
+        wire(cell, MET2, [(strip_p.cx, strip_p.cy), (strip_n.cx, strip_n.cy)], TRACK_WIDTH)
+        wire(cell, MET2, [(strip_n.cx, strip_n.cy), (strip_n.cx, end)], TRACK_WIDTH)
+        return strip_n.cx
+
+    def gate_input(name, end):
+        x = column_x[name] - 0.7
+        stack(cell, x, channel, MET1, MET3)
+        if end is not None:
+            wire(cell, MET3, [(x, channel), (x, end)], 0.4)
+            stack(cell, x, end, MET2, MET3)
+        return x
+
+    # NAND: series NMOS joined below, parallel PMOS drains joined on met2
+    a_n, b_n = logic["A"][0], logic["B"][0]
+    wire(cell, MET1, [(a_n.strips[1].cx, a_n.strips[1].cy), (a_n.strips[1].cx, row_n - 0.8),
+                      (b_n.strips[0].cx, row_n - 0.8), (b_n.strips[0].cx, b_n.strips[0].cy)], 0.23)
+    a_p, b_p = logic["A"][1], logic["B"][1]
+    wire(cell, MET2, [(a_p.strips[1].cx, a_p.strips[1].cy), (b_p.strips[1].cx, b_p.strips[1].cy)], TRACK_WIDTH)
+
+    start_n = output("B", tracks["START_N"])
+    start_in = column_x["S"] - 0.7
+    wire(cell, MET2, [(start_n, channel), (start_in, channel)], TRACK_WIDTH)
+    stack(cell, start_in, channel, MET1, MET2)
+    start = output("S", tracks["START"])
+    enable_n = output("E", tracks["ENA_N"])
+    rst_n = output("R", tracks["RST_N"])
+    hold_n = output("H", tracks["HOLD_N"])
+
+    rsttop = gate_input("R", tracks["RSTTOP"])
+    holdlsb = gate_input("H", tracks["HOLDLSB"])
+    enable = gate_input("E", tracks["ENA"])
+    gate_input("B", tracks["ENA"])
+    vcmstart = gate_input("A", None)
+
+    # ---- tracks
+    right_rst, right_hold = 2.9, 1.3
+    wire(cell, MET2, [(rsttop, tracks["RSTTOP"]), (right_rst, tracks["RSTTOP"])], TRACK_WIDTH)
+    wire(cell, MET2, [(holdlsb, tracks["HOLDLSB"]), (right_hold, tracks["HOLDLSB"])], TRACK_WIDTH)
+    wire(cell, MET2, [(rst_n, tracks["RST_N"]), (right_rst, tracks["RST_N"])], TRACK_WIDTH)
+    wire(cell, MET2, [(hold_n, tracks["HOLD_N"]), (right_hold, tracks["HOLD_N"])], TRACK_WIDTH)
+    wire(cell, MET2, [(enable, tracks["ENA"]), (mhn.gate_pad.cx, tracks["ENA"])], TRACK_WIDTH)
+    wire(cell, MET2, [(start_n, tracks["START_N"]), (msp.gate_pad.cx, tracks["START_N"])], TRACK_WIDTH)
+    wire(cell, MET2, [(start, tracks["START"]), (msn.gate_pad.cx, tracks["START"])], TRACK_WIDTH)
+    wire(cell, MET2, [(mhp.gate_pad.cx, tracks["ENA_N"]), (enable_n, tracks["ENA_N"])], TRACK_WIDTH)
+
+    # ---- ports
+    for name, (x, y) in ports.items():
+        mirror = {"TOPP": "TOPN", "LSBP": "LSBN"}[name]
+        for port, px in ((name, x), (mirror, -x)):
+            wire(cell, MET3, [(px, y), (px, top_edge)], 0.4)
+            label(cell, MET3, Box(px - 0.2, top_edge - 0.4, px + 0.2, top_edge), port)
+    wire(cell, MET3, [(vcmstart, channel), (vcmstart, top_edge)], 0.4)
+    label(cell, MET3, Box(vcmstart - 0.2, top_edge - 0.4, vcmstart + 0.2, top_edge), "VCMSTART")
+    label(cell, MET2, Box(rsttop + 0.3, tracks["RSTTOP"] - 0.1, rsttop + 0.7, tracks["RSTTOP"] + 0.1), "RSTTOP")
+    label(cell, MET2, Box(holdlsb + 0.3, tracks["HOLDLSB"] - 0.1, holdlsb + 0.7, tracks["HOLDLSB"] + 0.1), "HOLDLSB")
+    label(cell, MET2, Box(enable + 0.3, tracks["ENA"] - 0.1, enable + 0.7, tracks["ENA"] + 0.1), "ENA")
+    label(cell, MET2, Box(-0.7, channel - 0.1, -0.3, channel + 0.1), "VCM")
+    label(cell, MET2, Box(-12.0, rail_y - 0.1, -11.6, rail_y + 0.1), "VREFP")
+    label(cell, MET2, Box(6.0, rail_y - 0.1, 6.4, rail_y + 0.1), "VREFN")
+    label(cell, MET1, Box(vdda.x0, vdda.y0, vdda.x0 + 0.4, vdda.y1), "VDDA")
+    label(cell, MET1, Box(vssa.x0, vssa.y0, vssa.x0 + 0.4, vssa.y1), "VSSA")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
