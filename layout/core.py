@@ -365,21 +365,21 @@ def reset_half(half, row_n, row_p, channel, tracks):
                                        ("LSBP", -1.3, 1.0, tracks["HOLDLSB"], tracks["HOLD_N"])):
         nmos = mos(half, "n", gate_x - 0.375, row_n - w, w, gate="bottom", vt="lvt")
         pmos = mos(half, "p", gate_x - 0.475, row_p, w, l=0.35, gate="top", vt="lvt")
-        outer_n, inner_n = nmos.strips
-        outer_p, inner_p = pmos.strips
+        port_n, vcm_n = nmos.strips
+        port_p, vcm_p = pmos.strips
         if name == "LSBP":
-            outer_n, inner_n = inner_n, outer_n
-            outer_p, inner_p = inner_p, outer_p
+            port_n, vcm_n = vcm_n, port_n
+            port_p, vcm_p = vcm_p, port_p
 
         # source to VCM in the channel, drain up to the port on met3
-        for strip_n, strip_p in ((outer_n, outer_p), (inner_n, inner_p)):
+        for strip_n, strip_p in ((port_n, port_p), (vcm_n, vcm_p)):
             wire(half, MET1, [(strip_n.cx, strip_n.cy), (strip_n.cx, channel),
                               (strip_p.cx, channel), (strip_p.cx, strip_p.cy)], 0.23)
-        stack(half, inner_n.cx, channel, MET1, MET2)
-        stack(half, outer_n.cx, outer_n.cy, MET1, MET3)
-        ports[name] = (outer_n.cx, outer_n.cy)
+        stack(half, vcm_n.cx, channel, MET1, MET2)
+        stack(half, port_n.cx, port_n.cy, MET1, MET3)
+        ports[name] = (port_n.cx, port_n.cy)
 
-        # gates down to their tracks
+        # gates out to their tracks
         wire(half, MET1, [(nmos.gate_pad.cx, nmos.gate_pad.cy), (nmos.gate_pad.cx, low)], 0.23)
         stack(half, nmos.gate_pad.cx, low, MET1, MET2)
         wire(half, MET1, [(pmos.gate_pad.cx, pmos.gate_pad.cy), (pmos.gate_pad.cx, high)], 0.23)
@@ -430,16 +430,16 @@ def draw_tp_reset(cell):
     wire(cell, MET1, [(drain.cx, drain.cy), (drain.cx, collector), (top[14].cx, collector),
                       (top[14].cx, pad_y)], 0.23)
 
-    rail_y = 4.3
+    reference_y = 4.3
     vrefp = [mhp.strips[1]] + msp.strips[0::2]
     for strip in vrefp:
-        stack(cell, strip.cx, rail_y, MET1, MET2)
-    stack(cell, tap_vrefp.cx, rail_y, MET1, MET2)
-    wire(cell, MET2, [(vrefp[0].cx, rail_y), (vrefp[-1].cx, rail_y)], TRACK_WIDTH)
+        stack(cell, strip.cx, reference_y, MET1, MET2)
+    stack(cell, tap_vrefp.cx, reference_y, MET1, MET2)
+    wire(cell, MET2, [(vrefp[0].cx, reference_y), (vrefp[-1].cx, reference_y)], TRACK_WIDTH)
     vrefn = [msn.strips[1], mhn.strips[0]]
     for strip in vrefn:
-        stack(cell, strip.cx, rail_y, MET1, MET2)
-    wire(cell, MET2, [(vrefn[0].cx, rail_y), (vrefn[-1].cx, rail_y)], TRACK_WIDTH)
+        stack(cell, strip.cx, reference_y, MET1, MET2)
+    wire(cell, MET2, [(vrefn[0].cx, reference_y), (vrefn[-1].cx, reference_y)], TRACK_WIDTH)
 
     # gate tracks of the switches
     tracks = {"ENA": 6.3, "START_N": 6.8, "START": 7.3, "ENA_N": 7.3,
@@ -450,7 +450,7 @@ def draw_tp_reset(cell):
         stack(cell, pad.cx, tracks[net], MET1, MET2)
 
     # ---- substrate tap
-    vssa = tap(cell, "p", Box(-13.7, 7.8, 13.7, 8.4))
+    vssa = tap(cell, "p", Box(-14.4, 7.8, 14.4, 8.4))
 
     # ---- reset pairs, mirrored
     row_n, row_p = 11.3, 11.98
@@ -468,11 +468,11 @@ def draw_tp_reset(cell):
     wire(cell, MET3, [(0.0, channel), (0.0, pad_y)], 0.4)
 
     # ---- logic: ENA, NAND, START, HOLD and RST columns
-    column_x = {name: -4.6 - LOGIC_PITCH * index
+    column_x = {name: -5.5 - LOGIC_PITCH * index
                 for index, name in enumerate(("R", "H", "S", "B", "A", "E"))}
     top_edge = 15.6
-    vdda = tap(cell, "n", Box(column_x["E"] - 1.0, 14.8, 3.4, 15.4))
-    nwell(cell, Box(column_x["E"] - 1.2, row_n + 0.4, 3.6, top_edge))
+    vdda = tap(cell, "n", Box(column_x["E"] - 1.0, 14.8, 1.0 - column_x["E"], 15.4))
+    nwell(cell, Box(column_x["E"] - 1.2, row_n + 0.4, 1.2 - column_x["E"], top_edge))
     logic = {}
     for name, x in column_x.items():
         nmos = mos(cell, "n", x - 0.375, row_n - 0.42, 0.42, gate="top")
@@ -526,11 +526,10 @@ def draw_tp_reset(cell):
     vcmstart = gate_input("A", None)
 
     # ---- tracks
-    right_rst, right_hold = 2.9, 1.3
-    wire(cell, MET2, [(rsttop, tracks["RSTTOP"]), (right_rst, tracks["RSTTOP"])], TRACK_WIDTH)
-    wire(cell, MET2, [(holdlsb, tracks["HOLDLSB"]), (right_hold, tracks["HOLDLSB"])], TRACK_WIDTH)
-    wire(cell, MET2, [(rst_n, tracks["RST_N"]), (right_rst, tracks["RST_N"])], TRACK_WIDTH)
-    wire(cell, MET2, [(hold_n, tracks["HOLD_N"]), (right_hold, tracks["HOLD_N"])], TRACK_WIDTH)
+    # The reset tracks, the VDDA tap and its well reach as far right as left,
+    # so that the port risers of both sides couple the same.
+    for net, end in (("RSTTOP", rsttop), ("HOLDLSB", holdlsb), ("RST_N", rst_n), ("HOLD_N", hold_n)):
+        wire(cell, MET2, [(end, tracks[net]), (-end, tracks[net])], TRACK_WIDTH)
     wire(cell, MET2, [(enable, tracks["ENA"]), (mhn.gate_pad.cx, tracks["ENA"])], TRACK_WIDTH)
     wire(cell, MET2, [(start_n, tracks["START_N"]), (msp.gate_pad.cx, tracks["START_N"])], TRACK_WIDTH)
     wire(cell, MET2, [(start, tracks["START"]), (msn.gate_pad.cx, tracks["START"])], TRACK_WIDTH)
@@ -548,8 +547,8 @@ def draw_tp_reset(cell):
     label(cell, MET2, Box(holdlsb + 0.3, tracks["HOLDLSB"] - 0.1, holdlsb + 0.7, tracks["HOLDLSB"] + 0.1), "HOLDLSB")
     label(cell, MET2, Box(enable + 0.3, tracks["ENA"] - 0.1, enable + 0.7, tracks["ENA"] + 0.1), "ENA")
     label(cell, MET2, Box(-0.7, channel - 0.1, -0.3, channel + 0.1), "VCM")
-    label(cell, MET2, Box(-12.0, rail_y - 0.1, -11.6, rail_y + 0.1), "VREFP")
-    label(cell, MET2, Box(6.0, rail_y - 0.1, 6.4, rail_y + 0.1), "VREFN")
+    label(cell, MET2, Box(-12.0, reference_y - 0.1, -11.6, reference_y + 0.1), "VREFP")
+    label(cell, MET2, Box(6.0, reference_y - 0.1, 6.4, reference_y + 0.1), "VREFN")
     label(cell, MET1, Box(vdda.x0, vdda.y0, vdda.x0 + 0.4, vdda.y1), "VDDA")
     label(cell, MET1, Box(vssa.x0, vssa.y0, vssa.x0 + 0.4, vssa.y1), "VSSA")
 
