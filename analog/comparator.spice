@@ -80,19 +80,4 @@ XM16 OUTN OUTP   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.2
 XM17 OUTN OUTP   stkn VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XM18 stkn resetb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* wire load estimate, short local routes of the latch core
-Cwintp  intp   VSSA 2f
-Cwintn  intn   VSSA 2f
-Cwregp  regp   VSSA 3f
-Cwregn  regn   VSSA 3f
-* wire load estimate, inverter and latch routes
-Cwbufp  bufp   VSSA 1f
-Cwbufn  bufn   VSSA 1f
-Cwsetb  setb   VSSA 1f
-Cwrstb  resetb VSSA 1f
-
 .ends comparator

@@ -3,6 +3,7 @@
 # core.py : drawn core of the Dewsar channel
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -223,11 +224,22 @@ class Mos:
         self.gate_pad = gate_pad    # met1 box over the gate contacts
 
 
+def contact_strip(cell, cx, y, w):
+    """Licons, li, mcons and met1 down a source or drain strip centred on cx."""
+    licon_rows = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    mcon_rows = max(1, int((w - 0.12 - 0.17) / 0.36 + 1e-6) + 1)
+    cuts = cut_array(cell, LI, cut_box(LI, cx, y + w / 2, 1, licon_rows))
+    rect(cell, LI, cuts.grow(0, 0.085))
+    mcons = cut_array(cell, MET1, cut_box(MET1, cx, y + w / 2, 1, mcon_rows))
+    return rect(cell, MET1, legal(MET1, mcons.grow(0.03, 0.06)))
+
+
 def mos(cell, kind, x, y, w, l=0.15, fingers=1, gate="top", vt=None):
     """Transistor with its diffusion's lower-left corner at (x, y). Fingers
     share their strips, which alternate source and drain from the left, and
     each strip is contacted up to met1. All fingers are tied by one poly bar
-    with contacts to met1 on the gate side ("top" or "bottom")."""
+    with contacts to met1 on the gate side ("top" or "bottom"); with gate
+    None the fingers are left bare for the caller to tie."""
     pitch = l + SD_LENGTH
     length = fingers * l + (fingers + 1) * SD_LENGTH
     diff = rect(cell, DIFF, Box(x, y, x + length, y + w))
@@ -237,16 +249,13 @@ def mos(cell, kind, x, y, w, l=0.15, fingers=1, gate="top", vt=None):
     elif vt == "lvt":
         rect(cell, LVTN, diff.grow(VT_ENCLOSE))
 
-    # source and drain strips
-    licon_rows = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-    mcon_rows = max(1, int((w - 0.12 - 0.17) / 0.36 + 1e-6) + 1)
-    strips = []
-    for index in range(fingers + 1):
-        cx = x + index * pitch + SD_LENGTH / 2
-        cuts = cut_array(cell, LI, cut_box(LI, cx, y + w / 2, 1, licon_rows))
-        rect(cell, LI, cuts.grow(0, 0.085))
-        mcons = cut_array(cell, MET1, cut_box(MET1, cx, y + w / 2, 1, mcon_rows))
-        strips.append(rect(cell, MET1, legal(MET1, mcons.grow(0.03, 0.06))))
+    strips = [contact_strip(cell, x + index * pitch + SD_LENGTH / 2, y, w)
+              for index in range(fingers + 1)]
+    if gate is None:
+        gates = [rect(cell, POLY, Box(x + SD_LENGTH + index * pitch, y - ENDCAP,
+                                      x + SD_LENGTH + index * pitch + l, y + w + ENDCAP))
+                 for index in range(fingers)]
+        return Mos(diff, strips, gates, None)
 
     # gates and the bar that ties them
     sign = 1 if gate == "top" else -1
@@ -337,6 +346,278 @@ def poly_resistor(cell, x, y, w, l, top=MET1):
 
 
 # helpers ready
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+
+# The P side (INP, intp, regp, OUTP) is drawn left of x = 0 in one cell and
+# mirrored for the N side, so both integration and regeneration nodes carry the
+# same wiring. Only the crossings that a common-centroid pair and a
+# cross-coupled latch need are drawn in the top cell, and each pair of
+# crossing nets uses the same layers and lengths there.
+
+PAIR_W     = 2.0      # finger of the input pair, two per unit
+ROW2_Y     = 0.0      # lower pair row
+ROW1_Y     = 4.6      # upper pair row
+TAIL_TRACK = 2.9      # tail strips of both rows joined in the channel
+TRACK_INTN = 3.5      # channel crossing of intn
+TRACK_INTP = 4.1      # channel crossing of intp
+JOIN_Y     = 7.55     # sources of the cross-coupled NMOS, joined on met1
+RISER_X    = -1.1     # intp on met3 from the channel up to the latch
+LATCH_N_Y  = 7.8      # cross-coupled NMOS
+LATCH_P_Y  = 10.1     # cross-coupled PMOS and precharge
+LATCH_GATE = 9.64     # shared gate contacts of the latch inverters
+CROSS_LOW  = 8.94     # regp crossing on met3
+CROSS_HIGH = 10.34    # regn crossing on met3
+NTAP_Y     = 11.9
+OUT_P_Y    = 12.6
+OUT_N_Y    = 14.4
+OUT_GATE   = 14.0
+PTAP_TOP_Y = 15.8
+OUTP_TRACK = 16.7
+OUTN_TRACK = 17.4
+PTAP_BOT_Y = -3.65
+TAIL_Y     = -2.65
+INP_TRACK  = -1.4
+INN_TRACK  = -0.9
+INPUT_X    = -2.2
+CAP_X      = -7.3     # capm of the integration capacitor
+CAP_Y      = 7.6
+EDGE_X     = 8.3
+
+
+def row(cell, kind, x, y, w, strips, l=0.15):
+    """Diffusion from (x, y) with a gate between each pair of strips of the
+    given lengths, every strip contacted to met1. Returns the strips' met1
+    boxes and the gates' poly boxes; the caller ties and contacts the gates."""
+    length = sum(strips) + l * (len(strips) - 1)
+    diff = rect(cell, DIFF, Box(x, y, x + length, y + w))
+    rect(cell, NSDM if kind == "n" else PSDM, diff.grow(IMPLANT))
+    boxes, gates = [], []
+    left = x
+    for index, strip in enumerate(strips):
+        boxes.append(contact_strip(cell, left + strip / 2, y, w))
+        left += strip
+        if index < len(strips) - 1:
+            gates.append(rect(cell, POLY, Box(left, y - ENDCAP, left + l, y + w + ENDCAP)))
+            left += l
+    return boxes, gates
+
+
+def gate_contact(cell, gates, y, x=None):
+    """Poly from the gates to a contact row at y, one pad at x (default: the
+    middle of the gates), met1 on top. Returns the met1 pad."""
+    x0 = min(gate.x0 for gate in gates)
+    x1 = max(gate.x1 for gate in gates)
+    x = (x0 + x1) / 2 if x is None else x
+    for gate in gates:
+        rect(cell, POLY, Box(gate.x0, min(gate.cy, y), gate.x1, max(gate.cy, y)))
+    rect(cell, POLY, Box(min(x0, x - 0.165), y - 0.165, max(x1, x + 0.165), y + 0.165))
+    return stack(cell, x, y, POLY, MET1)[MET1]
+
+
+def via(cell, x, y, bottom, top):
+    """Via stack between two metals at (x, y) with minimum-width landings only,
+    for joints inside wires that already meet the area rules."""
+    pads = {}
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for lower, upper in zip(levels, levels[1:]):
+        cuts = cut_array(cell, upper, cut_box(upper, x, y))
+        for metal, enclosure in ((lower, CUTS[upper][3]), (upper, CUTS[upper][4])):
+            box = cuts.grow(enclosure)
+            pads[metal] = box if metal not in pads else pads[metal].union(box)
+    for metal, box in pads.items():
+        rect(cell, metal, box)
+    return pads
+
+
+def draw_half(half):
+    """P side of the comparator, left of the axis."""
+
+    # cross-coupled NMOS over the pair, drain regp in the middle strip
+    latch_n = mos(half, "n", -1.6, LATCH_N_Y, 1.5, fingers=2, gate="top")
+    for strip in (latch_n.strips[0], latch_n.strips[2]):
+        wire(half, MET1, [(strip.cx, strip.y0), (strip.cx, JOIN_Y)])
+    wire(half, MET1, [(-2.05, JOIN_Y), (-0.55, JOIN_Y)], 0.32)
+
+    # cross-coupled PMOS, sharing its gates with the NMOS below
+    latch_p = mos(half, "p", -1.6, LATCH_P_Y, 1.0, fingers=2, gate=None)
+    for gate in latch_p.gates:
+        rect(half, POLY, Box(gate.x0, LATCH_GATE, gate.x1, gate.y1))
+    for strip in (latch_p.strips[0], latch_p.strips[2]):
+        wire(half, MET1, [(strip.cx, strip.y1), (strip.cx, NTAP_Y + 0.17)])
+
+    # precharge of regp (outer strip) and intp (inner strip)
+    precharge = mos(half, "p", -3.1, LATCH_P_Y, 1.0, fingers=2, gate="bottom")
+    wire(half, MET1, [(-2.5, precharge.strips[1].y1), (-2.5, NTAP_Y + 0.17)])
+    wire(half, MET1, [(-2.05, JOIN_Y), (-2.05, precharge.strips[2].y0)])
+
+    # regp: both latch drains on met2, out to the precharge and up to the output stage
+    via(half, -1.0, 8.2, MET1, MET2)
+    via(half, -1.0, 10.9, MET1, MET2)
+    via(half, -2.95, 10.9, MET1, MET2)
+    wire(half, MET2, [(-1.0, 8.2), (-1.0, 11.6), (-0.6, 11.6), (-0.6, OUT_GATE)])
+    via(half, -0.6, OUT_GATE, MET1, MET2)
+    wire(half, MET2, [(-2.95, 10.9), (-1.0, 10.9)])
+
+    # integration capacitor, top plate on intp
+    top, bottom, capm = mim(half, CAP_X, CAP_Y, 2, 2, side="right")
+    wire(half, MET2, [(top.cx, top.cy), (-2.05, top.cy)])
+    via(half, -2.05, top.cy, MET1, MET2)
+    wire(half, MET2, [(bottom.cx, PTAP_BOT_Y + 0.17), (bottom.cx, PTAP_TOP_Y + 0.17)])
+    for y in (PTAP_BOT_Y + 0.17, PTAP_TOP_Y + 0.17):
+        via(half, bottom.cx, y, MET1, MET2)
+
+    # input: upper unit's gate out to the vertical, down to the lower track
+    wire(half, MET2, [(-0.45, ROW1_Y + PAIR_W + 0.34), (INPUT_X, ROW1_Y + PAIR_W + 0.34),
+                      (INPUT_X, INN_TRACK)])
+    via(half, -0.45, ROW1_Y + PAIR_W + 0.34, MET1, MET2)
+
+    # output stage: buffer inverter, latch driver and NAND, PMOS below NMOS
+    stages = [
+        (-1.15, [0.3, 0.3], 0.42),          # regp to bufp
+        (-2.2, [0.3, 0.3], 1.0),            # bufp to setb
+        (-4.0, [0.3, 0.6, 0.3], 1.0),       # NAND: setb (inner) and OUTN
+    ]
+    pads = []
+    for x, strips, w_n in stages:
+        p_strips, p_gates = row(half, "p", x, OUT_P_Y, 1.0, strips[::-1])
+        n_strips, n_gates = row(half, "n", x, OUT_N_Y, w_n, strips[::-1])
+        for p_gate, n_gate in zip(p_gates, n_gates):
+            rect(half, POLY, Box(p_gate.x0, p_gate.y1, p_gate.x1, n_gate.y0))
+            pads.append(gate_contact(half, [p_gate], OUT_GATE, p_gate.cx + 0.175))
+        inner_p, inner_n = p_strips[-1], n_strips[-1]
+        wire(half, MET1, [(inner_p.cx, inner_p.y0), (inner_p.cx, NTAP_Y + 0.17)])
+        wire(half, MET1, [(inner_n.cx, inner_n.y1), (inner_n.cx, PTAP_TOP_Y + 0.17)])
+        if len(strips) == 2:
+            outer_p, outer_n = p_strips[0], n_strips[0]
+            wire(half, MET1, [(outer_p.cx, outer_p.y1), (outer_p.cx, outer_n.y0)])
+        else:
+            wire(half, MET1, [(p_strips[0].cx, p_strips[0].y0), (p_strips[0].cx, NTAP_Y + 0.17)])
+
+    # buffer output to the driver, driver output to the NAND
+    wire(half, MET1, [(-1.0, OUT_GATE), (pads[1].cx, OUT_GATE)])
+    wire(half, MET1, [(-2.05, OUT_GATE), (pads[3].cx, OUT_GATE)])
+
+    # NAND output: PMOS middle strip to NMOS outer strip on met2
+    via(half, -3.25, 13.1, MET1, MET2)
+    via(half, -3.85, OUT_N_Y + 0.5, MET1, MET2)
+    wire(half, MET2, [(-3.25, 13.1), (-3.85, 13.1), (-3.85, OUTP_TRACK)])
+
+
+def draw_comparator(cell):
+    half = gdstk.Cell("comparator_half")
+    draw_half(half)
+    cell.add(gdstk.Reference(half))
+    cell.add(gdstk.Reference(half, x_reflection=True, rotation=math.pi))
+
+    # input pair, two rows of [dummy, unit, unit, dummy]
+    strips = [0.3] * 7
+    lower, lower_gates = row(cell, "n", -1.5, ROW2_Y, PAIR_W, strips)
+    upper, upper_gates = row(cell, "n", -1.5, ROW1_Y, PAIR_W, strips)
+    # dummies are tied to the tail on both sides of each end gate
+    for strips, gates, y in ((lower, lower_gates, ROW2_Y - 0.34),
+                             (upper, upper_gates, ROW1_Y + PAIR_W + 0.34)):
+        for unit in (gates[1:3], gates[3:5]):
+            gate_contact(cell, unit, y)
+        for dummy, first, second in ((gates[0], strips[0], strips[1]),
+                                     (gates[5], strips[5], strips[6])):
+            pad = gate_contact(cell, [dummy], y)
+            rect(cell, MET1, Box(first.x0, pad.y0, second.x1, pad.y1))
+            for strip in (first, second):
+                rect(cell, MET1, Box(strip.x0, min(pad.cy, strip.cy), strip.x1, max(pad.cy, strip.cy)))
+
+    # tail strips joined through the channel
+    for index in (0, 1, 3, 5, 6):
+        x = lower[index].cx
+        wire(cell, MET1, [(x, lower[index].y1), (x, upper[index].y0)])
+    wire(cell, MET1, [(lower[0].cx, TAIL_TRACK), (lower[6].cx, TAIL_TRACK)], 0.2)
+
+    # channel crossing: intp and intn take the same layers and lengths, so
+    # intp's met1 runs on past its via down to the lower track
+    for sign, track in ((-1, TRACK_INTP), (1, TRACK_INTN)):
+        x_up, x_down = sign * 0.45, -sign * 0.45
+        wire(cell, MET1, [(x_up, upper[3 + sign].y0), (x_up, TRACK_INTN)])
+        via(cell, x_up, track, MET1, MET2)
+        wire(cell, MET2, [(sign * -RISER_X, track), (x_down, track)])
+        via(cell, sign * -RISER_X, track, MET2, MET3)
+        via(cell, x_down, track, MET2, MET3)
+        wire(cell, MET3, [(x_down, track), (x_down, ROW2_Y + PAIR_W + 0.35)])
+        via(cell, x_down, ROW2_Y + PAIR_W + 0.35, MET1, MET3)
+        wire(cell, MET1, [(x_down, lower[3 - sign].y1), (x_down, ROW2_Y + PAIR_W + 0.35)])
+        wire(cell, MET3, [(sign * -RISER_X, track), (sign * -RISER_X, JOIN_Y)], 0.3)
+        via(cell, sign * -RISER_X, JOIN_Y, MET1, MET3)
+
+    # tail device, its drain on the tail strip of the axis
+    tail = mos(cell, "n", -0.6, TAIL_Y, 0.75, fingers=2, gate="bottom")
+    wire(cell, MET1, [(0, tail.strips[1].y1), (0, lower[3].y0)])
+    for strip in (tail.strips[0], tail.strips[2]):
+        wire(cell, MET1, [(strip.cx, strip.y0), (strip.cx, PTAP_BOT_Y + 0.17)])
+
+    # lower row inputs: INP to the right unit, INN to the left one
+    gate_y = ROW2_Y - 0.34
+    for sign, track in ((1, INP_TRACK), (-1, INN_TRACK)):
+        wire(cell, MET1, [(sign * 0.45, gate_y), (sign * 0.45, track)])
+        via(cell, sign * 0.45, track, MET1, MET2)
+        wire(cell, MET2, [(sign * 0.45, track), (sign * INPUT_X, track)])
+    wire(cell, MET2, [(INPUT_X, INN_TRACK), (INPUT_X, INP_TRACK)])
+
+    # strobe up the axis on met4, out to both precharge gates
+    stack(cell, 0, tail.gate_pad.cy, MET1, MET4)
+    wire(cell, MET4, [(0, tail.gate_pad.cy), (0, LATCH_P_Y - 0.34), (2.5, LATCH_P_Y - 0.34)], 0.3)
+    wire(cell, MET4, [(0, LATCH_P_Y - 0.34), (-2.5, LATCH_P_Y - 0.34)], 0.3)
+    for x in (-2.5, 2.5):
+        stack(cell, x, LATCH_P_Y - 0.34, MET1, MET4)
+
+    # latch cross: regp to the N-side gates low, regn to the P-side gates high
+    for sign, level in ((-1, CROSS_LOW), (1, CROSS_HIGH)):
+        via(cell, sign * 1.0, level, MET2, MET3)
+        wire(cell, MET3, [(sign * 1.0, level), (-sign * 0.55, level)])
+        via(cell, -sign * 0.55, level, MET2, MET3)
+        wire(cell, MET2, [(-sign * 0.55, level), (-sign * 0.55, LATCH_GATE)])
+        via(cell, -sign * 0.55, LATCH_GATE, MET1, MET2)
+        wire(cell, MET1, [(-sign * 0.55, LATCH_GATE), (-sign * 1.0, LATCH_GATE)])
+
+    # NAND cross: OUTP to the N-side NAND low, OUTN to the P-side NAND high
+    for sign, level in ((-1, OUTP_TRACK), (1, OUTN_TRACK)):
+        via(cell, sign * 3.85, level, MET2, MET3)
+        wire(cell, MET2, [(sign * 3.85, OUTP_TRACK), (sign * 3.85, level)])
+        wire(cell, MET3, [(sign * 3.85, level), (-sign * 3.45, level)])
+        via(cell, -sign * 3.45, level, MET2, MET3)
+        wire(cell, MET2, [(-sign * 3.45, level), (-sign * 3.45, OUT_GATE)])
+        via(cell, -sign * 3.45, OUT_GATE, MET1, MET2)
+
+    # implants of the rows whose devices sit closer than the implant spacing
+    rect(cell, PSDM, Box(-3.1, LATCH_P_Y, 3.1, LATCH_P_Y + 1.0).grow(IMPLANT))
+    rect(cell, PSDM, Box(-4.0, OUT_P_Y, 4.0, OUT_P_Y + 1.0).grow(IMPLANT))
+    rect(cell, NSDM, Box(-4.0, OUT_N_Y, 4.0, OUT_N_Y + 1.0).grow(IMPLANT))
+
+    # wells and taps
+    nwell(cell, Box(-4.3, LATCH_P_Y - 0.3, 4.3, OUT_P_Y + 1.35))
+    rails = []
+    for kind, box in (("n", Box(-4.0, NTAP_Y, 4.0, NTAP_Y + 0.34)),
+                      ("p", Box(-EDGE_X, PTAP_BOT_Y, EDGE_X, PTAP_BOT_Y + 0.34)),
+                      ("p", Box(-EDGE_X, PTAP_TOP_Y, EDGE_X, PTAP_TOP_Y + 0.34))):
+        metal = tap(cell, kind, box)
+        rails.append(rect(cell, MET1, Box(box.x0, metal.y0, box.x1, metal.y1)))
+    vdda, vssa = rails[0], rails[1]
+
+    cell.flatten()
+
+    # ports and probed nodes
+    label(cell, MET2, Box(INPUT_X - 0.07, 2.0, INPUT_X + 0.07, 2.5), "INP")
+    label(cell, MET2, Box(-INPUT_X - 0.07, 2.0, -INPUT_X + 0.07, 2.5), "INN")
+    label(cell, MET4, Box(-0.15, -2.0, 0.15, -1.5), "CMPCLK")
+    label(cell, MET2, Box(-3.92, 15.6, -3.78, 16.1), "OUTP")
+    label(cell, MET2, Box(3.78, 15.6, 3.92, 16.1), "OUTN")
+    label(cell, MET1, vdda, "VDDA")
+    label(cell, MET1, vssa, "VSSA")
+    label(cell, MET1, Box(-1.6, JOIN_Y - 0.07, -1.3, JOIN_Y + 0.07), "intp")
+    label(cell, MET1, Box(1.3, JOIN_Y - 0.07, 1.6, JOIN_Y + 0.07), "intn")
+    label(cell, MET2, Box(-1.07, 11.1, -0.93, 11.5), "regp")
+    label(cell, MET2, Box(0.93, 11.1, 1.07, 11.5), "regn")
+
 
 # ------------------------------------------------------------------------------
 # Reset switches and VCM dividers
