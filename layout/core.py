@@ -432,7 +432,7 @@ def via(cell, x, y, bottom, top):
     return pads
 
 
-def draw_half(half):
+def comparator_half(half):
     """P side of the comparator, left of the axis."""
 
     # cross-coupled NMOS over the pair, drain regp in the middle strip
@@ -508,7 +508,7 @@ def draw_half(half):
 
 def draw_comparator(cell):
     half = gdstk.Cell("comparator_half")
-    draw_half(half)
+    comparator_half(half)
     cell.add(gdstk.Reference(half))
     cell.add(gdstk.Reference(half, x_reflection=True, rotation=math.pi))
 
