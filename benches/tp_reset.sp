@@ -3,10 +3,6 @@ Dewsar tp_reset alone: VCM at the end of the first sampling after EN
 * tp_reset.sp : VCM start-up of the reset block alone
 * ------------------------------------------------------------------------------
 
-* Every node starts at 0 V with ENA low. ENA rises at 500 ns and RSTTOP falls
-* with it. After 1.5 clocks of precharge the first sampling lasts two clocks,
-* then two frames of 16 clocks follow and ENA falls again at 2.5 us.
-
 .include ../analog/tp_reset.spice
 
 * ------------------------------------------------------------------------------
@@ -21,6 +17,10 @@ Vvrefn vrefn 0 0
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
+
+* Every node starts at 0 V with ENA low. ENA rises at 500 ns with RSTTOP
+* falling, the first sampling ends at 718.75 ns after 1.5 clocks of precharge,
+* and ENA falls again at 2.5 us after two frames.
 
 Vena  ena_l   0 pwl(0 0 500n 0 500.2n {vddd} 2500n {vddd} 2500.2n 0)
 Vvcm  vcms_l  0 pwl(0 0 500n 0 500.2n {vddd} 718.75n {vddd} 718.95n 0)
@@ -50,10 +50,10 @@ Xismp  sample 0 0 vddd vddd sample_n sky130_fd_sc_hd__inv_2
 * through the whole power-down and would dump a precharge into it.
 Vin   vsrc  0 0.8
 Rin   vsrc  vin 50
-XMSNP vin  sample   topp 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSPP vin  sample_n topp vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSNN vin  sample   topn 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSPN vin  sample_n topn vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSNP vin  sample   topp 0    sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ with XMSPP, top node at 0.8 V by the end of the first sampling
+XMSPP vin  sample_n topp vddd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ twice XMSNP for the lower hole mobility
+XMSNN vin  sample   topn 0    sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as XMSNP
+XMSPN vin  sample_n topn vddd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as XMSPP
 
 Xdut  topp topn lsbp lsbn rsttop holdlsb ena vcmstart vcm vrefp vrefn vdda 0 tp_reset
 Xtp   topp 0 sky130_fd_pr__cap_mim_m3_1 w=26.96 l=26.96
@@ -79,6 +79,7 @@ run
 let iref = -i(vvrefp)
 let ianalog = -i(vvrefp) - i(vvdda)
 meas tran vcm_end_sample_v find v(vcm) at=718.75n
+meas tran top_end_sample_v find v(topp) at=718.75n
 meas tran q_start integ iref from=500n to=718.75n
 meas tran idiv avg iref from=1593.75n to=2468.75n
 meas tran ipd_before avg ianalog from=100n to=500n
