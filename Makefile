@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim
 CORNER  ?= typical
 
-.PHONY: all deps cosim layout sizing test sim review crossed mismatch signoff check clean
+.PHONY: all deps cosim layout plots sizing test sim review crossed mismatch signoff check clean
 
 all: cosim layout
 
@@ -38,6 +38,13 @@ $(COSIM)/sar_cosim.so: rtl/sar_ctrl.sv rtl/sar_cosim.v
 # ---- drawn core: bootstrap, comparator and reset switches (GDS is never committed)
 layout:
 	$(PYTHON) layout/core.py build/layout
+
+# ---- layout plots in doc/plots (KLayout's Python module, from $PYTHON_EXE)
+plots: layout
+	test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE names no Python with the klayout module"; exit 1)
+	for cell in bootstrap comparator tp_reset; do \
+		$(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # ---- gm/ID and inverter tables (generated, committed with tools/sizing.py)
 sizing:
