@@ -26,8 +26,9 @@ The table below holds the failing case, the severity, the fix and the test.
        to ten bits adds 0.90 mV, and an ideal channel fell to 59.3 dB at
        -1 dBFS.
      - high
-     - The calibrated code is the unrounded weighted sum with two fractional
-       bits of the 10-bit LSB, in every bench (``measure.decode``).
+     - The calibrated code is the unrounded weighted sum with four
+       fractional bits of the 10-bit LSB (two until R15), in every bench
+       (``measure.decode``).
      - ``tests/test_decoder.py``: an ideal channel with exact weights gives
        62 to 66 dB on 64 and 4096 points; rounding the same record to ten
        bits falls below 62 dB.
@@ -105,6 +106,60 @@ The table below holds the failing case, the severity, the fix and the test.
        note on the channel transient's tolerance).
      - The sine bench prints ``cpu_ms_per_clock`` and ``cpu_s`` of the
        channel transient.
+   * - R10
+     - The kit buf_4 that drives SAMPLE overshoots to 2.015 V at fast_hot, so
+       no gate on that net can meet 1.98 V during edges. The bootstrap's
+       BOTTOM node also dipped to -0.17 V at turn-off.
+     - medium
+     - The rule is 1.98 V once edges have settled, and during edges no more
+       than the buffer shows across its own output devices. The BOTTOM dip
+       is removed at its cause (see the note on the BOTTOM dip).
+     - The bootstrap bench prints ``vmax_dev_v``, ``vmax_buffer_v`` and
+       ``vmax_settled_v`` at every corner and at the crossed corners.
+   * - R11
+     - The string draws 23.5 uA for 190 ns and the LSB nodes take 2.4 pC, so
+       no string that settles VCM in time meets 5 pC.
+     - low
+     - The budget is 8 pC per wake-up.
+     - The vcmstart bench prints ``q_start_pc`` at every corner.
+   * - R12
+     - Nothing showed that the redundancy covers the capacitor mismatch of
+       these sizes.
+     - medium
+     - The arrays bench prints every weight and the redundancy margin of
+       bits 1 to 11 (the lower weights and the termination, less the bit).
+     - ``make mismatch``: the arrays bench at 8 fixed seeds a corner
+       (doc/mismatch.md). The model's rows at 8 samples follow with the
+       model.
+   * - R13
+     - A drawn pair's systematic offset of a few tenths of a mV fails a
+       fixed 0.4 mV test about zero, whatever the speed.
+     - high
+     - The comparator bench finds its trip point in the same run and
+       strobes 0.4 mV either side of it. The pair is a cross-quad with
+       dummies, and the latch and pair routes are mirror images.
+     - The comparator bench prints ``offset_mv`` beside ``resolve_ns`` on
+       the extracted comparator.
+   * - R14
+     - The model's 24 samples and its fault would need 104 CPU minutes of
+       array simulation.
+     - medium
+     - A short parameter deck of the arrays feeds the model.
+     - Comes with the model.
+   * - R15
+     - Two fractional bits add 0.23 mV rms, which the budget did not carry.
+     - low
+     - The code carries four fractional bits (``measure.decode``).
+     - ``tests/test_decoder.py`` and ``tests/test_measure.py`` check that
+       codes keep sixteenths and that two bits cost SNDR.
+   * - R16
+     - Drawing a block removed the loads of its joins to other blocks.
+     - low
+     - The joins (4 fF on each top node, 2 fF on each LSB node, 3 fF on
+       each comparator output) are in ``analog/channel.spice``, the arrays
+       deck and the block benches, and no longer in the blocks.
+     - The arrays bench's eta before and after the core was drawn (table
+       below).
 
 2. Results of the review runs
 =============================
