@@ -8,9 +8,11 @@ Dewsar comparator: input-referred noise estimate from .noise
 * (CMPCLK high, integration nodes held 0.3 V below VDDA by noiseless sources,
 * so the cross-coupled pair is off) and .noise gives the input-referred
 * density of the held-node currents. The integration time T_int runs from the
-* strobe to the regeneration nodes' common mode falling by the latch PMOS
-* threshold (or to VDDA/2 where that threshold is larger), taken from a
-* transient of the first copy. The density is weighted by sinc^2(pi f T_int),
+* strobe to the falling regeneration node dropping by the latch PMOS
+* threshold, which turns on the other side's PMOS, taken from a transient of
+* the first copy. The nodes' common mode is no marker: it settles at VDDA/2
+* after a decision, and where the PMOS threshold is above VDDA/2 (typical at
+* -40 C) it never crossed the level, and T_int read 30 ns. The density is weighted by sinc^2(pi f T_int),
 * the response of an integrator over T_int, and integrated from 10 kHz to
 * 200 GHz. White noise then gives exactly S/(2 T_int).
 
@@ -90,13 +92,17 @@ set vthp_value = "$&vthp"
 
 * integration time at strobe 2
 tran 5p 140n
-let regcm = (v(xdut.regp)+v(xdut.regn))/2
-let level = max(v(vdda)[0] - $vthp_value, v(vdda)[0]/2)
+let lower = v(xdut.regp) + (v(xdut.regn) - v(xdut.regp)) * (v(xdut.regn) lt v(xdut.regp))
+let level = v(vdda)[0] - $vthp_value
 let half  = v(vdda)[0]/2
 meas tran tstrobe when v(cmpclk)=$&half rise=2
-meas tran tend    when regcm=$&level td=70n fall=1
+meas tran tend    when lower=$&level td=70n fall=1
 let tint_ns = (tend - tstrobe)*1e9
 print tint_ns
+if tint_ns le 0 | tint_ns gt 28
+  echo "integration time outside the strobe's half clock"
+  quit 1
+end
 set tint_value = "$&tint_ns"
 
 * weighted input-referred noise
