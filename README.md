@@ -69,7 +69,11 @@ Two commands serve a fresh machine with the tools listed below.
 |---|---|
 | `make sim` | Installs the Python packages, builds the controller for d_cosim, runs the whole channel at typical on the sine bench, prints SNDR and the supply current, and writes `doc/plots/spectrum_typical.png`. |
 | `make check` | Installs the Python packages, builds everything from source, runs the project's tests and `signoff run` on every configuration in `signoff/`. CI runs this through `.ci/run`. |
-| `make review` | The design-review runs that are not rows: array weights, eta and settling, the bootstrap's Ron, droop and device voltages, and the VCM start-up. |
+| `make review` | The design-review runs that are not rows: array weights, eta and settling, the bootstrap's Ron, droop and device voltages, the VCM start-up and the comparator's held decision for inputs of 0 and 1 uV. |
+| `make layout` | Draws the core (bootstrap, comparator, reset switches) into `build/layout/` with `layout/core.py`. |
+| `make plots` | Draws the layout plots in `doc/plots/` from those GDS files, with KLayout's Python module from `$PYTHON_EXE`. |
+| `make crossed` | Runs each block's shortest bench at the crossed corners of `sweeps/crossed.toml` (results in `doc/crossed_corners.md`). |
+| `make mismatch` | Runs the comparator offset search at 30 fixed seeds and the array simulation at 8 fixed seeds, at every corner (results in `doc/mismatch.md`). |
 | `make sizing` | Rewrites the gm/ID and inverter-delay tables in `doc/sizing/` from ngspice sweeps. |
 
 The project needs these tools on the machine:
@@ -79,8 +83,9 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. It runs the benches at every corner of each row, holds each figure to the specification and prints a verdict. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and `vlnggen` | All circuit simulation; d_cosim runs the controller. |
 | Verilator | Builds `sar_ctrl` for d_cosim through `ngspice vlnggen`. |
-| Python 3 with numpy, pytest and matplotlib | Measurements, the array block simulation, tests and plots. `make deps` installs the packages. |
-| sky130A in `$PDK_ROOT` | Device models and the sky130_fd_sc_hd transistor netlists. |
+| Python 3 with numpy, pytest, matplotlib and gdstk | Measurements, the array block simulation, tests, plots and the layout script. `make deps` installs the packages. |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn core, run by `signoff`; KLayout's Python module draws the layout plots. |
+| sky130A in `$PDK_ROOT` | Device models, design rules and the sky130_fd_sc_hd transistor netlists. |
 
 ## 4. Repository
 
@@ -90,10 +95,12 @@ The project needs these tools on the machine:
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper. |
 | `benches/` | Plain ngspice decks, the co-simulation harness and the command benches of the whole channel. |
 | `dewsar/` | Measurements (spectrum, fit, decoding, VCD words), the channel runner, the array block simulation and the ideal search. |
-| `tools/` | The sizing-table generator and the spectrum plot. |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open rows. |
-| `doc/` | The design review, design notes of each failure met, sizing tables and plots. |
-| `tests/` | Tests of the project's own measurements; `tests/cases/` holds the inputs written here. |
+| `layout/` | `core.py`, the gdstk script that draws the bootstrap, the comparator and the reset switches. |
+| `tools/` | The sizing-table generator, the spectrum plot and the layout plot. |
+| `signoff/` | The sign-off configuration of the channel, one configuration for each drawn block, the locked limits and the list of open rows. |
+| `sweeps/` | The crossed corners, run outside CI by `make crossed`. |
+| `doc/` | The design review, the crossed-corner and mismatch records, design notes of each failure met, sizing tables and plots. |
+| `tests/` | Tests of the project's own measurements; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults. |
 
 ## 5. Open items
 
