@@ -3,8 +3,8 @@ Dewsar bootstrap: on-resistance, hold droop, device voltages, off current and sa
 * bootstrap.sp : bootstrapped switch review runs
 * ------------------------------------------------------------------------------
 
-* ron_max_ohm is meant for slow_cold, droop_lsb and vmax_dev_v for fast_hot,
-* aperture_ps for every corner.
+* ron_max_ohm is meant for slow_cold, droop_lsb for fast_hot, the device
+* voltages and aperture_ps for every corner.
 * The boost capacitor starts empty and stays so with ENA low, so vboost_v
 * shows one clock of precharge.
 
@@ -76,9 +76,11 @@ Itest top 0 pwl(
 .ic v(xdut.boost)=0 v(xdut.bottom)=0
 * Gear integration, because the default trapezoidal rule rings at the 0.1 ns
 * step after each edge, alternating sign every step by up to 0.09 V on the
-* logic nodes, which the device-voltage figure would count.
-.option method=gear
-.tran 0.1n 9497.5n
+* logic nodes, which the device-voltage figure would count. The step is held to
+* 20 ps with trtol=1 so that the 20 ps edges of the kit buffer are resolved: at
+* 0.1 ns the buffer's own overshoot read up to 17 mV low.
+.option method=gear trtol=1
+.tran 0.1n 9497.5n 0 0.02n
 
 * ------------------------------------------------------------------------------
 * Measures
@@ -154,9 +156,10 @@ let ron_max_ohm = vecmax(ron)
 let droop_lsb = max(abs(he0 - hs0), abs(he1 - hs1)) / 3.125e-3
 let ioff_na = abs(iavdda) * 1e9
 
-* Device voltages after ENA rises, edges included. Each pair below is the
-* gate-source, gate-drain or drain-source of at least one device of the block.
-let awake = time gt 1000n
+* Device voltages from the first SAMPLE edge on, edges included. Each pair
+* below is the gate-source, gate-drain or drain-source of at least one device
+* of the block.
+let window = time gt 200e-9
 let worst = 0 * time
 let stress = abs(v(ena) - v(xdut.stack))
 let worst = worst + (stress - worst) * (stress gt worst)
@@ -164,53 +167,59 @@ let stress = abs(v(ena) - v(xdut.on_n))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.on_n) - v(xdut.stack))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(sample))
+let stress = abs(v(sample) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(sample) - v(xdut.stack))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.stack))
+let stress = abs(v(xdut.stack) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.ena_n))
+let stress = abs(v(xdut.ena_n) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.ena_n) - v(xdut.stack))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(ena) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.on_n))
+let stress = abs(v(xdut.on_n) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(sample) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(sample) - v(xdut.on_n))
+let stress = abs(v(xdut.on_n) - v(sample))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.on_n))
+let stress = abs(v(xdut.on_n) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.on) - v(xdut.on_n))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.on))
+let stress = abs(v(xdut.on) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.on))
+let stress = abs(v(xdut.on) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(ena))
+let stress = abs(v(ena) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(ena) - v(xdut.ena_n))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.ena_n))
+let stress = abs(v(xdut.ena_n) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(xdut.kick) - v(xdut.on_n))
+let stress = abs(v(xdut.on) - v(xdut.onb))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.kick))
+let stress = abs(v(xdut.onb) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.kick))
+let stress = abs(v(xdut.onb) - v(vdda))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.kick) - v(xdut.onb))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.kick) - 0)
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.kick) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.kick) - v(xdut.release))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.release))
+let stress = abs(v(xdut.release) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.release))
+let stress = abs(v(xdut.release) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.ena_n) - v(xdut.vboost))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.vboost))
+let stress = abs(v(xdut.vboost) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.gate) - v(xdut.vboost))
 let worst = worst + (stress - worst) * (stress gt worst)
@@ -220,17 +229,17 @@ let stress = abs(v(xdut.boost) - v(xdut.vboost))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.bottom) - v(xdut.release))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(0 - v(xdut.bottom))
+let stress = abs(v(xdut.bottom) - 0)
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.boost) - v(xdut.pgate))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.gate) - v(xdut.pgate))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vin) - v(xdut.gate))
+let stress = abs(v(xdut.gate) - v(vin))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.bottom) - v(xdut.gate))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vin) - v(xdut.bottom))
+let stress = abs(v(xdut.bottom) - v(vin))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.bottom) - v(xdut.on))
 let worst = worst + (stress - worst) * (stress gt worst)
@@ -238,19 +247,62 @@ let stress = abs(v(xdut.on) - v(xdut.pgate))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.bottom) - v(xdut.pgate))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(xdut.on) - v(xdut.vboost))
-let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.pgate) - v(xdut.vboost))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(vdda) - v(xdut.gate))
+let stress = abs(v(xdut.on) - v(xdut.vboost))
+let worst = worst + (stress - worst) * (stress gt worst)
+let stress = abs(v(xdut.gate) - v(vdda))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(xdut.gate) - v(xdut.kick))
 let worst = worst + (stress - worst) * (stress gt worst)
-let stress = abs(v(top) - v(xdut.gate))
+let stress = abs(v(xdut.gate) - v(top))
 let worst = worst + (stress - worst) * (stress gt worst)
 let stress = abs(v(top) - v(vin))
 let worst = worst + (stress - worst) * (stress gt worst)
-let vmax_dev_v = vecmax(worst * awake)
+let vmax_dev_v = vecmax(worst * window)
+
+* Output devices of the kit buf_4 that drives SAMPLE: four NMOS and four PMOS
+* between X (the SAMPLE net), the inner node a_27_47#, VGND and VPWR.
+let inner = v(xbs.a_27_47#)
+let rail = v(vddd)
+let buffer = abs(inner)
+let stress = abs(inner - rail)
+let buffer = buffer + (stress - buffer) * (stress gt buffer)
+let stress = abs(inner - v(sample))
+let buffer = buffer + (stress - buffer) * (stress gt buffer)
+let stress = abs(v(sample))
+let buffer = buffer + (stress - buffer) * (stress gt buffer)
+let stress = abs(v(sample) - rail)
+let buffer = buffer + (stress - buffer) * (stress gt buffer)
+let vmax_buffer_v = vecmax(buffer * window)
+
+* Settled device voltages leave out each edge up to 2 ns after its source ramp
+* ends. By then the slowest tail, RELEASE after a turn-on at VIN = 1.6 V, is
+* within 0.1 mV of its rail at every corner, and a longer wait no longer
+* changes the figure. The Ron test current draws VIN 1 mV below ground through
+* the 50 ohm source, which steady operation never does, so its pulses are left
+* out as well.
+let quiet = window
+foreach edge 250e-9 375e-9 500e-9 625e-9 750e-9 875e-9 1062.5e-9 1187.5e-9 1312.5e-9 1437.5e-9 1562.5e-9 1687.5e-9 1812.5e-9 1937.5e-9 2062.5e-9 2187.5e-9 2312.5e-9 2437.5e-9 2562.5e-9 2687.5e-9 2812.5e-9 2937.5e-9 3062.5e-9 3187.5e-9 3312.5e-9 3437.5e-9 3562.5e-9 3687.5e-9 3812.5e-9 3937.5e-9 4062.5e-9 4187.5e-9 4312.5e-9 4437.5e-9 4562.5e-9 4687.5e-9 4812.5e-9 4937.5e-9 5062.5e-9 5187.5e-9 5312.5e-9 5562.5e-9 7437.5e-9 7687.5e-9 1000e-9
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 2.2e-9)))
+end
+foreach edge 1250e-9 1500e-9 1750e-9 2000e-9 2250e-9 2500e-9 2750e-9 3000e-9 3250e-9 3500e-9 3750e-9 4000e-9 4250e-9 4500e-9 4750e-9 5000e-9 5250e-9 7375e-9
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 4e-9)))
+end
+foreach edge 5567.5e-9 7692.5e-9
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 7e-9)))
+end
+foreach edge 1122.5e-9 1372.5e-9 1622.5e-9 1872.5e-9 2122.5e-9 2372.5e-9 2622.5e-9 2872.5e-9 3122.5e-9 3372.5e-9 3622.5e-9 3872.5e-9 4122.5e-9 4372.5e-9 4622.5e-9 4872.5e-9 5122.5e-9
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 64e-9)))
+end
+let vmax_settled_v = vecmax(worst * quiet)
+
+* Lowest BOTTOM, as a positive depth below ground
+let lowest = vecmin(v(xdut.bottom) * window)
+let bottom_dip_v = 0
+if lowest < 0
+  let bottom_dip_v = 0 - lowest
+end
 
 * Sampling instant: the time from SAMPLE falling through VDDA/2 at the block's
 * pin to the switch gate-source voltage, GATE minus the lower of VIN and TOP,
@@ -416,6 +468,9 @@ let aperture_ps = (vecmax(instant) - vecmin(instant)) * 1e12
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "droop_lsb = $&droop_lsb"
 echo "vmax_dev_v = $&vmax_dev_v"
+echo "vmax_buffer_v = $&vmax_buffer_v"
+echo "vmax_settled_v = $&vmax_settled_v"
+echo "bottom_dip_v = $&bottom_dip_v"
 echo "ioff_na = $&ioff_na"
 if found eq 15
   echo "aperture_ps = $&aperture_ps"
