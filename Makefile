@@ -67,14 +67,14 @@ review: cosim
 	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
 	signoff sim $(CONFIG) metastable --corner slow_cold
 
-# ---- crossed corners on the schematic, outside CI (results in doc/crossed_corners.md)
+# ---- crossed corners, drawn blocks extracted, outside CI (results in doc/crossed_corners.md)
 CROSSED := slow_hot_low,fast_cold_high,fast_hot_low,typical_cold,typical_hot,slow_passives_low,fast_passives_high
 JOBS    ?= 2
 
 crossed: cosim layout
 	mkdir -p build/crossed
 	for bench in bootstrap arrays comparator cmpnoise vcmstart powerdown; do \
-		signoff sim sweeps/crossed.toml $$bench --schematic --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$bench \
+		signoff sim sweeps/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$bench \
 			2>&1 | tee build/crossed/$$bench.log; \
 	done
 
