@@ -77,12 +77,4 @@ XMOFC GATE    VDDA    KICK    VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=
 
 XMSW  TOP     GATE    VIN     VSSA sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 250 ohm at slow_cold, 0.069 LSB droop at fast_hot (bootstrap bench)
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWG   GATE    VSSA 4f    $ gate wiring, estimated
-CWB   BOOST   VSSA 4f    $ boosted-node wiring, estimated
-CWBB  BOTTOM  VSSA 6f    $ MIM met3 plate to substrate, about 2 %, estimated
-
 .ends bootstrap

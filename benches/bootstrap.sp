@@ -50,6 +50,10 @@ Vsl   sample_l 0 pwl(
 + 5562.7n 0 7437.5n 0 7437.7n {vddd} 7687.5n {vddd} 7687.7n 0)
 Vel   ena_l 0 pwl(0 0 1000n 0 1000.2n {vddd})
 Xbs   sample_l 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
+* The kit netlist names the buffer's inner node a_27_47#, its extraction
+* a_27_47. This resistor carries no current and gives the node both names, so
+* the measures read it under either netlist.
+Rinner xbs.a_27_47# xbs.a_27_47 1
 Xbe   ena_l 0 0 vddd vddd ena sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
@@ -262,7 +266,7 @@ let worst = worst + (stress - worst) * (stress gt worst)
 let vmax_dev_v = vecmax(worst * window)
 
 * Output devices of the kit buf_4 that drives SAMPLE: four NMOS and four PMOS
-* between X (the SAMPLE net), the inner node a_27_47#, VGND and VPWR.
+* between X (the SAMPLE net), the inner node, VGND and VPWR.
 let inner = v(xbs.a_27_47#)
 let rail = v(vddd)
 let buffer = abs(inner)
@@ -276,24 +280,25 @@ let stress = abs(v(sample) - rail)
 let buffer = buffer + (stress - buffer) * (stress gt buffer)
 let vmax_buffer_v = vecmax(buffer * window)
 
-* Settled device voltages leave out each edge up to 2 ns after its source ramp
-* ends. By then the slowest tail, RELEASE after a turn-on at VIN = 1.6 V, is
-* within 0.1 mV of its rail at every corner, and a longer wait no longer
-* changes the figure. The Ron test current draws VIN 1 mV below ground through
-* the 50 ohm source, which steady operation never does, so its pulses are left
-* out as well.
+* Settled device voltages leave out each edge up to 10 ns after its source
+* ramp ends. By then the slowest tail, RELEASE after a turn-off at VIN = 1.6 V
+* or after ENA, is within 0.05 mV of its rail in the extracted block, and what
+* remains is leakage from the boosted nodes into VBOOST (20 uV above VDDA at
+* fast_hot). The Ron test current draws VIN 1 mV below ground through the
+* 50 ohm source, which steady operation never does, so its pulses are left out
+* as well.
 let quiet = window
 foreach edge 250e-9 375e-9 500e-9 625e-9 750e-9 875e-9 1062.5e-9 1187.5e-9 1312.5e-9 1437.5e-9 1562.5e-9 1687.5e-9 1812.5e-9 1937.5e-9 2062.5e-9 2187.5e-9 2312.5e-9 2437.5e-9 2562.5e-9 2687.5e-9 2812.5e-9 2937.5e-9 3062.5e-9 3187.5e-9 3312.5e-9 3437.5e-9 3562.5e-9 3687.5e-9 3812.5e-9 3937.5e-9 4062.5e-9 4187.5e-9 4312.5e-9 4437.5e-9 4562.5e-9 4687.5e-9 4812.5e-9 4937.5e-9 5062.5e-9 5187.5e-9 5312.5e-9 5562.5e-9 7437.5e-9 7687.5e-9 1000e-9
-  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 2.2e-9)))
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 10.2e-9)))
 end
 foreach edge 1250e-9 1500e-9 1750e-9 2000e-9 2250e-9 2500e-9 2750e-9 3000e-9 3250e-9 3500e-9 3750e-9 4000e-9 4250e-9 4500e-9 4750e-9 5000e-9 5250e-9 7375e-9
-  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 4e-9)))
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 12e-9)))
 end
 foreach edge 5567.5e-9 7692.5e-9
-  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 7e-9)))
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 15e-9)))
 end
 foreach edge 1122.5e-9 1372.5e-9 1622.5e-9 1872.5e-9 2122.5e-9 2372.5e-9 2622.5e-9 2872.5e-9 3122.5e-9 3372.5e-9 3622.5e-9 3872.5e-9 4122.5e-9 4372.5e-9 4622.5e-9 4872.5e-9 5122.5e-9
-  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 64e-9)))
+  let quiet = quiet * ((time lt $edge) + (time gt ($edge + 72e-9)))
 end
 let vmax_settled_v = vecmax(worst * quiet)
 

@@ -835,6 +835,184 @@ def draw_tp_reset(cell):
 
 
 # ------------------------------------------------------------------------------
+# Bootstrapped switch
+# ------------------------------------------------------------------------------
+
+# Columns from the left, each an NMOS below and a PMOS above the gate channel,
+# sharing one poly gate where both are drawn. Source and drain strips run out
+# to their own channel (NMOS down, PMOS up) or to the rail, gates to the
+# channel between the rows, and met3 risers join a net's tracks across the
+# channels. The boosted devices sit at the right, next to the boost capacitor.
+
+BOOT_COLUMNS = [
+    # NMOS: name, w, l, fingers, vt, strips | PMOS likewise | gate net
+    (("XMNEN", 0.42, 0.15, 1, None, ["VSSA", "ENA_N"]),
+     ("XMPEN", 0.42, 0.15, 1, "hvt", ["VDDA", "ENA_N"]), "ENA"),
+    (("XMNAS", 0.42, 0.15, 1, None, ["VSSA", "STACK"]),
+     ("XMHD", 2.0, 0.15, 1, "hvt", ["VDDA", "VBOOST"]), "ENA_N"),
+    (("XMNA1", 0.42, 0.15, 1, None, ["STACK", "ON_N"]),
+     ("XMPA1", 0.42, 0.15, 1, "hvt", ["VDDA", "ON_N"]), "ENA"),
+    (("XMNA2", 0.42, 0.15, 1, None, ["VSSA", "STACK"]),
+     ("XMPA2", 0.42, 0.15, 1, "hvt", ["VDDA", "ON_N"]), "SAMPLE"),
+    (("XMNON", 0.84, 0.15, 1, None, ["VSSA", "ON"]),
+     ("XMPON", 1.68, 0.15, 1, "hvt", ["VDDA", "ON"]), "ON_N"),
+    (("XMNB", 0.42, 0.15, 1, None, ["VSSA", "ONB"]),
+     ("XMPB", 0.42, 0.15, 1, "hvt", ["VDDA", "ONB"]), "ON"),
+    (("XMNK", 0.84, 0.15, 1, None, ["VSSA", "KICK"]),
+     ("XMPK", 0.84, 0.15, 1, "hvt", ["VDDA", "KICK"]), "ONB"),
+    (("XMNR", 0.42, 0.15, 1, None, ["VSSA", "RELEASE"]),
+     ("XMPR", 0.42, 0.15, 1, "hvt", ["VDDA", "RELEASE"]), "KICK"),
+    (("XMPG1", 0.84, 0.15, 1, None, ["BOTTOM", "PGATE"]),
+     ("XMPGU", 1.0, 0.15, 1, "hvt", ["VBOOST", "PGATE"]), "ON"),
+    (("XMCL", 2.0, 0.15, 1, None, ["VSSA", "BOTTOM"]), None, "RELEASE"),
+    (("XMOFC", 2.0, 0.15, 4, "lvt", ["KICK", "GATE", "KICK", "GATE", "KICK"]), None, "VDDA"),
+    (("XMPG2", 0.42, 0.5, 1, None, ["BOTTOM", "PGATE"]),
+     ("XMPGP", 2.0, 0.15, 1, None, ["VBOOST", "PGATE"]), "GATE"),
+    (("XMBIN", 2.0, 0.15, 1, None, ["VIN", "BOTTOM"]),
+     ("XMCH", 1.0, 0.15, 1, None, ["VBOOST", "BOOST"]), "GATE"),
+    (None, ("XMTOP", 2.0, 0.15, 1, None, ["BOOST", "GATE"]), "PGATE"),
+    (("XMSW", 2.5, 0.15, 2, None, ["VIN", "TOP", "VIN"]), None, "GATE"),
+]
+
+BOOT_GAP     = 0.7      # diffusion to diffusion between columns
+BOOT_PITCH   = 0.5      # track pitch in every channel
+BOOT_N_Y     = 7.2      # bottom of the NMOS row
+BOOT_P_Y     = 18.0     # top of the PMOS row
+BOOT_VDDA_WELL  = range(0, 9)      # columns whose PMOS sit in the VDDA well
+BOOT_BOOST_WELL = range(11, 14)    # columns whose PMOS sit in the BOOST well
+
+# tracks from the rail inwards
+BOOT_N_TRACKS = ["TOP", "VIN", "BOTTOM", "GATE", "PGATE", "KICK", "RELEASE",
+                 "ONB", "ON", "ON_N", "STACK", "ENA_N"]
+BOOT_G_TRACKS = ["ENA", "ENA_N", "SAMPLE", "ON_N", "ON", "ONB", "KICK",
+                 "RELEASE", "GATE", "PGATE"]
+BOOT_P_TRACKS = ["BOOST", "VBOOST", "GATE", "PGATE", "KICK", "RELEASE",
+                 "ONB", "ON", "ON_N", "ENA_N"]
+
+# riser of each net between the channels, in the gap after the given column
+BOOT_RISERS = {"ENA_N": 0, "ON_N": 3, "ON": 4, "ONB": 5, "KICK": 6,
+               "RELEASE": 7, "PGATE": 9, "GATE": 12}
+
+
+def boot_device(cell, kind, spec, centre, gate):
+    """One column's transistor with its gate centred on centre."""
+    _, w, l, fingers, vt, _ = spec
+    length = fingers * l + (fingers + 1) * SD_LENGTH
+    x = centre - length / 2
+    y = BOOT_N_Y if kind == "n" else BOOT_P_Y - w
+    return mos(cell, kind, x, y, w, l, fingers, gate=gate, vt=vt)
+
+
+def draw_bootstrap(cell):
+    n_track = {net: 1.1 + BOOT_PITCH * index for index, net in enumerate(BOOT_N_TRACKS)}
+    g_track = {net: 10.7 + BOOT_PITCH * index for index, net in enumerate(BOOT_G_TRACKS)}
+    p_track = {net: 18.6 + BOOT_PITCH * index for index, net in enumerate(BOOT_P_TRACKS)}
+    vssa_y, vdda_y = 0.25, p_track["ENA_N"] + 0.75
+    reach = {"n": {}, "g": {}, "p": {}}
+
+    def connect(channel, net, x):
+        reach[channel].setdefault(net, []).append(x)
+
+    # ---- columns
+    edges, drawn = [], {}
+    cursor = 0.0
+    for n_spec, p_spec, gate_net in BOOT_COLUMNS:
+        half = max(spec[3] * spec[2] + (spec[3] + 1) * SD_LENGTH
+                   for spec in (n_spec, p_spec) if spec) / 2
+        centre = cursor + half
+        edges.append((centre - half, centre + half))
+        cursor = centre + half + BOOT_GAP
+        paired = n_spec is not None and p_spec is not None
+        for kind, spec in (("n", n_spec), ("p", p_spec)):
+            if spec is None:
+                continue
+            side = None if paired else ("top" if kind == "n" else "bottom")
+            device = boot_device(cell, kind, spec, centre, side)
+            drawn[spec[0]] = device
+            rail, channel, track = (("VSSA", "n", n_track) if kind == "n"
+                                    else ("VDDA", "p", p_track))
+            for strip, net in zip(device.strips, spec[5]):
+                end = strip.y0 if kind == "n" else strip.y1
+                if net == rail:
+                    wire(cell, MET1, [(strip.cx, end), (strip.cx, vssa_y if kind == "n" else vdda_y)], 0.23)
+                    continue
+                wire(cell, MET1, [(strip.cx, end), (strip.cx, track[net])], 0.23)
+                stack(cell, strip.cx, track[net], MET1, MET2)
+                connect(channel, net, strip.cx)
+            if not paired and gate_net != "VDDA":
+                pad = device.gate_pad
+                wire(cell, MET1, [(pad.cx, pad.cy), (pad.cx, g_track[gate_net])], 0.23)
+                stack(cell, pad.cx, g_track[gate_net], MET1, MET2)
+                connect("g", gate_net, pad.cx)
+        if paired:
+            low, high = drawn[n_spec[0]].gates[0], drawn[p_spec[0]].gates[0]
+            rect(cell, POLY, Box(centre - 0.075, low.y1 - 0.05, centre + 0.075, high.y0 + 0.05))
+            stack(cell, centre, g_track[gate_net], POLY, MET2)
+            connect("g", gate_net, centre)
+
+    # XMOFC's gate straight up to the VDDA rail through the gap in the PMOS row
+    cascode = drawn["XMOFC"].gate_pad
+    wire(cell, MET1, [(cascode.cx, cascode.cy), (cascode.cx, vdda_y)], 0.23)
+
+    # ---- risers between the channels
+    for net, column in BOOT_RISERS.items():
+        x = snap((edges[column][1] + edges[column + 1][0]) / 2)
+        levels = [(channel, tracks[net]) for channel, tracks in
+                  (("n", n_track), ("g", g_track), ("p", p_track)) if net in reach[channel]]
+        wire(cell, MET3, [(x, levels[0][1]), (x, levels[-1][1])], 0.3)
+        for channel, y in levels:
+            stack(cell, x, y, MET2, MET3)
+            connect(channel, net, x)
+
+    # ---- boost capacitor right of the switch, plates out to their tracks
+    capm_x = edges[-1][1] + 3.0
+    top, bottom, capm = mim(cell, capm_x, 8.0, 12, 12, side="top")
+    connect("p", "BOOST", top.cx)
+    wire(cell, MET2, [(top.cx, top.cy), (top.cx, p_track["BOOST"])], 0.3)
+    connect("n", "BOTTOM", bottom.cx)
+    wire(cell, MET2, [(bottom.cx, bottom.cy), (bottom.cx, n_track["BOTTOM"])], 0.3)
+
+    # ---- tracks
+    lines = {}
+    for channel, tracks in (("n", n_track), ("g", g_track), ("p", p_track)):
+        for net, xs in reach[channel].items():
+            lines[channel, net] = Box(min(xs) - 0.1, tracks[net] - 0.1, max(xs) + 0.1, tracks[net] + 0.1)
+            rect(cell, MET2, lines[channel, net])
+
+    # ---- implants and threshold layers over the rows
+    n_left, n_right = edges[0][0], edges[-1][1]
+    rect(cell, NSDM, Box(n_left, BOOT_N_Y, n_right, BOOT_N_Y + 2.5).grow(IMPLANT))
+    vdda_right = edges[BOOT_VDDA_WELL[-1]][1]
+    boost_left, boost_right = edges[BOOT_BOOST_WELL[0]][0], edges[BOOT_BOOST_WELL[-1]][1]
+    rect(cell, PSDM, Box(n_left, BOOT_P_Y - 2.0, boost_right, BOOT_P_Y).grow(IMPLANT))
+    rect(cell, HVTP, Box(n_left, BOOT_P_Y - 2.0, vdda_right, BOOT_P_Y).grow(VT_ENCLOSE))
+
+    # ---- rails, wells and the boost well's tap
+    vssa = tap(cell, "p", Box(n_left - 0.3, vssa_y - 0.3, capm_x + 12.5, vssa_y + 0.3))
+    vssa = rect(cell, MET1, Box(n_left - 0.3, vssa.y0, capm_x + 12.5, vssa.y1))
+    well_right = vdda_right + WELL
+    vdda = tap(cell, "n", Box(n_left - 0.3, vdda_y - 0.3, well_right - 0.2, vdda_y + 0.3))
+    vdda = rect(cell, MET1, Box(n_left - 0.3, vdda.y0, cascode.cx + 0.3, vdda.y1))
+    nwell(cell, Box(n_left - 0.5, BOOT_P_Y - 2.0 - WELL, well_right, vdda_y + 0.5))
+    boost_right += 1.2
+    body = tap(cell, "n", Box(boost_left, vdda_y - 0.3, boost_right, vdda_y + 0.3))
+    wire(cell, MET1, [(boost_right - 0.4, body.cy), (boost_right - 0.4, p_track["BOOST"])], 0.23)
+    stack(cell, boost_right - 0.4, p_track["BOOST"], MET1, MET2)
+    rect(cell, MET2, Box(boost_right - 0.5, p_track["BOOST"] - 0.1, top.cx, p_track["BOOST"] + 0.1))
+    nwell(cell, Box(boost_left - WELL, BOOT_P_Y - 2.0 - WELL, boost_right + WELL, vdda_y + 0.5))
+
+    # ---- ports and probed nodes
+    for channel, net in (("n", "VIN"), ("n", "TOP"), ("g", "SAMPLE"), ("g", "ENA"),
+                         ("p", "BOOST"), ("n", "BOTTOM"), ("g", "GATE"), ("g", "PGATE"),
+                         ("g", "KICK"), ("g", "RELEASE"), ("g", "ON"), ("g", "ON_N"),
+                         ("g", "ENA_N"), ("n", "STACK"), ("p", "VBOOST"), ("g", "ONB")):
+        line = lines[channel, net]
+        label(cell, MET2, Box(line.x0, line.y0, line.x0 + 0.4, line.y1), net)
+    label(cell, MET1, Box(vdda.x0, vdda.y0, vdda.x0 + 0.4, vdda.y1), "VDDA")
+    label(cell, MET1, Box(vssa.x0, vssa.y0, vssa.x0 + 0.4, vssa.y1), "VSSA")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 

@@ -29,3 +29,5 @@ The turn-off dip at VIN = 0 V is now 0.016 V at fast_hot and 0.015 V at typical 
 The largest device voltage during edges still exceeds the kit buffer's own at every corner. At typical and slow_cold it is the drain-source voltage of XMOFC when SAMPLE falls at VIN = 1.6 V. The cascode can only conduct once KICK is below VDDA minus its threshold, while GATE still holds VIN plus the boost, so its Vds starts near VIN - 0.1 VDDA + Vt, about 2.0 V at both corners, whatever the sizes. At fast_hot the excess is 31 mV, from the boost node at the first turn-on after ENA and from the overshoot of ONB.
 
 At fast_hot the settled figure is 20 µV above 1.98 V. VDDA itself is 1.98 V there, and leakage from the boosted nodes through XMCH lifts VBOOST that far above it.
+
+On the extracted bootstrap (the same bench, in the channel's configuration) the largest device voltage during edges is 2.071 V at fast_hot, 1.915 V at typical and 2.036 V at slow_cold, against 2.026 V, 1.889 V and 1.820 V for the buffer. The settled figure is 1.98002 V, 1.80002 V and 1.62013 V.
