@@ -61,7 +61,7 @@ sim: deps cosim
 		"Sine bench at $(CORNER), schematic"
 
 # ---- design-review runs outside the rows (results in doc/design_review.rst)
-review: cosim
+review: cosim layout
 	signoff sim $(CONFIG) arrays --corner typical,slow_cold,fast_hot
 	signoff sim $(CONFIG) bootstrap --corner typical,slow_cold,fast_hot
 	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
