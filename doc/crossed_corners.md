@@ -80,7 +80,7 @@ The array simulation runs both arrays with their neighbours (bootstraps, reset s
 | slow_passives_low  | 0.977 | 0.977        | 0.117 LSB       | 0.0005 LSB | 0.02 to 1.81 V   | 0.001 LSB        |
 | fast_passives_high | 0.982 | 1.026        | 0.162 LSB       | 0.0004 LSB | -0.06 to 1.83 V  | 0.003 LSB        |
 
-Hot and at 1.62 V, a held input drifts by 1.3 LSB (ss) and 2.7 LSB (ff) over one calibration frame, against 0.07 LSB at fast_hot. In the multi-bit steps of these runs the top nodes reach 2.09 to 2.18 V, about 0.5 V above VDDA, where the drains of the reset switches' PMOS meet their n-well on VDDA. The drift follows that excess and the temperature at every crossing, so forward-biased junctions are the likely path, but it was not traced to a device. It would show as a direct-minus-reverse difference in calibration mode at those crossings, which calpair was not run at. `signoff/pending` lists the case (array-hold-drift-crossed). At fast_hot_low the DAC error at the strobe is 0.082 LSB, inside the 0.1 LSB budget with the smallest margin found. Cold and at 1.98 V the top nodes dip to -0.44 V during steps without a measurable drift.
+Hot and at 1.62 V, a held input drifts by 1.3 LSB (ss) and 2.7 LSB (ff) over one calibration frame, against 0.007 LSB at fast_hot (schematic, first sample of `make mismatch`). In the multi-bit steps of these runs the top nodes reach 2.09 to 2.18 V, about 0.5 V above VDDA, where the drains of the reset switches' PMOS meet their n-well on VDDA. The drift follows that excess and the temperature at every crossing, so forward-biased junctions are the likely path, but it was not traced to a device. It would show as a direct-minus-reverse difference in calibration mode at those crossings, which calpair was not run at. `signoff/pending` lists the case (array-hold-drift-crossed). At fast_hot_low the DAC error at the strobe is 0.082 LSB, inside the 0.1 LSB budget with the smallest margin found. Cold and at 1.98 V the top nodes dip to -0.44 V during steps without a measurable drift.
 
 ## 6. Channel with EN low
 
