@@ -257,9 +257,67 @@ d7c6b1d and on the schematic. The table below gives each finding's figures.
      -
      -
      - sine
+   * - R9
+     - CPU of the sine transient with the core extracted, and its time per
+       clock (fresh clone of bb30ed9, run beside other simulations)
+     - 935 s, 869 ms
+     -
+     -
+     - sine
+   * - R10
+     - Largest device voltage during edges, extracted bootstrap, against the
+       kit buf_4's own (open)
+     - 1.915 / 1.889 V
+     - 2.036 / 1.820 V
+     - 2.071 / 2.026 V
+     - bootstrap
+   * - R10
+     - Largest device voltage once edges have settled, extracted bootstrap
+     - 1.800 V
+     - 1.620 V
+     - 1.980 V
+     - bootstrap
+   * - R11
+     - Start-up charge from VREFP per wake-up, extracted reset switches
+     - 5.99 pC
+     - 5.78 pC
+     - 6.34 pC
+     - tp_reset
+   * - R12
+     - Smallest redundancy margin over 8 mismatch samples (bit 1)
+     - 0.137 LSB
+     - 0.160 LSB
+     - 0.115 LSB
+     - arrays
+   * - R13
+     - Resolve time and trip point of the extracted comparator
+     - 1.27 ns, -0.37 mV
+     - 2.87 ns, -0.31 mV
+     - 0.83 ns, -0.43 mV
+     - comparator
+   * - R16
+     - eta of the P array with the schematic core and estimated joins, then
+       with the core extracted
+     - 0.9831 / 0.9795
+     -
+     -
+     - sine
 
 Every step of bit 0 to bit 11 is negative and in order at every corner, as a
-logic 1 lowers the P-side top node. The bootstrap's device voltages stay above
-the 1.98 V rule at fast_hot, and ``signoff/pending`` lists them with the
-cause. The VCM start-up charge is above the plan's 5 pC budget, since the
-LSB nodes are 1.49 pF each (see the note on VCM and the real arrays).
+logic 1 lowers the P-side top node. The R1 to R9 figures above the second R9
+row come from the first cut on the schematic. The R10 to R16 figures come from
+the drawn core: the bootstrap bench and the tp_reset configuration on the
+extracted blocks (see the notes on the BOTTOM dip and on the drawn reset legs),
+the comparator rows of the fresh-clone CI run of bb30ed9, and ``make mismatch``
+on the schematic (doc/mismatch.md). The R16 figures are eta from the sine
+bench's array simulation, all schematic (sine bench, ``--schematic``, 502873d)
+and with the core extracted (bb30ed9).
+
+The bootstrap's device voltage during edges stays above the kit buffer's own
+at every corner, and ``signoff/pending`` lists it with the cause. Once the
+edges have settled it is 20 uV above 1.98 V at fast_hot, where VDDA itself is
+1.98 V. The start-up charge is within the 8 pC budget at every corner and at
+every crossed corner (doc/crossed_corners.md). The crossed corners found two
+more misses, listed in ``signoff/pending``: the bootstrap's Ron at ss, 85 C and
+1.62 V, and the drift of a held input at 85 C and 1.62 V. R14 comes with the
+model.
