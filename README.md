@@ -23,43 +23,59 @@ Every controller output reaches its analog block through a transistor-level sky1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the controller acting in d_cosim wherever the whole channel runs. The row figures were made by `signoff run signoff/dewsar.toml` on commit d7c6b1d and again, identical, by `.ci/run` in a fresh clone of commit 6836d98; the others name their own run. No circuit changed after 6836d98. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with two fractional bits.
+The bootstrap, the comparator and the reset switches are drawn by `layout/core.py` and every row simulates their netlists as Magic extracts them (capacitance only). The arrays, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The row figures below come from `.ci/run` in a fresh clone of commit bb30ed9, with ../shared beside it and an empty HOME. Later commits changed only documents and the pending list. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
 
 The table below holds the specification's rows.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
+| Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 60.45 dB | | | core extracted | sine |
+| supply_current: VDDA at 1 MS/s, normal mode | <= 150 uA | 2.59 uA | | | core extracted | sine |
+| conversion_corners: direct minus reverse, 5 held levels | <= 2 LSB | 0.688 LSB | 0.188 LSB | 0.562 LSB | core extracted | calpair |
+| dc_linearity: 8 levels, distance from the best-fit line | <= 3 LSB | 0.422 LSB | 0.310 LSB | 0.224 LSB | core extracted | dc |
+| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0.375 LSB | 0 LSB | core extracted | wakeup |
+| comparator_speed: 0.4 mV about the trip point, strobe to decision | <= 5 ns | | 2.87 ns | | comparator extracted | comparator |
+| comparator_noise: input-referred, estimate from .noise | <= 0.6 mV | 0.258 mV | 0.206 mV | 0.313 mV | comparator extracted | cmpnoise |
+| power_down_current: VDDA plus VREFP, EN low | <= 2 uA | | | 0.213 uA | core extracted | powerdown |
+| model_agreement, sndr, offset, sfdr | | not built | | | | model |
+| logic_bench, logic_reset, flow rows, logic_power | | not built | | | | logic, flow |
+
+`signoff` words each row of the channel's configuration as met on the schematic even where it simulates the extracted blocks. The column Netlist above says which was simulated, and `signoff/pending` carries the wording as a tool item. The rows of the model and of the logic flow are listed as open in `signoff/pending`.
+
+Each drawn block also has a configuration of its own, which the same CI run signed off (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen, and one row on the extracted block.
+
+| Block | Row | Limit | Figure | Corners | Area |
 |---|---|---|---|---|---|
-| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 63.8 dB | | | sine |
-| supply_current: VDDA at 1 MS/s, normal mode | <= 150 uA | 2.00 uA | | | sine |
-| conversion_corners: direct minus reverse, 5 held levels | <= 2 LSB | 0.50 LSB | 0.50 LSB | 0.75 LSB | calpair |
-| dc_linearity: 8 levels, distance from the best-fit line | <= 3 LSB | 0.375 LSB | 0.396 LSB | 0.50 LSB | dc |
-| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0.375 LSB | 0 LSB | wakeup |
-| comparator_speed: 0.4 mV, strobe to decision | <= 5 ns | | 2.03 ns | | comparator |
-| comparator_noise: input-referred, estimate from .noise | <= 0.6 mV | 0.271 mV | 0.220 mV | 0.327 mV | cmpnoise |
-| power_down_current: VDDA plus VREFP, EN low | <= 2 uA | | | 0.211 uA | powerdown |
-| model_agreement, sndr, offset, sfdr | | not built | | | model |
-| logic_bench, logic_reset, flow rows, logic_power | | not built | | | logic, flow |
+| bootstrap | Ron over VIN = 0 to 1.6 V | <= 350 ohm | 292 ohm | slow_cold | 964 um² |
+| comparator | resolve time, 0.4 mV about the trip point | <= 5 ns | 2.88 ns | slow_cold | 360 um² |
+| tp_reset | VCM at the end of the first sampling from 0 V | 0.75 to 0.85 V | 0.769 to 0.795 V | typical, slow_cold, fast_hot | 1848 um² |
 
-comparator_speed is specified on the extracted core. It is met here on the schematic only, and the layout is open. The rows of the model and of the logic flow are listed as open in `signoff/pending`.
-
-The same run gave these further figures.
+The same CI run gave these further figures.
 
 | Figure | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| SFDR of the sine record | 72.9 dB | | | sine |
-| VREFP current at 1 MS/s | 9.76 uA | | | sine |
-| Gain from the 8 DC levels | 319.8 LSB/V | 319.9 LSB/V | 319.9 LSB/V | dc |
-| Offset from the 8 DC levels, against the sampling code (6836d98) | -0.27 LSB | -0.36 LSB | -0.23 LSB | dc |
+| SFDR of the sine record | 70.5 dB | | | sine |
+| VREFP current at 1 MS/s | 9.79 uA | | | sine |
+| eta of the P array | 0.9795 | | | sine |
+| Gain from the 8 DC levels | 319.7 LSB/V | 319.8 LSB/V | 319.5 LSB/V | dc |
+| Offset from the 8 DC levels, against the sampling code | -0.18 LSB | -0.17 LSB | 0.00 LSB | dc |
+| Comparator trip point (systematic offset of the drawn pair) | | -0.31 mV | | comparator |
 | First word after EN rises | 1.083 us | 1.083 us | 1.083 us | wakeup |
-| VCM at the end of the first sampling, from 0 V | 0.788 V | 0.773 V | 0.797 V | wakeup |
-| Lowest LSB-node voltage after EN | -3 mV | -2 mV | -4 mV | wakeup |
-| CPU of the channel transient per simulated clock (6836d98, in CI) | 649 ms | | | sine |
+| VCM at the end of the first sampling, from 0 V | 0.786 V | 0.770 V | 0.797 V | wakeup |
+| Lowest LSB-node voltage after EN | -5 mV | -3 mV | -6 mV | wakeup |
+| CPU of the channel transient, and per simulated clock | 935 s, 869 ms | | | sine |
 
-The converted range is plus or minus eta times 1.6 V, with eta from the array simulation (`make review`): 0.983 at typical, 0.985 at slow_cold and 0.981 at fast_hot, so at least plus or minus 1.57 V, a gain error of -1.9 % at most. LSB and dBFS refer to the specification's plus or minus 1.6 V.
+The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d), 59.71 dB with the comparator and the reset switches extracted and 60.45 dB with the whole core extracted. The cause is not found yet and is listed in `signoff/pending` (see the note on the tail precharge). The channel transient took 935 s of CPU in a CI run that shared the machine with other simulations, above the plan's 15 minutes.
+
+The converted range is plus or minus eta times 1.6 V: 0.9795 at typical with the core extracted, so plus or minus 1.57 V and a gain error of -2.1 %. LSB and dBFS refer to the specification's plus or minus 1.6 V.
+
+The crossed corners (`make crossed`) and the block mismatch (`make mismatch`) are recorded in [doc/crossed_corners.md](doc/crossed_corners.md) and [doc/mismatch.md](doc/mismatch.md). The comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples.
+
+![Layout of the comparator](doc/plots/layout_comparator.png)
 
 ![Spectrum of the sine record at typical](doc/plots/spectrum_typical.png)
 
-The spectrum is that of the sine record in the same signoff run (typical, schematic): 63.8 dB SNDR, and no spur above -72.9 dBc. `make sim` draws it again from a fresh run.
+The spectrum is that of the sine record of the first cut (typical, schematic, commit d7c6b1d): 63.8 dB SNDR and no spur above -72.9 dBc. `make sim` draws it again from a fresh run.
 
 ## 3. Using it
 
@@ -104,4 +120,4 @@ The project needs these tools on the machine:
 
 ## 5. Open items
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it on each run. The verdict of `signoff run` is therefore SIGNOFF OPEN, not a sign-off: the model, the logic bench and flow, the drawn core, the planted faults and the mismatch runs are still to come, and the bootstrap's device voltages at fast_hot and the VCM start-up charge miss their plan targets.
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it on each run. The verdict of `signoff run` on the channel is therefore SIGNOFF OPEN, not a sign-off. The numpy model with its LMS update, the logic bench, reset test and flow, and their two planted faults are still to come. The bootstrap's device voltage during edges stays above the kit buffer's own, its Ron misses at ss, 85 C and 1.62 V, a held input drifts at 85 C and 1.62 V, and the drawn comparator's cost to the sine record is not yet explained.
