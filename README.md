@@ -115,7 +115,7 @@ The project needs these tools on the machine:
 | `tools/` | The sizing-table generator, the spectrum plot and the layout plot. |
 | `signoff/` | The sign-off configuration of the channel, one configuration for each drawn block, the locked limits and the list of open rows. |
 | `sweeps/` | The crossed corners, run outside CI by `make crossed`. |
-| `doc/` | The design review, the crossed-corner and mismatch records, design notes of each failure met, sizing tables and plots. |
+| `doc/` | The design review, the crossed-corner, mismatch and metastability records, design notes of each failure met, sizing tables and plots. |
 | `tests/` | Tests of the project's own measurements; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults. |
 
 ## 5. Open items
