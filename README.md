@@ -23,7 +23,7 @@ Every controller output reaches its analog block through a transistor-level sky1
 
 ## 2. Results
 
-The bootstrap, the comparator and the reset switches are drawn by `layout/core.py` and every row simulates their netlists as Magic extracts them (capacitance only). The arrays, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The row figures below come from `.ci/run` in a fresh clone of commit bb30ed9, with ../shared beside it and an empty HOME. Later commits changed only documents and the pending list. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
+The bootstrap, the comparator and the reset switches are drawn by `layout/core.py` and every row simulates their netlists as Magic extracts them (capacitance only). The arrays, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The row figures below come from `.ci/run` in a fresh clone of commit bb30ed9, with ../shared beside it and an empty HOME. Later commits changed only documents, the pending list, a layout plot and the prerequisites of `make review`. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
 
 The table below holds the specification's rows.
 
