@@ -158,8 +158,8 @@ The table below holds the failing case, the severity, the fix and the test.
      - The joins (4 fF on each top node, 2 fF on each LSB node, 3 fF on
        each comparator output) are in ``analog/channel.spice``, the arrays
        deck and the block benches, and no longer in the blocks.
-     - The arrays bench's eta before and after the core was drawn (table
-       below).
+     - eta from the array simulation, with the core on its schematic and
+       extracted (table below).
 
 2. Results of the review runs
 =============================
