@@ -259,8 +259,8 @@ d7c6b1d and on the schematic. The table below gives each finding's figures.
      - sine
    * - R9
      - CPU of the sine transient with the core extracted, and its time per
-       clock (fresh clone of bb30ed9, run beside other simulations)
-     - 935 s, 869 ms
+       clock, in a CI run of 21 min 39 s on 8 cores (fresh clone of 9ff38aa)
+     - 718 s, 667 ms
      -
      -
      - sine

@@ -63,9 +63,9 @@ The same CI run gave these further figures.
 | First word after EN rises | 1.083 us | 1.083 us | 1.083 us | wakeup |
 | VCM at the end of the first sampling, from 0 V | 0.786 V | 0.770 V | 0.797 V | wakeup |
 | Lowest LSB-node voltage after EN | -5 mV | -3 mV | -6 mV | wakeup |
-| CPU of the channel transient, and per simulated clock | 935 s, 869 ms | | | sine |
+| CPU of the channel transient, and per simulated clock (fresh clone of 9ff38aa, machine otherwise idle) | 718 s, 667 ms | | | sine |
 
-The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d), 59.71 dB with the comparator and the reset switches extracted and 60.45 dB with the whole core extracted. The cause is not found yet and is listed in `signoff/pending` (see the note on the tail precharge). The channel transient took 935 s of CPU in a CI run that shared the machine with other simulations, above the plan's 15 minutes.
+The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d), 59.71 dB with the comparator and the reset switches extracted and 60.45 dB with the whole core extracted. The cause is not found yet and is listed in `signoff/pending` (see the note on the tail precharge). The channel transient took 718 s of CPU in a CI run on an otherwise idle machine (fresh clone of 9ff38aa, whose rows gave the same figures), within the plan's 15 minutes, and 935 s in the bb30ed9 run, which shared the machine with other simulations. The whole `.ci/run` took 21 min 39 s on 8 cores in the 9ff38aa clone.
 
 The converted range is plus or minus eta times 1.6 V: 0.9795 at typical with the core extracted, so plus or minus 1.57 V and a gain error of -2.1 %. LSB and dBFS refer to the specification's plus or minus 1.6 V.
 
