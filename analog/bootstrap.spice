@@ -75,6 +75,6 @@ XMOFC GATE    VDDA    KICK    VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=
 * Switch
 * ------------------------------------------------------------------------------
 
-XMSW  TOP     GATE    VIN     VSSA sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 250 ohm at slow_cold, 0.069 LSB droop at fast_hot (bootstrap bench)
+XMSW  TOP     GATE    VIN     VSSA sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 251 ohm schematic, 292 ohm extracted at slow_cold; 0.061 LSB droop at fast_hot extracted (bootstrap bench)
 
 .ends bootstrap
