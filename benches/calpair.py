@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dewsar import arrays, channel, measure
+from dewsar import channel, measure
 
 LEVELS = [-1.2, -0.45, 0.15, 0.7, 1.3]
 FRAME = 2e-6
@@ -21,7 +21,7 @@ def main():
     schedule, stop = channel.level_schedule(LEVELS, FRAME, WARM_UP)
     stimulus = channel.pins(mode=1) + "\n" + channel.dc_inputs(schedule)
     run = channel.Transient(folder / "channel", "calpair", channel.deck(environment, "Dewsar calibration pairs", stimulus, stop))
-    steps = channel.bit_weights(arrays.simulate(environment.header, environment.netlist, folder / "arrays"))
+    steps = channel.calibrate(environment, folder / "model").weights_mv
     run.wait()
 
     # ---- pair each reverse word with the direct word of the same sample

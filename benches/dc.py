@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from dewsar import arrays, channel, measure
+from dewsar import channel, measure, model
 
 LEVELS = np.linspace(-1.4, 1.4, 8)
 FRAME = 1e-6
@@ -23,7 +23,8 @@ def main():
     schedule, stop = channel.level_schedule(LEVELS, FRAME, WARM_UP)
     stimulus = channel.pins(mode=0) + "\n" + channel.dc_inputs(schedule)
     run = channel.Transient(folder / "channel", "dc", channel.deck(environment, "Dewsar DC levels", stimulus, stop))
-    steps = channel.bit_weights(arrays.simulate(environment.header, environment.netlist, folder / "arrays"))
+    calibration = channel.calibrate(environment, folder / "model")
+    steps = calibration.weights_mv
     run.wait()
 
     # ---- one code a level, from the last word that sampled it
@@ -37,12 +38,21 @@ def main():
     values = [codes[float(level)] for level in LEVELS]
     error, slope, intercept = measure.fit_error(LEVELS, values)
 
+    # ---- the model on the same levels, with the same weights
+    generator = np.random.default_rng(model.SEED)
+    held = calibration.channel.sample(LEVELS, np.zeros(LEVELS.size), generator)
+    predicted = model.code(calibration.channel.convert(held, False, generator), calibration.weights_units)
+    differences = np.abs(predicted - np.asarray(values))
+
     # A zero input balances the arrays at the sampling code, so the offset is
     # taken against that code's weight and not against mid-scale.
     zero = sum(steps[11 - bit] for bit in (11, 7, 5)) / (measure.LSB_V * 1e3)
     for level, value in zip(LEVELS, values):
         print(f"code_{channel.level_name(level)} = {value:.4f}")
+    for level, value in zip(LEVELS, predicted):
+        print(f"model_{channel.level_name(level)} = {value:.4f}")
     print(f"max_fit_error_lsb = {error:.3f}")
+    print(f"max_model_diff_lsb = {differences.max():.3f}")
     print(f"gain_lsb_per_v = {slope:.3f}")
     print(f"offset_lsb = {intercept - zero:.3f}")
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from dewsar import arrays, channel, measure
+from dewsar import channel, measure
 
 RATE = 1e6
 POINTS = 64
@@ -25,7 +25,7 @@ def main():
     signal_bin = measure.coherent_bin(FREQUENCY, RATE, POINTS)
     stop = channel.ENABLE_AT + 1.2e-6 + (POINTS + SKIPPED) / RATE
 
-    # ---- whole channel first, array beside it
+    # ---- whole channel first, block simulations and model beside it
     stimulus = "\n".join([
         channel.pins(mode=0),
         f"Vinp vinp_src 0 sin(0.8 {AMPLITUDE:.6f} {FREQUENCY:.6g} 0 0 20)",
@@ -40,7 +40,7 @@ def main():
     ])
     run = channel.Transient(folder / "channel", "sine", channel.deck(
         environment, "Dewsar sine record", stimulus, stop, measures, saves="vdda#branch vrefp#branch"))
-    weights = arrays.simulate(environment.header, environment.netlist, folder / "arrays")
+    calibration = channel.calibrate(environment, folder / "model")
     log = run.wait()
 
     # ---- record
@@ -48,7 +48,7 @@ def main():
     if len(found) < POINTS + SKIPPED:
         raise channel.SimulationError(f"only {len(found)} words arrived, {POINTS + SKIPPED} needed")
     record = found[SKIPPED:SKIPPED + POINTS]
-    codes = measure.decode([word for _, _, word in record], channel.bit_weights(weights))
+    codes = measure.decode([word for _, _, word in record], calibration.weights_mv)
     figures = measure.spectrum(codes, signal_bin)
     np.savetxt(folder / "codes.txt", codes, fmt="%.4f", header="sine record, LSB of 3.125 mV, four fractional bits")
 
@@ -58,7 +58,7 @@ def main():
     print(f"enob_bits = {(figures['sndr_db'] - 1.76) / 6.02:.3f}")
     print(f"iavdd_ua = {abs(channel.measured(log, 'iavdd')) * 1e6:.4f}")
     print(f"iref_ua = {abs(channel.measured(log, 'iref')) * 1e6:.4f}")
-    print(f"eta = {weights['eta_p']:.4f}")
+    print(f"eta = {calibration.parameters.eta:.4f}")
     print(f"cpu_ms_per_clock = {run.cpu_seconds * 1e3 / clocks:.3f}")
     print(f"cpu_s = {run.cpu_seconds:.1f}")
 

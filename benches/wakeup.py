@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from dewsar import arrays, channel, measure, vcd
+from dewsar import channel, measure, vcd
 
 LEVEL = 1.0
 ENABLE_AT = 0.2e-6
@@ -38,7 +38,7 @@ def main():
     run = channel.Transient(folder / "channel", "wakeup", channel.deck(
         environment, "Dewsar wake-up", stimulus, STOP, measures, initial=initial,
         saves="v(vcm) v(xchan.lsbp) v(xchan.lsbn)", events=("d_sample",), tables=(("vcm", "v(vcm)"),)))
-    weights = arrays.simulate(environment.header, environment.netlist, folder / "arrays")
+    calibration = channel.calibrate(environment, folder / "model")
     log = run.wait()
 
     # ---- held code at 2 us against the settled code
@@ -50,7 +50,7 @@ def main():
         raise channel.SimulationError(f"no word arrived within {HELD_AFTER * 1e6:g} us of enable")
     if len(found) < len(held) + SETTLED_WORDS:
         raise channel.SimulationError("too few words to know the settled code")
-    bit_weights = channel.bit_weights(weights)
+    bit_weights = calibration.weights_mv
     held_code = measure.decode([held[-1]], bit_weights)[0]
     settled = float(np.mean(measure.decode([word for _, _, word in found[-SETTLED_WORDS:]], bit_weights)))
 

@@ -22,6 +22,7 @@ CAPACITORS = (*range(BITS - 1, -1, -1), TERM)
 # 5 + 18 ns after that edge.
 EDGE_NS = 0.3
 RESET_NS = 150
+PARAMETER_RESET_NS = 300
 CYCLE_NS = 62.5
 STROBE_NS = 23.0
 SETTLED_HOLD_NS = 200
@@ -162,21 +163,7 @@ def plan():
     # A second reset under the sampling code centres both tops on VCM, so the
     # widest swings below stay above 0 V.
     resets.append((time + 20, time + 20 + RESET_NS))
-    time += RESET_NS + 70
-
-    for capacitor in CAPACITORS:
-        low, high = stepped(SAMPLING_CODE, capacitor)
-        for name, state in (("lo", low), ("hi", high)):
-            changes.append((time, state))
-            time += STEP_HOLD_NS
-            probes[f"{name}{capacitor}"] = time - PROBE_BEFORE_NS
-
-    # Eta is the mean of a falling and a rising swing, so that the leakage of
-    # whichever top node sits near 0 V spoils one of each side's two swings.
-    for name, state in (("alla", code()), ("allb", code(range(BITS), 1)), ("allc", code())):
-        changes.append((time, state))
-        time += ETA_HOLD_NS
-        probes[name] = time - PROBE_BEFORE_NS
+    time = weight_probes(changes, probes, time + RESET_NS + 70)
 
     # Direct conversion, restore, reverse conversion and restore of each held
     # input, as the controller runs them in calibration mode
@@ -202,6 +189,36 @@ def plan():
         probes[f"{name}_after"] = time - PROBE_BEFORE_NS
         windows[name] = (start - PROBE_BEFORE_NS, time - PROBE_BEFORE_NS)
     return changes, resets, probes, time, tests, windows
+
+
+def weight_probes(changes, probes, time):
+    """Each capacitor stepped alone from the sampling code, then the eta swings; returns the end."""
+    for capacitor in CAPACITORS:
+        low, high = stepped(SAMPLING_CODE, capacitor)
+        for name, state in (("lo", low), ("hi", high)):
+            changes.append((time, state))
+            time += STEP_HOLD_NS
+            probes[f"{name}{capacitor}"] = time - PROBE_BEFORE_NS
+
+    # Eta is the mean of a falling and a rising swing, so that the leakage of
+    # whichever top node sits near 0 V spoils one of each side's two swings.
+    for name, state in (("alla", code()), ("allb", code(range(BITS), 1)), ("allc", code())):
+        changes.append((time, state))
+        time += ETA_HOLD_NS
+        probes[name] = time - PROBE_BEFORE_NS
+    return time
+
+
+def parameter_plan():
+    """The short parameter deck: one reset under the sampling code and the weight probes.
+
+    Returns the same six items as plan(), with no settling tests and no held
+    inputs. VCMSTART is high through the whole reset, which is longer than a
+    channel reset so that VCM has reached 0.8 V when the tops are let go.
+    """
+    changes, resets, probes = [(0.0, SAMPLING_CODE)], [(0.0, PARAMETER_RESET_NS)], {}
+    stop = weight_probes(changes, probes, PARAMETER_RESET_NS + 70)
+    return changes, resets, probes, stop, [], {}
 
 
 def stepped(state, capacitor):
@@ -244,9 +261,9 @@ def kit_cells(names, source):
     return "\n".join(found) + "\n"
 
 
-def deck(header, netlist, cells):
-    changes, resets, probes, stop, _, windows = plan()
-    lines = ["* dewsar array block simulation",
+def deck(header, netlist, cells, short=False):
+    changes, resets, probes, stop, _, windows = parameter_plan() if short else plan()
+    lines = [f"* dewsar array {'parameter deck' if short else 'block simulation'}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', "",
              "* The smallest step is 2 mV and settling is judged to 0.3 mV, so the",
              "* default tolerance of 1e-3 (0.7 LSB of noise here) is too coarse.",
@@ -272,7 +289,7 @@ def deck(header, netlist, cells):
               *(f"CW{node} {node} VSSA {load}" for node, load in JOIN_LOADS.items()), ""]
 
     controls = {"ENA": [(0.0, 1)], "SAMPLE": [(0.0, 0)], "CMPCLK": [(0.0, 0)],
-                "RSTTOP": [], "HOLDLSB": [], "VCMSTART": [(0.0, 1), (RESET_NS + 20, 0)]}
+                "RSTTOP": [], "HOLDLSB": [], "VCMSTART": [(0.0, 1), (resets[0][1] + 20, 0)]}
     for start, end in resets:
         controls["RSTTOP"] += [(start, 1), (end, 0)]
         controls["HOLDLSB"] += [(start, 1), (end + 10, 0)]
@@ -341,11 +358,10 @@ def difference(values, probe):
     return values[probe + "p"] - values[probe + "n"]
 
 
-def figures(values):
-    """Figures from the measures: steps in mV with sign, eta, bridge scale, settling in LSB,
-    held-node extremes in V and the drift of each held input over its conversions in LSB."""
-    _, _, probes, _, _, windows = plan()
-    if missing := [name for name in measure_names(probes, windows) if name not in values]:
+def parameter_figures(values):
+    """Steps in mV with sign, eta, bridge scale and redundancy margins from the weight probes."""
+    _, _, probes, _, _, _ = parameter_plan()
+    if missing := [name for name in measure_names(probes) if name not in values]:
         raise ArrayError(f"measures missing: {', '.join(missing[:6])}")
     result = {}
     for capacitor in CAPACITORS:
@@ -376,6 +392,16 @@ def figures(values):
         lower = sum(steps[below] for below in range(bit)) + steps[TERM]
         result[f"margin{bit}_lsb"] = (lower - steps[bit]) / (LSB_V * 1e3)
     result["margin_min_lsb"] = min(result[f"margin{bit}_lsb"] for bit in range(1, BITS))
+    return result
+
+
+def figures(values):
+    """Figures from the measures: those of parameter_figures, settling in LSB, held-node
+    extremes in V and the drift of each held input over its conversions in LSB."""
+    _, _, probes, _, _, windows = plan()
+    if missing := [name for name in measure_names(probes, windows) if name not in values]:
+        raise ArrayError(f"measures missing: {', '.join(missing[:6])}")
+    result = parameter_figures(values)
 
     errors = [(difference(values, f"fast{index}") - difference(values, f"slow{index}")) / LSB_V for index in range(BITS)]
     for index, error in enumerate(errors):
@@ -399,8 +425,11 @@ def figures(values):
 # Run
 # -----------------------------------------------------------------------------
 
-def simulate(header, netlist, folder):
-    """Write the deck in folder, run ngspice on one thread, and return the figures."""
+def simulate(header, netlist, folder, short=False):
+    """Write the deck in folder, run ngspice on one thread, and return the figures.
+
+    short runs the parameter deck alone and returns its parameter_figures.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -412,7 +441,7 @@ def simulate(header, netlist, folder):
     cells = folder / "arrays_kit.spice"
     cells.write_text(kit_cells([BUFFER, DRIVER], Path(root, KIT_CELLS)))
 
-    text, names = deck(Path(header).resolve(), Path(netlist).resolve(), cells.resolve())
+    text, names = deck(Path(header).resolve(), Path(netlist).resolve(), cells.resolve(), short)
     path = folder / "arrays.sp"
     path.write_text(text)
 
@@ -426,7 +455,7 @@ def simulate(header, netlist, folder):
     (folder / "arrays.log").write_text(log)
     if done.returncode != 0:
         raise ArrayError(f"ngspice exited with {done.returncode}; see {folder / 'arrays.log'}")
-    return figures(parse(log, names))
+    return (parameter_figures if short else figures)(parse(log, names))
 
 
 ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale",

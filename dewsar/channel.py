@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, vcd
+from . import measure, model, parameters, vcd
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 62.5e-9
@@ -32,14 +32,19 @@ class Environment:
     netlist: Path
     folder: Path
     corner: str
+    temperature: float
 
     @classmethod
     def from_signoff(cls):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        try:
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            raise SimulationError(f"SIGNOFF_TEMP is missing or unreadable: {os.environ.get('SIGNOFF_TEMP')!r}") from None
         found = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                    Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", ""))
+                    Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", ""), temperature)
         for path in (found.header, found.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
@@ -205,19 +210,26 @@ def sampled_level(schedule, word_time, mode, direction):
     return level_at(schedule, instant), instant
 
 
-def bit_weights(figures):
-    """Bits 11 to 0 as positive mV steps of the converted input.
+@dataclasses.dataclass
+class Calibration:
+    """The model at a bench's own corner and the weights that its LMS learned."""
 
-    A logic 1 drives a bottom plate to VREFN, so every differential step that
-    the array simulation gives has the same sign; a mixed sign is a broken bit.
-    """
-    try:
-        steps = [float(figures[f"w{bit}"]) for bit in range(11, -1, -1)]
-    except KeyError as missing:
-        raise SimulationError(f"the array simulation gave no weight {missing}") from None
-    if not (all(step < 0 for step in steps) or all(step > 0 for step in steps)):
-        raise SimulationError(f"the bit steps have mixed signs: {steps}")
-    return [abs(step) for step in steps]
+    parameters: parameters.Parameters
+    channel: model.Channel
+    figures: dict
+    weights_units: np.ndarray
+
+    @property
+    def weights_mv(self):
+        return model.weights_mv(self.weights_units)
+
+
+def calibrate(environment, folder):
+    """Block simulations at the bench's corner, then the model and its LMS on a sine."""
+    found = parameters.simulate(environment.header, environment.netlist, folder)
+    channel = model.Channel.from_parameters(found, environment.temperature)
+    figures, learned = model.evaluate(channel, model.SEED)
+    return Calibration(found, channel, figures, learned["sine"][0])
 
 
 # -----------------------------------------------------------------------------
@@ -261,6 +273,7 @@ def run_bench(name, main):
     from . import arrays
     try:
         main()
-    except (SimulationError, measure.MeasureError, arrays.ArrayError) as error:
+    except (SimulationError, measure.MeasureError, arrays.ArrayError, parameters.ParameterError,
+            model.ModelError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

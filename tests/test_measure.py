@@ -195,22 +195,6 @@ def test_measured_reads_a_value_and_refuses_a_failure():
         channel.measured("", "iavdd")
 
 
-# ---- bit weights from the array simulation
-
-def test_bit_weights_keep_order_and_refuse_a_broken_bit():
-    from dewsar import channel
-    figures = {f"w{bit}": -1.8 ** bit for bit in range(12)}
-    weights = channel.bit_weights(figures)
-    assert weights[0] == pytest.approx(1.8 ** 11)
-    assert weights[-1] == pytest.approx(1.0)
-    figures["w3"] = 2.0
-    with pytest.raises(channel.SimulationError):
-        channel.bit_weights(figures)
-    del figures["w3"]
-    with pytest.raises(channel.SimulationError):
-        channel.bit_weights(figures)
-
-
 # ---- bench scaffolding
 
 def test_level_schedule_changes_before_each_sampling():
