@@ -3,6 +3,8 @@
 # model.py : calibrated model of the channel at one corner and sample
 # -----------------------------------------------------------------------------
 
+import dataclasses
+import json
 import resource
 import sys
 from pathlib import Path
@@ -32,7 +34,10 @@ def main():
     np.savetxt(folder / "learning.txt", np.column_stack([np.arange(1, len(curve) + 1) * model.CHECKPOINT, curve,
                                                          learned["random"][2]]),
                fmt="%.4f", header="frames, record SNDR in dB after LMS on a sine, after LMS on band-limited noise")
-    _, codes = model.spectrum(model.record_words(chip, np.random.default_rng(model.SEED)), weights)
+    parameters_file = {name: (value.tolist() if isinstance(value, np.ndarray) else value)
+                       for name, value in dataclasses.asdict(found).items()}
+    parameters_file.update(temperature_c=environment.temperature, learned_units=weights.tolist(), constant_units=constant)
+    (folder / "parameters.json").write_text(json.dumps(parameters_file, indent=1) + "\n")
 
     # ---- block figures
     print(f"eta = {found.eta:.5f}")
