@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim
 CORNER  ?= typical
 
-.PHONY: all deps cosim layout plots sizing test sim review crossed mismatch signoff check clean
+.PHONY: all deps cosim layout plots sizing test sim model review crossed mismatch signoff check clean
 
 all: cosim layout
 
@@ -59,6 +59,11 @@ sim: deps cosim
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 	$(PYTHON) tools/plot_spectrum.py build/signoff/dewsar.sim.sine/spec/sine/$(CORNER)/codes.txt doc/plots/spectrum_$(CORNER).png \
 		"Sine bench at $(CORNER), schematic"
+
+# ---- calibrated model at one corner, nominal sample, with its datasheet plots
+model: cosim layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+	$(PYTHON) tools/plot_model.py build/model/spec/model/$(CORNER) doc/plots $(CORNER)
 
 # ---- design-review runs outside the rows (results in doc/design_review.rst)
 review: cosim layout
