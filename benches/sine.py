@@ -37,9 +37,10 @@ def main():
     measures = "\n".join([
         f".meas tran iavdd avg i(vdda) {window}",
         f".meas tran iref avg i(vrefp) {window}",
+        f".meas tran iddd avg i(vddd) {window}",
     ])
     run = channel.Transient(folder / "channel", "sine", channel.deck(
-        environment, "Dewsar sine record", stimulus, stop, measures, saves="vdda#branch vrefp#branch"))
+        environment, "Dewsar sine record", stimulus, stop, measures, saves="vdda#branch vrefp#branch vddd#branch"))
     calibration = channel.calibrate(environment, folder / "model")
     log = run.wait()
 
@@ -58,6 +59,7 @@ def main():
     print(f"enob_bits = {(figures['sndr_db'] - 1.76) / 6.02:.3f}")
     print(f"iavdd_ua = {abs(channel.measured(log, 'iavdd')) * 1e6:.4f}")
     print(f"iref_ua = {abs(channel.measured(log, 'iref')) * 1e6:.4f}")
+    print(f"iddd_ua = {abs(channel.measured(log, 'iddd')) * 1e6:.4f}")
     print(f"eta = {calibration.parameters.eta:.4f}")
     print(f"cpu_ms_per_clock = {run.cpu_seconds * 1e3 / clocks:.3f}")
     print(f"cpu_s = {run.cpu_seconds:.1f}")
