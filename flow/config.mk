@@ -1,0 +1,33 @@
+# ------------------------------------------------------------------------------
+# config.mk : OpenROAD flow settings of sar_ctrl on sky130hd
+# ------------------------------------------------------------------------------
+
+FLOW_DIR    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ---- design
+export DESIGN_NAME        = sar_ctrl
+export DESIGN_NICKNAME    = sar_ctrl
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sar_ctrl.sv
+export SDC_FILE           = $(FLOW_DIR)/sar_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ---- corners
+# The flow repairs both corners at once. They are the two that sign-off of a
+# sky130hd block times, and the typical one is read only for power.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+TYPICAL_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# ---- floorplan and placement
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.55
+
+# ---- repair
+export HOLD_SLACK_MARGIN = 0.1
+
+# ---- machine
+export NUM_CORES = 2
