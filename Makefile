@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim
 CORNER  ?= typical
 
-.PHONY: all deps cosim layout plots sizing test sim model review crossed mismatch signoff check clean
+.PHONY: all deps cosim layout plots sizing test sim model flow review crossed mismatch signoff check clean
 
 all: cosim layout
 
@@ -64,6 +64,10 @@ sim: deps cosim
 model: cosim layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
 	$(PYTHON) tools/plot_model.py build/model/spec/model/$(CORNER) doc/plots $(CORNER)
+
+# ---- OpenROAD flow of sar_ctrl outside sign-off (output in build/flow)
+flow:
+	$(PYTHON) flow/run.py
 
 # ---- design-review runs outside the rows (results in doc/design_review.rst)
 review: cosim layout
