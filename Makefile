@@ -96,9 +96,17 @@ mismatch:
 		--out build/mismatch/arrays 2>&1 | tee build/mismatch/arrays.log
 
 # ---- sign-off
-# Every configuration runs, and any that fails fails the target.
+# The configurations run side by side, since the channel's sine transient
+# leaves most cores idle in its last minutes. Each log is printed whole once
+# all have ended, and any configuration that fails fails the target.
 signoff: cosim layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	pids=(); for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: deps cosim layout test signoff
 

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 """Array weights, comparator offset and noise at one corner and mismatch sample."""
 
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -137,16 +138,18 @@ def printed(log, name):
 # -----------------------------------------------------------------------------
 
 def simulate(header, netlist, folder):
-    """Parameter deck of the arrays, offset search and cmpnoise, one after another."""
+    """Parameter deck of the arrays, offset search and cmpnoise, side by side, one thread each."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        array = arrays.simulate(header, netlist, folder / "arrays", short=True)
-    except arrays.ArrayError as error:
-        raise ParameterError(f"array parameter deck: {error}") from None
     kit = missing_kit_cells(netlist, folder)
-    offset = printed(run_deck(folder / "offset", "offset",
-                              comparator_deck(ROOT / "benches" / "offset.sp", header, netlist, kit)), "offset_mv")
-    noise = printed(run_deck(folder / "cmpnoise", "cmpnoise",
-                             comparator_deck(ROOT / "benches" / "cmpnoise.sp", header, netlist, kit)), "vn_mv")
-    return Parameters.from_figures(array, offset, noise)
+    decks = {name: comparator_deck(ROOT / "benches" / f"{name}.sp", header, netlist, kit) for name in ("offset", "cmpnoise")}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        array = pool.submit(arrays.simulate, header, netlist, folder / "arrays", True)
+        logs = {name: pool.submit(run_deck, folder / name, name, text) for name, text in decks.items()}
+        try:
+            figures = array.result()
+        except arrays.ArrayError as error:
+            raise ParameterError(f"array parameter deck: {error}") from None
+        offset = printed(logs["offset"].result(), "offset_mv")
+        noise = printed(logs["cmpnoise"].result(), "vn_mv")
+    return Parameters.from_figures(figures, offset, noise)
