@@ -58,7 +58,7 @@ test:
 sim: deps cosim
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 	$(PYTHON) tools/plot_spectrum.py build/signoff/dewsar.sim.sine/spec/sine/$(CORNER)/codes.txt doc/plots/spectrum_$(CORNER).png \
-		"Sine bench at $(CORNER), schematic"
+		"Sine bench at $(CORNER), core extracted, model weights"
 
 # ---- calibrated model at one corner, nominal sample, with its datasheet plots
 model: cosim layout

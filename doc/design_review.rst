@@ -51,8 +51,11 @@ The table below holds the failing case, the severity, the fix and the test.
      - C0A is switched with the direction: low in direct, high in reverse
        (``sar_ctrl``, ``cdac``).
      - ``tests/test_decoder.py`` shows the mean difference of the ideal
-       search at -0.87 units without C0A and below 0.2 units with it. The
-       LMS test comes with the model.
+       search at -0.87 units without C0A and below 0.2 units with it.
+       ``tests/test_model.py``: on an exact array the LMS keeps bits 11 to 1
+       within 0.1 unit, but bit 0 settles 0.11 to 0.13 unit low, a listed
+       miss (see the note on the LMS bit-0 bias). calpair stays at or below
+       0.688 LSB at every corner with the learned weights.
    * - R4
      - The decision cycle was budgeted as one block, and the settling had to
        fit the half clock after the capture edge.
@@ -129,8 +132,8 @@ The table below holds the failing case, the severity, the fix and the test.
      - The arrays bench prints every weight and the redundancy margin of
        bits 1 to 11 (the lower weights and the termination, less the bit).
      - ``make mismatch``: the arrays bench at 8 fixed seeds a corner
-       (doc/mismatch.md). The model's rows at 8 samples follow with the
-       model.
+       (doc/mismatch.md). The model bench takes the weights at 8 samples a
+       corner, and its LMS reaches 63.66 dB or more in every one.
    * - R13
      - A drawn pair's systematic offset of a few tenths of a mV fails a
        fixed 0.4 mV test about zero, whatever the speed.
@@ -144,8 +147,10 @@ The table below holds the failing case, the severity, the fix and the test.
      - The model's 24 samples and its fault would need 104 CPU minutes of
        array simulation.
      - medium
-     - A short parameter deck of the arrays feeds the model.
-     - Comes with the model.
+     - A short parameter deck of the arrays (one reset and the weight
+       probes, 3 us) feeds the model, beside the offset search and cmpnoise.
+     - The model bench's run takes 65 to 90 s of CPU, the parameter deck
+       about 20 s of it. The whole ``.ci/run`` took 23 min 29 s on 8 cores.
    * - R15
      - Two fractional bits add 0.23 mV rms, which the budget did not carry.
      - low
@@ -319,5 +324,5 @@ edges have settled it is 20 uV above 1.98 V at fast_hot, where VDDA itself is
 1.98 V. The start-up charge is within the 8 pC budget at every corner and at
 every crossed corner (doc/crossed_corners.md). The crossed corners found two
 more misses, listed in ``signoff/pending``: the bootstrap's Ron at ss, 85 C and
-1.62 V, and the drift of a held input at 85 C and 1.62 V. R14 comes with the
-model.
+1.62 V, and the drift of a held input at 85 C and 1.62 V. The R3, R12 and R14
+figures come from the model bench in the CI run of 713a487.

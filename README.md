@@ -23,24 +23,32 @@ Every controller output reaches its analog block through a transistor-level sky1
 
 ## 2. Results
 
-The bootstrap, the comparator and the reset switches are drawn by `layout/core.py` and every row simulates their netlists as Magic extracts them (capacitance only). The arrays, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The row figures below come from `.ci/run` in a fresh clone of commit bb30ed9, with ../shared beside it and an empty HOME. Later commits changed only documents, the pending list, a layout plot and the prerequisites of `make review`. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the frames, the calibration interface, the range and gain, power and wake-up, and every row with its source and run.
+
+The bootstrap, the comparator and the reset switches are drawn by `layout/core.py`, and every transistor row simulates their netlists as Magic extracts them (capacitance only). The arrays, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The transistor benches decode with the weights that the numpy model's LMS learned at the bench's own corner, from block simulations at that corner. The row figures below come from `.ci/run` in a fresh clone of commit 713a487, with ../shared beside it and an empty HOME. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
 
 The table below holds the specification's rows.
 
 | Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 60.45 dB | | | core extracted | sine |
+| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 60.20 dB | | | core extracted | sine |
 | supply_current: VDDA at 1 MS/s, normal mode | <= 150 uA | 2.59 uA | | | core extracted | sine |
-| conversion_corners: direct minus reverse, 5 held levels | <= 2 LSB | 0.688 LSB | 0.188 LSB | 0.562 LSB | core extracted | calpair |
-| dc_linearity: 8 levels, distance from the best-fit line | <= 3 LSB | 0.422 LSB | 0.310 LSB | 0.224 LSB | core extracted | dc |
-| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0.375 LSB | 0 LSB | core extracted | wakeup |
+| conversion_corners: direct minus reverse, 5 held levels | <= 2 LSB | 0.562 LSB | 0.375 LSB | 0.688 LSB | core extracted | calpair |
+| dc_linearity: 8 levels, distance from the best-fit line | <= 3 LSB | 0.484 LSB | 0.274 LSB | 0.205 LSB | core extracted | dc |
+| model_agreement: model against transistors, 8 levels | <= 2 LSB | 0.562 LSB | 0.625 LSB | 1.125 LSB | model, core extracted | dc |
+| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0.344 LSB | 0 LSB | core extracted | wakeup |
 | comparator_speed: 0.4 mV about the trip point, strobe to decision | <= 5 ns | | 2.87 ns | | comparator extracted | comparator |
 | comparator_noise: input-referred, estimate from .noise | <= 0.6 mV | 0.258 mV | 0.206 mV | 0.313 mV | comparator extracted | cmpnoise |
 | power_down_current: VDDA plus VREFP, EN low | <= 2 uA | | | 0.213 uA | core extracted | powerdown |
-| model_agreement, sndr, offset, sfdr | | not built | | | | model |
-| logic_bench, logic_reset, flow rows, logic_power | | not built | | | | logic, flow |
+| sndr: calibrated, 490 kHz, -1 dBFS, 4096 points, worst of 8 samples | >= 58 dB | 63.88 dB | 63.66 dB | 63.80 dB | model | model |
+| offset after calibration, 8 samples (reported) | | -3.93 to 3.58 LSB | -3.87 to 3.66 LSB | -4.07 to 3.56 LSB | model | model |
+| sfdr: calibrated, worst of 8 samples (stretch) | >= 72 dB | 86.18 dB | 84.73 dB | 87.12 dB | model | model |
+| logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | RTL | logic |
+| flow_setup_slack, flow_hold_slack: worst of slow and fast, 5 % derate | >= 0 ns | 0.340 ns, 0.139 ns | | | routed netlist | flow |
+| flow_violations: routing DRC, antenna, unrouted nets | 0 | 0 | | | routed layout | flow |
+| logic_power: 16 MHz, normal mode (reported) | | 79.3 uW | | | routed netlist | flow |
 
-`signoff` words each row of the channel's configuration as met on the schematic even where it simulates the extracted blocks. The column Netlist above says which was simulated, and `signoff/pending` carries the wording as a tool item. The rows of the model and of the logic flow are listed as open in `signoff/pending`.
+`signoff` words each transistor row of the channel's configuration as met on the schematic even where it simulates the extracted blocks. The column Netlist above says which was simulated, and `signoff/pending` carries the wording as a tool item. Every row is met, and `signoff run` on the channel gave SIGNOFF PASS. The four planted faults were caught: a driver PMOS bulk on VREFN by power_down_current, a bit-9 capacitor drawn at bit 10's size by sndr, a word taken before its last decision by logic_bench, and both reset gates on one track in the layout by LVS.
 
 Each drawn block also has a configuration of its own, which the same CI run signed off (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen, and one row on the extracted block.
 
@@ -54,28 +62,24 @@ The same CI run gave these further figures.
 
 | Figure | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| SFDR of the sine record | 70.5 dB | | | sine |
+| SFDR of the transistor sine record | 70.1 dB | | | sine |
 | VREFP current at 1 MS/s | 9.79 uA | | | sine |
-| eta of the P array | 0.9795 | | | sine |
-| Gain from the 8 DC levels | 319.7 LSB/V | 319.8 LSB/V | 319.5 LSB/V | dc |
-| Offset from the 8 DC levels, against the sampling code | -0.18 LSB | -0.17 LSB | 0.00 LSB | dc |
+| VDDD current of the kit buffers at 1 MS/s | 0.98 uA | | | sine |
+| eta of the P array | 0.9795 | 0.9818 | 0.9768 | model |
+| LMS frames to come within 0.5 dB, sine and band-limited noise, 8 samples | 64 to 448 | 1344 to 2240 | 1088 to 2112 | model |
 | Comparator trip point (systematic offset of the drawn pair) | | -0.31 mV | | comparator |
 | First word after EN rises | 1.083 us | 1.083 us | 1.083 us | wakeup |
 | VCM at the end of the first sampling, from 0 V | 0.786 V | 0.770 V | 0.797 V | wakeup |
-| Lowest LSB-node voltage after EN | -5 mV | -3 mV | -6 mV | wakeup |
-| CPU of the channel transient, and per simulated clock (fresh clone of 9ff38aa, machine otherwise idle) | 718 s, 667 ms | | | sine |
+| CPU of the channel sine transient, and per simulated clock | 631 s, 586 ms | | | sine |
+| CPU of one model bench run (three block simulations, side by side) | 65 to 85 s | 78 to 89 s | 79 to 90 s | model |
 
-The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d), 59.71 dB with the comparator and the reset switches extracted and 60.45 dB with the whole core extracted. The cause is not found yet and is listed in `signoff/pending` (see the note on the tail precharge). The channel transient took 718 s of CPU in a CI run on an otherwise idle machine (fresh clone of 9ff38aa, whose rows gave the same figures), within the plan's 15 minutes, and 935 s in the bb30ed9 run, which shared the machine with other simulations. The whole `.ci/run` took 21 min 39 s on 8 cores in the 9ff38aa clone.
-
-The converted range is plus or minus eta times 1.6 V: 0.9795 at typical with the core extracted, so plus or minus 1.57 V and a gain error of -2.1 %. LSB and dBFS refer to the specification's plus or minus 1.6 V.
+The whole `.ci/run` took 23 min 29 s on 8 cores, of which 7 min 35 s went to the four planted faults. The model's SNDR is 3.5 to 4 dB above the transistor sine record. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted. The cause is not found yet and is listed in `signoff/pending`.
 
 The crossed corners (`make crossed`) and the block mismatch (`make mismatch`) are recorded in [doc/crossed_corners.md](doc/crossed_corners.md) and [doc/mismatch.md](doc/mismatch.md). The comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples.
 
-![Layout of the comparator](doc/plots/layout_comparator.png)
+![Learning curve of the LMS at fast_hot](doc/plots/model_learning.png)
 
-![Spectrum of the sine record at typical](doc/plots/spectrum_typical.png)
-
-The spectrum is that of the sine record of the first cut (typical, schematic, commit d7c6b1d): 63.8 dB SNDR and no spur above -72.9 dBc. `make sim` draws it again from a fresh run.
+![Spectrum of the transistor sine record at typical](doc/plots/spectrum_typical.png)
 
 ## 3. Using it
 
@@ -85,6 +89,8 @@ Two commands serve a fresh machine with the tools listed below.
 |---|---|
 | `make sim` | Installs the Python packages, builds the controller for d_cosim, runs the whole channel at typical on the sine bench, prints SNDR and the supply current, and writes `doc/plots/spectrum_typical.png`. |
 | `make check` | Installs the Python packages, builds everything from source, runs the project's tests and `signoff run` on every configuration in `signoff/`. CI runs this through `.ci/run`. |
+| `make model` | Runs the model bench at one corner with no mismatch (`CORNER=typical` unless given) and draws the datasheet's model plots in `doc/plots/`. |
+| `make flow` | Runs the OpenROAD flow of `sar_ctrl` on sky130hd into `build/flow/` and prints its slack, violations and power. |
 | `make review` | The design-review runs that are not rows: array weights, eta and settling, the bootstrap's Ron, droop and device voltages, the VCM start-up and the comparator's held decision for inputs of 0 and 1 uV. |
 | `make layout` | Draws the core (bootstrap, comparator, reset switches) into `build/layout/` with `layout/core.py`. |
 | `make plots` | Draws the layout plots in `doc/plots/` from those GDS files, with KLayout's Python module from `$PYTHON_EXE`. |
@@ -98,8 +104,10 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | The project's sign-off. It runs the benches at every corner of each row, holds each figure to the specification and prints a verdict. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and `vlnggen` | All circuit simulation; d_cosim runs the controller. |
-| Verilator | Builds `sar_ctrl` for d_cosim through `ngspice vlnggen`. |
-| Python 3 with numpy, pytest, matplotlib and gdstk | Measurements, the array block simulation, tests, plots and the layout script. `make deps` installs the packages. |
+| Verilator | Builds `sar_ctrl` for d_cosim through `ngspice vlnggen`, and runs the logic testbench. |
+| Icarus Verilog (`iverilog`, `vvp`) | The logic testbench, the reset test and the routed netlist's switching activity. |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys (read_slang built in) | The flow of `sar_ctrl` on sky130hd. |
+| Python 3 with numpy, pytest, matplotlib and gdstk | The model, measurements, the block simulations, tests, plots and the layout script. `make deps` installs the packages. |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the drawn core, run by `signoff`; KLayout's Python module draws the layout plots. |
 | sky130A in `$PDK_ROOT` | Device models, design rules and the sky130_fd_sc_hd transistor netlists. |
 
@@ -109,15 +117,17 @@ The project needs these tools on the machine:
 |---|---|
 | `analog/` | One SPICE subcircuit a block (`bootstrap`, `cdac`, `comparator`, `tp_reset`) and the channel netlist with its kit buffers. |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper. |
+| `tb/` | The self-checking testbench of `sar_ctrl` and its reset test. |
+| `flow/` | The OpenROAD flow script of `sar_ctrl`, its settings and constraints. |
 | `benches/` | Plain ngspice decks, the co-simulation harness and the command benches of the whole channel. |
-| `dewsar/` | Measurements (spectrum, fit, decoding, VCD words), the channel runner, the array block simulation and the ideal search. |
+| `dewsar/` | The channel model with its LMS update, the block simulations that feed it, measurements (spectrum, fit, decoding, VCD words), the channel runner and the ideal search. |
 | `layout/` | `core.py`, the gdstk script that draws the bootstrap, the comparator and the reset switches. |
-| `tools/` | The sizing-table generator, the spectrum plot and the layout plot. |
+| `tools/` | The sizing-table generator, the spectrum, model and layout plots. |
 | `signoff/` | The sign-off configuration of the channel, one configuration for each drawn block, the locked limits and the list of open rows. |
 | `sweeps/` | The crossed corners, run outside CI by `make crossed`. |
-| `doc/` | The design review, the crossed-corner, mismatch and metastability records, design notes of each failure met, sizing tables and plots. |
+| `doc/` | The datasheet, the design review, the crossed-corner, mismatch and metastability records, design notes of each failure met, sizing tables and plots. |
 | `tests/` | Tests of the project's own measurements; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults. |
 
 ## 5. Open items
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it on each run. The verdict of `signoff run` on the channel is therefore SIGNOFF OPEN, not a sign-off. The numpy model with its LMS update, the logic bench, reset test and flow, and their two planted faults are still to come. The bootstrap's device voltage during edges stays above the kit buffer's own, its Ron misses at ss, 85 C and 1.62 V, a held input drifts at 85 C and 1.62 V, and the drawn comparator's cost to the sine record is not yet explained.
+`signoff/pending` lists every item not yet met, and CI prints it on each run. Every row of the specification is met. The items still open are the project's own: the bootstrap's device voltage during edges stays above the kit buffer's own, its Ron misses at ss, 85 C and 1.62 V, a held input drifts at 85 C and 1.62 V, the drawn comparator's cost to the sine record is not yet explained, and on an exact array the LMS settles w0 about 0.13 unit low. Two more are signoff's wording and naming, marked 'tool:'.

@@ -1,0 +1,216 @@
+# Dewsar: 10-bit, 1 MS/s differential SAR ADC channel on SKY130
+
+## 1. Description
+
+Dewsar is one channel of a 10-bit, 1 MS/s differential SAR ADC in SKY130 (sky130A), made for the I/Q baseband of a duty-cycled receiver. The input is sampled on the top plates of two split MIM arrays through bootstrapped switches. Each array has twelve capacitors in a sub-binary radix of 1.8 and a termination capacitor C0A, and each capacitor has its own inverter driver on the reference rails. A StrongArm latch with an SR output latch makes one decision per clock, and the controller `sar_ctrl` runs the search and presents the twelve raw decisions.
+
+The search runs with direct or reverse switching. Both conversions of one held sample give the same input only when the receiver's bit weights match the capacitors, so the receiver learns the weights by an LMS update on their difference. The calibrated code is the weighted sum of the decisions, with four fractional bits of the 10-bit LSB (3.125 mV). No block draws a static bias current, and with EN low only leakage flows (0.21 µA at fast_hot).
+
+Every figure in this datasheet names its source (the numpy model, the schematic, or the netlist with the drawn core extracted) and the run that made it. Section 6 names the runs.
+
+## 2. Pins
+
+The channel has the pins below. Supplies and references come from the system.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | in | Input, 0 to 1.6 V each, common mode 0.8 V, full scale ±1.6 V differential |
+| VREFP, VREFN | in | Reference rails, 1.6 V and 0 V |
+| VDDA, VSSA | supply | Analog supply, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | Logic supply, equal to VDDA |
+| CLK | in | 16 MHz, duty cycle 45 % to 55 % |
+| EN | in | 1 converts, 0 powers down (asynchronous) |
+| MODE | in | 0 normal, 1 calibration, read at the start of each frame |
+| DOUT[11:0] | out | Raw decisions of one conversion, DOUT[11] decided first |
+| DIR | out | 0 for a direct word, 1 for a reverse word |
+| VALID | out | One-clock strobe with each word |
+
+## 3. Operation
+
+### 3.1 Frames
+
+A frame samples the input once and converts it once in normal mode, or twice in calibration mode. MODE is read as a frame starts, so a change of MODE never splits a frame. The frames are counted in clocks of CLK.
+
+| Mode | Frame | Sequence | Word rate |
+|---|---|---|---|
+| normal (MODE = 0) | 16 clocks (1 µs) | sample 2, direct decisions 12, reset 2 | 1 MS/s |
+| calibration (MODE = 1) | 32 clocks (2 µs) | sample 4, direct 12, restore 2, reverse 12, reset 2 | 0.5 MS/s pairs |
+
+SAMPLE falls on a rising edge of CLK and opens the sampling switches, which hold the input on the top plates. Each decision is strobed on a rising edge and captured on the next falling edge, and VALID rises on the falling edge after the last decision. The input sampled at the end of a sampling phase is therefore the one in the word whose VALID rises 12.5 clocks later (direct) or 26.5 clocks later (the reverse word of a calibration frame). DOUT and DIR hold from one VALID to the next.
+
+### 3.2 Direct and reverse switching
+
+In a direct conversion the capacitor under test is driven high, the untested capacitors and C0A low. In a reverse conversion the capacitor under test is driven low, the untested capacitors and C0A high. A decided capacitor follows its decision in both. The first threshold is +0.111 of full scale in a direct conversion and -0.111 in a reverse one, so the two conversions of one sample take different paths through the array. DOUT is the final state of the twelve P-side capacitors in both cases, and both words decode with the same weights.
+
+### 3.3 Enable and power-down
+
+EN low clears the enable synchroniser without a clock edge. It stops CMPCLK, opens the sampling switches, sets the arrays to a static code, ties the top-plate nodes to VCM and removes every bias path, also with CLK stopped. The release of EN passes two flip-flops, and the first frame starts with one clock of bootstrap precharge. A start-up string of kit poly resistors brings VCM to 0.8 V before the first sampling ends, and a divider of at most 2 µA holds it afterwards.
+
+## 4. Calibration interface
+
+### 4.1 Code
+
+The receiver forms the code of each word from its decisions d_i (1 or 0, i = 0 to 11) and its weights w_i in units of the smallest capacitor:
+
+    code = (sum of d_i * w_i) * 2 * 1.6 V / 1445.7 / 3.125 mV = 0.70829 * (sum of d_i * w_i)  LSB
+
+The code is kept with four fractional bits (sixteenths of an LSB) and never rounded to ten bits, because the weighted sum already steps by the smallest weight (about 0.7 LSB). A zero differential input gives the code of the sampling code, the sum of w11, w7 and w5 (about 512 LSB).
+
+### 4.2 Weights
+
+The weights are held as real numbers in units of the smallest capacitor. Their nominal values below are the starting point of the LMS, and w11 is never updated, so it sets the scale of the code.
+
+| Weight | Nominal (units) | Learned at typical, model (units) |
+|---|---|---|
+| w11 | 642.68 (held) | 642.68 |
+| w10 | 357.05 | 357.01 |
+| w9 | 198.36 | 198.46 |
+| w8 | 110.20 | 110.32 |
+| w7 | 61.22 | 61.275 |
+| w6 | 34.01 | 34.017 |
+| w5 | 18.896 | 18.932 |
+| w4 | 10.498 | 10.509 |
+| w3 | 5.832 | 5.824 |
+| w2 | 3.240 | 3.246 |
+| w1 | 1.800 | 1.727 |
+| w0 | 1.000 | 0.801 |
+
+The learned column comes from the model bench at typical with no mismatch (`make model`, commit a5cfe85). The LSB section of the array reaches the top node through a bridge capacitor, and its scale moves with the corner (0.976 of nominal at fast_hot and 1.025 at slow_cold), which the LMS absorbs.
+
+### 4.3 LMS update
+
+In calibration mode every frame gives a direct word D and a reverse word R of the same held sample. For each frame the receiver computes the error and updates the weights of bits 10 to 0 and a constant c:
+
+    e   = sum over i of (D_i - R_i) * w_i  -  c
+    w_i = w_i - 2^-7 * e * (D_i - R_i)      for i = 0 to 10
+    c   = c + 2^-7 * e
+
+The step 2^-7 is a shift in a fixed-point engine. The constant takes the mean difference of the two residues, which is about 0.2 unit even with exact capacitors, because the residues of a sub-binary search are skewed towards the two ends in the two directions. The normal-mode words need only the weights.
+
+The table below gives the calibration frames that the LMS took to come within 0.5 dB of its final SNDR (16384 frames), from the model bench at each corner over the 8 mismatch samples (CI run of 713a487). At typical the nominal weights are already within 0.5 dB of the learned ones, so the count is small. The LMS must settle within 4096 frames, and it does at every corner and sample.
+
+| Calibration input | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Sine near 490 kHz, -1 dBFS | 64 to 448 | 1856 to 2240 | 1728 to 2112 |
+| Band-limited noise (flat to 490 kHz, 0.4 V rms) | 64 to 128 | 1344 to 1792 | 1088 to 1472 |
+
+![LMS learning curve](plots/model_learning.png)
+
+The learning curve above is the model at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit a5cfe85), where the nominal weights give 53 dB.
+
+## 5. Conversion range and gain
+
+The array converts the input range ±η·1.6 V, where η is the ratio of the switched capacitance to the whole top-node capacitance. An input beyond it gives the end code and never wraps. LSB and dBFS refer to the specification's ±1.6 V, and the code scale is set by w11, so the code has a gain of 1/η against 320 LSB/V.
+
+| Figure | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| η of the P array | 0.9795 | 0.9818 | 0.9768 | array parameter deck with the core extracted, model bench |
+| Conversion range | ±1.567 V | ±1.571 V | ±1.563 V | from η |
+| Range against ±1.6 V | -2.1 % | -1.8 % | -2.3 % | from η |
+| Gain of the 8 DC levels, against 320 LSB/V | 326.4 LSB/V (+2.0 %) | 327.7 LSB/V (+2.4 %) | 325.3 LSB/V (+1.7 %) | core extracted, dc bench |
+
+The figures come from the CI run of 713a487. The gain of the DC levels is the slope of their best-fit line with the weights that the model learned at the same corner. It differs from 1/η by the ratio of the bit-11 step to its nominal share of the reference, which the LMS cannot see because it holds w11.
+
+## 6. Specification
+
+The table below holds every row of the specification with its limit, its figure at each corner, and its source. Every figure comes from `.ci/run` in a fresh clone of commit 713a487, with an empty HOME (the CI run), at the corners of the locked limits: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Rows on the model take the worst of 8 mismatch samples at each corner.
+
+| Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64-point record, model weights | ≥ 58 dB | 60.20 dB | | | core extracted | sine |
+| conversion_corners: direct minus reverse of one held level, 5 levels | ≤ 2 LSB | 0.562 LSB | 0.375 LSB | 0.688 LSB | core extracted | calpair |
+| dc_linearity: 8 DC levels, distance from the best-fit line | ≤ 3 LSB | 0.484 LSB | 0.274 LSB | 0.205 LSB | core extracted | dc |
+| model_agreement: model against transistors on the 8 DC levels | ≤ 2 LSB | 0.562 LSB | 0.625 LSB | 1.125 LSB | model and core extracted | dc |
+| wake_up: code 2 µs after EN against the settled code | ≤ 2 LSB | 0 LSB | 0.344 LSB | 0 LSB | core extracted | wakeup |
+| comparator_speed: 0.4 mV about the trip point, strobe to decision | ≤ 5 ns | | 2.87 ns | | comparator extracted | comparator |
+| comparator_noise: input-referred, estimate from .noise | ≤ 0.6 mV | 0.258 mV | 0.206 mV | 0.313 mV | comparator extracted | cmpnoise |
+| supply_current: VDDA at 1 MS/s, normal mode | ≤ 150 µA | 2.59 µA | | | core extracted | sine |
+| power_down_current: VDDA plus VREFP, EN low | ≤ 2 µA | | | 0.213 µA | core extracted | powerdown |
+| sndr: calibrated, 490 kHz, -1 dBFS, 4096 points, worst of 8 samples | ≥ 58 dB | 63.88 dB | 63.66 dB | 63.80 dB | model | model |
+| offset after calibration, over 8 samples (reported) | | -3.93 to 3.58 LSB | -3.87 to 3.66 LSB | -4.07 to 3.56 LSB | model | model |
+| sfdr: calibrated, worst of 8 samples (stretch) | ≥ 72 dB | 86.18 dB | 84.73 dB | 87.12 dB | model | model |
+| logic_bench: mismatches against the frame model | 0 | 0 | | | RTL | logic |
+| logic_reset: unknown outputs after EN falls | 0 | 0 | | | RTL | logic |
+| flow_setup_slack: worst of ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.340 ns | | | routed netlist | flow |
+| flow_hold_slack: worst of the same corners | ≥ 0 ns | 0.139 ns | | | routed netlist | flow |
+| flow_violations: routing DRC, antenna, unrouted nets | 0 | 0 | | | routed layout | flow |
+| logic_power: 16 MHz, normal mode, tt_025C_1v80 (reported) | | 79.3 µW | | | routed netlist | flow |
+
+`signoff` words the channel's transistor rows as met on the schematic, although they simulate the drawn bootstrap, comparator and reset switches as Magic extracts them (capacitance only). The Source column says which netlist was simulated. The arrays, the kit buffers and the channel level are schematic with estimated wire loads everywhere.
+
+The model's SNDR is 3.5 to 4 dB above the transistor sine record at typical. The model holds the array, the comparator's offset and its noise estimate, sampling noise and jitter, but not the error that the drawn comparator adds in the channel transient, which the transistor record shows as 0.23 LSB rms above the quantization (see section 10). The model and the transistors agree on the DC levels within 1.125 LSB, and the largest differences are at the negative end of the range at fast_hot, where the transistor codes lie about 1 LSB above the model's.
+
+Each drawn block also has a configuration of its own, signed off in the same CI run (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen, and one row on the extracted block.
+
+| Block | Row | Limit | Figure | Corners | Area |
+|---|---|---|---|---|---|
+| bootstrap | Ron over VIN = 0 to 1.6 V | ≤ 350 Ω | 292 Ω | slow_cold | 964 µm² |
+| comparator | resolve time, 0.4 mV about the trip point | ≤ 5 ns | 2.88 ns | slow_cold | 360 µm² |
+| tp_reset | VCM at the end of the first sampling from 0 V | 0.75 to 0.85 V | 0.769 to 0.795 V | all three | 1848 µm² |
+
+
+## 7. Power
+
+The table below gives the current of each rail at typical, 1 MS/s, normal mode.
+
+| Rail | Current | Power | Source, bench |
+|---|---|---|---|
+| VDDA: comparator, SR latch, bootstraps, reset switches | 2.59 µA | 4.7 µW | core extracted, sine |
+| VREFP: array drivers and VCM hold divider | 9.79 µA | 15.7 µW | core extracted, sine |
+| VDDD: kit buffers between the controller and the blocks | 0.98 µA | 1.8 µW | core extracted, sine |
+| VDDD: controller, routed | | 79.3 µW | routed netlist, flow |
+
+The figures come from the CI run of 713a487. The channel transient runs the controller in d_cosim, so its VDDD figure holds only the kit buffers. The controller's power comes from the routed netlist with the typical Liberty corner and the switching activity of 64 normal-mode frames simulated on that netlist in Icarus.
+
+
+## 8. Power-down and wake-up
+
+With EN low, the channel draws 0.213 µA from VDDA and VREFP together at fast_hot, with the clock running and with it stopped (powerdown bench, core extracted). No bias current flows in any block.
+
+The table below gives the start-up from the power-down state with VCM at 0 V (wakeup bench, core extracted, CI run of 713a487).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| First word after EN rises | 1.083 µs | 1.083 µs | 1.083 µs |
+| VCM at the end of the first sampling | 0.786 V | 0.770 V | 0.797 V |
+| Code held 2 µs after EN against the settled code | 0 LSB | 0.344 LSB | 0 LSB |
+| Lowest LSB-node voltage after EN | -5 mV | -3 mV | -6 mV |
+
+The start-up string takes 5.8 to 6.3 pC from VREFP per wake-up at the three corners (tp_reset configuration, extracted), within the budget of 8 pC.
+
+
+## 9. Plots
+
+The spectrum of the model below is the calibrated 4096-point record at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit a5cfe85).
+
+![Model spectrum](plots/model_spectrum.png)
+
+The INL below is that of a 262144-point ramp over ±1.5 V through the same model, with its learned weights and its comparator noise, averaged over each LSB of input.
+
+![Model INL](plots/model_inl.png)
+
+The spectrum below is the whole-channel transient at typical, with the core extracted and the weights that the model learned at typical (CI run of 713a487): 60.2 dB SNDR and 70.1 dB SFDR on 64 points.
+
+![Transistor sine spectrum](plots/spectrum_typical.png)
+
+The drawn core is the bootstrap, the comparator and the reset switches.
+
+![Comparator layout](plots/layout_comparator.png)
+
+![Bootstrap layout](plots/layout_bootstrap.png)
+
+![Reset switches layout](plots/layout_tp_reset.png)
+
+## 10. Limitations
+
+The items below are open and listed in `signoff/pending`, which CI prints on every run.
+
+| Item | Figure | Record |
+|---|---|---|
+| Drawing the comparator costs the transistor sine record about 4 dB: 63.96 dB with every block on its schematic, 60.2 dB with the core extracted. The record's residual is 0.30 LSB rms against 0.20 LSB on the schematic. The cause is not found. | 60.2 dB, still above 58 dB | doc/notes/comparator-tail-precharge.md |
+| The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot | design review R10 |
+| The bootstrap's Ron at ss, 85 C and 1.62 V, a crossed corner outside the locked three. | 425.5 Ω against 350 Ω | doc/crossed_corners.md |
+| A held input drifts over one calibration frame at 85 C and 1.62 V, crossed corners. | 1.3 LSB (ss), 2.7 LSB (ff) | doc/crossed_corners.md |
+| On an exact array the LMS settles w0 about 0.13 unit low. | 0.11 to 0.13 unit | doc/notes/model-lms-bit0-bias.md |
+
+A decision that the comparator has not resolved by its capture edge reads as the SR latch's held state. The model reads every decision within 1 µV of the trip point so, after the metastability run at slow_cold (doc/metastability.md), and the later redundant steps correct it.
