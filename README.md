@@ -73,7 +73,7 @@ The same CI run gave these further figures.
 | CPU of the channel sine transient, and per simulated clock | 631 s, 586 ms | | | sine |
 | CPU of one model bench run (three block simulations, side by side) | 65 to 85 s | 78 to 89 s | 79 to 90 s | model |
 
-The whole `.ci/run` took 23 min 29 s on 8 cores, of which 7 min 35 s went to the four planted faults. The model's SNDR is 3.5 to 4 dB above the transistor sine record. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted. The cause is not found yet and is listed in `signoff/pending`.
+The whole `.ci/run` took 23 min 29 s on 8 cores, of which 7 min 35 s went to the four planted faults. The model's SNDR is 3.5 to 4 dB above the transistor sine record. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted. Most of the loss is numerical. The bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gives 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
 
 The crossed corners (`make crossed`) and the block mismatch (`make mismatch`) are recorded in [doc/crossed_corners.md](doc/crossed_corners.md) and [doc/mismatch.md](doc/mismatch.md). The comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples.
 
@@ -130,4 +130,4 @@ The project needs these tools on the machine:
 
 ## 5. Open items
 
-`signoff/pending` lists every item not yet met, and CI prints it on each run. Every row of the specification is met. The items still open are the project's own: the bootstrap's device voltage during edges stays above the kit buffer's own, its Ron misses at ss, 85 C and 1.62 V, a held input drifts at 85 C and 1.62 V, the drawn comparator's cost to the sine record is not yet explained, and on an exact array the LMS settles w0 about 0.13 unit low. Two more are signoff's wording and naming, marked 'tool:'.
+`signoff/pending` lists every item not yet met, and CI prints it on each run. Every row of the specification is met. The items still open are the project's own: the bootstrap's device voltage during edges stays above the kit buffer's own, its Ron misses at ss, 85 C and 1.62 V, a held input drifts at 85 C and 1.62 V, the sine bench's transient settings understate the extracted channel by about 2.3 dB, and on an exact array the LMS settles w0 about 0.13 unit low. Two more are signoff's wording and naming, marked 'tool:'.

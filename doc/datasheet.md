@@ -96,7 +96,7 @@ The table below gives the calibration frames that the LMS took to come within 0.
 
 ![LMS learning curve](plots/model_learning.png)
 
-The learning curve above is the model at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit a5cfe85), where the nominal weights give 53 dB.
+The learning curve above is the model at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit a5cfe85), where the nominal weights give 52.5 dB.
 
 ## 5. Conversion range and gain
 
@@ -138,7 +138,7 @@ The table below holds every row of the specification with its limit, its figure 
 
 `signoff` words the channel's transistor rows as met on the schematic, although they simulate the drawn bootstrap, comparator and reset switches as Magic extracts them (capacitance only). The Source column says which netlist was simulated. The arrays, the kit buffers and the channel level are schematic with estimated wire loads everywhere.
 
-The model's SNDR is 3.5 to 4 dB above the transistor sine record at typical. The model holds the array, the comparator's offset and its noise estimate, sampling noise and jitter, but not the error that the drawn comparator adds in the channel transient, which the transistor record shows as 0.23 LSB rms above the quantization (see section 10). The model and the transistors agree on the DC levels within 1.125 LSB, and the largest differences are at the negative end of the range at fast_hot, where the transistor codes lie about 1 LSB above the model's.
+The model's SNDR is 3.5 to 4 dB above the transistor sine record at typical. The model holds the array, the comparator's offset and its noise estimate, sampling noise and jitter, but not the decisions that the channel transient's time step flips on the slower extracted comparator, which cost the transistor record about 2.3 dB (see section 10). The model and the transistors agree on the DC levels within 1.125 LSB, and the largest differences are at the negative end of the range at fast_hot, where the transistor codes lie about 1 LSB above the model's.
 
 Each drawn block also has a configuration of its own, signed off in the same CI run (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen, and one row on the extracted block.
 
@@ -207,7 +207,7 @@ The items below are open and listed in `signoff/pending`, which CI prints on eve
 
 | Item | Figure | Record |
 |---|---|---|
-| Drawing the comparator costs the transistor sine record about 4 dB: 63.96 dB with every block on its schematic, 60.2 dB with the core extracted. The record's residual is 0.30 LSB rms against 0.20 LSB on the schematic. The cause is not found. | 60.2 dB, still above 58 dB | doc/notes/comparator-tail-precharge.md |
+| The transistor sine record reads 60.2 dB with the core extracted against 63.96 dB on the schematic. At the sine bench's transient settings the time step flips decisions of the slower extracted comparator on residues below about 1.5 mV. At tighter settings the same record gives 62.48 dB, and the last 1.5 dB is not explained. The tighter settings take twice the CPU, over the bench's budget. | 60.2 dB at the bench's settings, 62.48 dB at tighter ones | doc/notes/channel-decision-timestep.md |
 | The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot | design review R10 |
 | The bootstrap's Ron at ss, 85 C and 1.62 V, a crossed corner outside the locked three. | 425.5 Ω against 350 Ω | doc/crossed_corners.md |
 | A held input drifts over one calibration frame at 85 C and 1.62 V, crossed corners. | 1.3 LSB (ss), 2.7 LSB (ff) | doc/crossed_corners.md |

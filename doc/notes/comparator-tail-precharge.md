@@ -39,4 +39,4 @@ The device was therefore not kept, and the tail still floats in precharge.
 
 ## 4. Open
 
-The loss from the extracted comparator remains. The code-dependent kick on the top nodes during integration, about 0.4 mV rms 0.2 ns after the strobe on the extracted comparator even with a floating tail, is the next suspect.
+The loss from the extracted comparator was later traced to the channel transient's time step, not to the tail (see the note on decisions flipped by the time step). From the sixth decision on, the tail starts every strobe within 6 mV of the same level.
