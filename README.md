@@ -75,7 +75,7 @@ The same CI run gave these further figures.
 
 The whole `.ci/run` took 23 min 29 s on 8 cores, of which 7 min 35 s went to the four planted faults. The model's SNDR is 3.5 to 4 dB above the transistor sine record. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted. Most of the loss is numerical. The bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gives 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
 
-The crossed corners (`make crossed`) and the block mismatch (`make mismatch`) are recorded in [doc/crossed_corners.md](doc/crossed_corners.md) and [doc/mismatch.md](doc/mismatch.md). The comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples.
+The crossed corners (`make crossed`) and the block mismatch (`make mismatch`) are recorded in [doc/crossed_corners.md](doc/crossed_corners.md) and [doc/mismatch.md](doc/mismatch.md). On the schematic (`make mismatch`), the comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples.
 
 ![Learning curve of the LMS at fast_hot](doc/plots/model_learning.png)
 

@@ -4,7 +4,7 @@
 
 Dewsar is one channel of a 10-bit, 1 MS/s differential SAR ADC in SKY130 (sky130A), made for the I/Q baseband of a duty-cycled receiver. The input is sampled on the top plates of two split MIM arrays through bootstrapped switches. Each array has twelve capacitors in a sub-binary radix of 1.8 and a termination capacitor C0A, and each capacitor has its own inverter driver on the reference rails. A StrongArm latch with an SR output latch makes one decision per clock, and the controller `sar_ctrl` runs the search and presents the twelve raw decisions.
 
-The search runs with direct or reverse switching. Both conversions of one held sample give the same input only when the receiver's bit weights match the capacitors, so the receiver learns the weights by an LMS update on their difference. The calibrated code is the weighted sum of the decisions, with four fractional bits of the 10-bit LSB (3.125 mV). No block draws a static bias current, and with EN low only leakage flows (0.21 µA at fast_hot).
+The search runs with direct or reverse switching. Both conversions of one held sample give the same input only when the receiver's bit weights match the capacitors, so the receiver learns the weights by an LMS update on their difference. The calibrated code is the weighted sum of the decisions, with four fractional bits of the 10-bit LSB (3.125 mV). No block draws a static bias current, and with EN low only leakage flows (0.21 µA at fast_hot, core extracted, section 8).
 
 Every figure in this datasheet names its source (the numpy model, the schematic, or the netlist with the drawn core extracted) and the run that made it. Section 6 names the runs.
 
@@ -75,7 +75,7 @@ The weights are held as real numbers in units of the smallest capacitor. Their n
 | w1 | 1.800 | 1.727 |
 | w0 | 1.000 | 0.801 |
 
-The learned column comes from the model bench at typical with no mismatch (`make model`, commit a5cfe85). The LSB section of the array reaches the top node through a bridge capacitor, and its scale moves with the corner (0.976 of nominal at fast_hot and 1.025 at slow_cold), which the LMS absorbs.
+The learned column comes from the model bench at typical with no mismatch (`make model`, commit a5cfe85). The LSB section of the array reaches the top node through a bridge capacitor, and its scale moves with the corner (0.976 of nominal at fast_hot and 1.025 at slow_cold in the array parameter deck with the core extracted, CI run of 713a487), which the LMS absorbs.
 
 ### 4.3 LMS update
 
@@ -85,7 +85,7 @@ In calibration mode every frame gives a direct word D and a reverse word R of th
     w_i = w_i - 2^-7 * e * (D_i - R_i)      for i = 0 to 10
     c   = c + 2^-7 * e
 
-The step 2^-7 is a shift in a fixed-point engine. The constant takes the mean difference of the two residues, which is about 0.2 unit even with exact capacitors, because the residues of a sub-binary search are skewed towards the two ends in the two directions. The normal-mode words need only the weights.
+The step 2^-7 is a shift in a fixed-point engine. The constant takes the mean difference of the two residues, which is about 0.2 unit in the model even with exact capacitors (`tests/test_model.py`), because the residues of a sub-binary search are skewed towards the two ends in the two directions. The normal-mode words need only the weights.
 
 The table below gives the calibration frames that the LMS took to come within 0.5 dB of its final SNDR (16384 frames), from the model bench at each corner over the 8 mismatch samples (CI run of 713a487). At typical the nominal weights are already within 0.5 dB of the learned ones, so the count is small. The LMS must settle within 4096 frames, and it does at every corner and sample.
 
@@ -165,7 +165,7 @@ The figures come from the CI run of 713a487. The channel transient runs the cont
 
 ## 8. Power-down and wake-up
 
-With EN low, the channel draws 0.213 µA from VDDA and VREFP together at fast_hot, with the clock running and with it stopped (powerdown bench, core extracted). No bias current flows in any block.
+With EN low, the channel draws 0.213 µA from VDDA and VREFP together at fast_hot, with the clock running and with it stopped (powerdown bench, core extracted, CI run of 713a487). No bias current flows in any block.
 
 The table below gives the start-up from the power-down state with VCM at 0 V (wakeup bench, core extracted, CI run of 713a487).
 
@@ -207,10 +207,10 @@ The items below are open and listed in `signoff/pending`, which CI prints on eve
 
 | Item | Figure | Record |
 |---|---|---|
-| The transistor sine record reads 60.2 dB with the core extracted against 63.96 dB on the schematic. At the sine bench's transient settings the time step flips decisions of the slower extracted comparator on residues below about 1.5 mV. At tighter settings the same record gives 62.48 dB, and the last 1.5 dB is not explained. The tighter settings take twice the CPU, over the bench's budget. | 60.2 dB at the bench's settings, 62.48 dB at tighter ones | doc/notes/channel-decision-timestep.md |
-| The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot | design review R10 |
-| The bootstrap's Ron at ss, 85 C and 1.62 V, a crossed corner outside the locked three. | 425.5 Ω against 350 Ω | doc/crossed_corners.md |
-| A held input drifts over one calibration frame at 85 C and 1.62 V, crossed corners. | 1.3 LSB (ss), 2.7 LSB (ff) | doc/crossed_corners.md |
-| On an exact array the LMS settles w0 about 0.13 unit low. | 0.11 to 0.13 unit | doc/notes/model-lms-bit0-bias.md |
+| The transistor sine record reads 60.2 dB with the core extracted (CI run of 713a487) against 63.96 dB with every block on its schematic (sine bench, commit 502873d). At the sine bench's transient settings the time step flips decisions of the slower extracted comparator on residues below about 1.5 mV. At tighter settings the same record, run as a hand-written deck of the same netlist, gives 62.48 dB, and the last 1.5 dB is not explained. The tighter settings take twice the CPU, over the bench's budget. | 60.2 dB at the bench's settings, 62.48 dB at tighter ones | doc/notes/channel-decision-timestep.md |
+| The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot, bootstrap extracted | design review R10 |
+| The bootstrap's Ron at ss, 85 C and 1.62 V, a crossed corner outside the locked three. | 425.5 Ω against 350 Ω, bootstrap extracted | doc/crossed_corners.md |
+| A held input drifts over one calibration frame at 85 C and 1.62 V, crossed corners. | 1.3 LSB (ss), 2.7 LSB (ff), array simulation | doc/crossed_corners.md |
+| On an exact array the LMS settles w0 about 0.13 unit low. | 0.11 to 0.13 unit, model (`tests/test_model.py`) | doc/notes/model-lms-bit0-bias.md |
 
 A decision that the comparator has not resolved by its capture edge reads as the SR latch's held state. The model reads every decision within 1 µV of the trip point so, after the metastability run at slow_cold (doc/metastability.md), and the later redundant steps correct it.
