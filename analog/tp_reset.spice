@@ -10,10 +10,6 @@
 
 * High-threshold PMOS keep the power-down leakage low, as in the kit cells.
 
-XMNR  RST_N   RSTTOP   VSSA  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
-XMPR  RST_N   RSTTOP   VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
-XMNH  HOLD_N  HOLDLSB  VSSA  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
-XMPH  HOLD_N  HOLDLSB  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 XMNE  ENA_N   ENA      VSSA  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 XMPE  ENA_N   ENA      VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width
 
@@ -29,16 +25,14 @@ XMPS  START   START_N  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0
 * Reset switches
 * ------------------------------------------------------------------------------
 
-* Low-threshold pairs, because a regular pair at VCM = 0.8 V and 1.62 V has
-* almost no overdrive at -40 C (about 270 kOhm and 10 MOhm for 1 um).
-XMTPN TOPP  RSTTOP  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 29 kOhm/um at slow_cold, leakage run
-XMTPP TOPP  RST_N   VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 61 kOhm/um at slow_cold, minimum length
-XMTNN TOPN  RSTTOP  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as XMTPN
-XMTNP TOPN  RST_N   VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as XMTPP
-XMLPN LSBP  HOLDLSB VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMTPN
-XMLPP LSBP  HOLD_N  VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMTPP
+* NMOS alone, so that nothing on a top or LSB node can conduct when a DAC
+* step throws the node above VDDA. Low threshold, because a regular device at
+* VCM = 0.8 V and 1.62 V has almost no overdrive at -40 C (about 270 kOhm for
+* 1 um).
+XMTPN TOPP  RSTTOP  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 29 kOhm at slow_cold, tau 44 ns on the top node
+XMTNN TOPN  RSTTOP  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMTPN
+XMLPN LSBP  HOLDLSB VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMTPN, 4 clocks of reset and sampling
 XMLNN LSBN  HOLDLSB VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMTPN
-XMLNP LSBN  HOLD_N  VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMTPP
 
 * ------------------------------------------------------------------------------
 * Start-up string, 17 kOhm at VCM
