@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dewsar import channel, measure
 
-LEVELS = [-1.2, -0.45, 0.15, 0.7, 1.3]
+LEVELS = [-1.45, -0.45, 0.15, 0.7, 1.45]
 FRAME = 2e-6
 WARM_UP = 1
 

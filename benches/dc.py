@@ -12,7 +12,7 @@ import numpy as np
 
 from dewsar import channel, measure, model
 
-LEVELS = np.linspace(-1.4, 1.4, 8)
+LEVELS = np.linspace(-1.45, 1.45, 8)
 FRAME = 1e-6
 WARM_UP = 2
 

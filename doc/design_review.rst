@@ -165,6 +165,54 @@ The table below holds the failing case, the severity, the fix and the test.
        deck and the block benches, and no longer in the blocks.
      - eta from the array simulation, with the core on its schematic and
        extracted (table below).
+   * - R17
+     - At ss, 85 C, 1.62 V and -1.43 V held, TOPN went from 1.52 V to 2.29 V
+       at the first reverse test, and the lvt PMOS of the top reset, gate and
+       well at VDDA, drained the held charge (2.3 to 5.4 LSB over a frame).
+     - high
+     - The top and LSB reset switches are lvt NMOS alone
+       (``analog/tp_reset.spice``), the drivers run from the reference rails
+       (R23), and the fourth locked corner fast_hot_low runs every row
+       without its own corner list.
+     - The arrays bench at +/-1.45 V and +/-1.6 V held, both directions, at
+       every locked corner and in ``make crossed``: top-node extremes against
+       -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, and the drift of each
+       held input against 0.1 LSB. calpair at fast_hot_low
+       (conversion_corners).
+   * - R18
+     - No bench reached the ends of the range, so R17 passed every row.
+     - medium
+     - calpair and dc reach +/-1.45 V, and the arrays bench holds +/-1.45 V
+       and +/-1.6 V.
+     - The levels of ``benches/calpair.py``, ``benches/dc.py`` and
+       ``dewsar/arrays.py``, and the R17 runs.
+   * - R19
+     - A 64-point record at 484 kHz resolves spurs only to about -70 dBc, and
+       the model sampled ideally, so neither showed sampling distortion.
+     - medium
+     - A short transient of the sampling network at each corner gives the
+       gain, HD2 and HD3 by a least-squares fit, and the model applies them
+       to each sampled level. The datasheet states the resolution of the
+       64-point record.
+     - The model bench prints ``hd2_db`` and ``hd3_db`` beside ``sfdr_db``
+       at every corner; the fit has its own tests.
+   * - R20
+     - The bootstrap's Ron is 425.5 Ohm at ss, 85 C and 1.62 V against the
+       350 Ohm held at slow_cold.
+     - low
+     - The sampling-network HD3 at that crossing decides whether the switch
+       is widened, against -75 dBc.
+     - The sampling bench at slow_hot_low in ``make crossed``.
+   * - R23
+     - The C11 driver's fall-to-rise ratio ran from 0.51 to 1.50 over the
+       corners, because its PMOS gate swung to VREFP while its NMOS gate
+       followed VDDD, so no balance held the top-node window.
+     - high
+     - Drivers and predrivers run from VREFP and VREFN, with an lvt driver
+       PMOS, and every predriver is sized to its driver's gate
+       (``analog/cdac.spice``). VREFP carries the predrivers' current.
+     - The R17 runs, the C11 driver's rise and fall at ss -40 C, ff 85 C and
+       ff -40 C at 1.98 V, and VREFP from the sine bench.
 
 2. Results of the review runs
 =============================
