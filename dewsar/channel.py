@@ -89,7 +89,8 @@ def deck(environment, title, stimulus, stop, measures="", saves="", initial="", 
         measures,
         # XSPICE devices make ngspice cut trtol to 1, which doubles the
         # timepoints of this mostly analog circuit; xtrtol restores the default.
-        ".option xtrtol=7",
+        # KLU solves the same equations about a fifth faster than Sparse here.
+        ".option xtrtol=7 klu",
         ".control",
         f"save {saves or 'vdda#branch'}",
         f"tran 0.1n {stop:.6g} 0 2n",
@@ -166,6 +167,17 @@ def measured(text, name):
     if re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{name}\b.*failed|^error: measure\s+{name}\b", text):
         raise SimulationError(f"the measure {name} failed")
     return value
+
+
+def sine_phase_deg(phase_deg, frequency, rate, points_before):
+    """Start phase of a sine source whose first sample is sample points_before of a record.
+
+    A record split into pieces that run side by side keeps its sampling
+    instants when each piece's source starts that many sample periods on.
+    """
+    if points_before < 0 or rate <= 0:
+        raise SimulationError("a piece starts at a sample of the record, at a positive rate")
+    return (phase_deg + 360.0 * frequency * points_before / rate) % 360.0
 
 
 # -----------------------------------------------------------------------------

@@ -171,6 +171,27 @@ def test_dc_schedule_must_start_at_zero_and_rise():
         channel.dc_inputs([(0, 0.0), (0, 1.0)])
 
 
+def test_sine_pieces_keep_the_record_s_sampling_instants():
+    from dewsar import channel
+    frequency, rate, points, pieces = 31 / 64 * 1e6, 1e6, 64, 4
+    start = np.arange(points // pieces) / rate
+    whole = np.sin(2 * np.pi * frequency * np.arange(points) / rate + np.radians(20))
+    joined = np.concatenate([
+        np.sin(2 * np.pi * frequency * start + np.radians(channel.sine_phase_deg(20, frequency, rate, piece * 16)))
+        for piece in range(pieces)])
+    assert np.allclose(joined, whole, atol=1e-9)
+    assert channel.sine_phase_deg(20, frequency, rate, 16) == pytest.approx(290)
+    assert channel.sine_phase_deg(20, frequency, rate, 0) == pytest.approx(20)
+
+
+def test_sine_piece_before_the_record_fails():
+    from dewsar import channel
+    with pytest.raises(channel.SimulationError):
+        channel.sine_phase_deg(0, 1e5, 1e6, -1)
+    with pytest.raises(channel.SimulationError):
+        channel.sine_phase_deg(0, 1e5, 0, 3)
+
+
 # ---- waveform tables
 
 def test_probe_interpolates_and_refuses_outside(tmp_path):
