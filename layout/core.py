@@ -623,9 +623,13 @@ def draw_comparator(cell):
 
 # Every resistor leg has an even number of straight segments, so both of its
 # ends come out on the top edge of the array, next to the switches. The reset
-# pairs of TOPP and LSBP are drawn once and mirrored about x = 0 for TOPN and
-# LSBN, so the top and LSB nodes of both sides see the same wiring.
+# switches of TOPP and LSBP are drawn once and mirrored about x = 0 for TOPN
+# and LSBN, so the top and LSB nodes of both sides see the same wiring.
 
+RESET_W        = 1.0      # every reset NMOS, as in the schematic
+RESET_L        = 0.15
+RESET_GAP      = 0.85     # diffusion gap between the TOPP and LSBP switches
+AXIS_GAP       = 0.925    # LSBP switch's diffusion to x = 0
 RES_PITCH      = 1.0
 HOLD_SEGMENT   = 44.75    # twelve make the 537 um leg
 START_SEGMENT  = 18.35    # two make the 36.7 um leg
@@ -637,33 +641,32 @@ def res_column(index):
     return (index - 13.5) * RES_PITCH
 
 
-def reset_half(half, row_n, row_p, channel, tracks):
-    """P-side reset pairs left of the axis; returns where TOPP and LSBP rise."""
+def reset_half(half, row_n, channel, tracks):
+    """P-side reset switches left of the axis, drains facing out. Returns
+    where TOPP and LSBP rise, and the x of the outer VCM strip and gate."""
+    length = RESET_L + 2 * SD_LENGTH
+    lsb_x = -AXIS_GAP - length
+    top_x = lsb_x - RESET_GAP - length
     ports = {}
-    for name, gate_x, w, low, high in (("TOPP", -2.9, 0.5, tracks["RSTTOP"], tracks["RST_N"]),
-                                       ("LSBP", -1.3, 1.0, tracks["HOLDLSB"], tracks["HOLD_N"])):
-        nmos = mos(half, "n", gate_x - 0.375, row_n - w, w, gate="bottom", vt="lvt")
-        pmos = mos(half, "p", gate_x - 0.475, row_p, w, l=0.35, gate="top", vt="lvt")
-        port_n, vcm_n = nmos.strips
-        port_p, vcm_p = pmos.strips
+    for name, x, gate_net in (("TOPP", top_x, "RSTTOP"), ("LSBP", lsb_x, "HOLDLSB")):
+        nmos = mos(half, "n", x, row_n - RESET_W, RESET_W, l=RESET_L, gate="bottom", vt="lvt")
+        port, vcm = nmos.strips
         if name == "LSBP":
-            port_n, vcm_n = vcm_n, port_n
-            port_p, vcm_p = vcm_p, port_p
+            port, vcm = vcm, port
 
         # source to VCM in the channel, drain up to the port on met3
-        for strip_n, strip_p in ((port_n, port_p), (vcm_n, vcm_p)):
-            wire(half, MET1, [(strip_n.cx, strip_n.cy), (strip_n.cx, channel),
-                              (strip_p.cx, channel), (strip_p.cx, strip_p.cy)], 0.23)
-        stack(half, vcm_n.cx, channel, MET1, MET2)
-        stack(half, port_n.cx, port_n.cy, MET1, MET3)
-        ports[name] = (port_n.cx, port_n.cy)
+        wire(half, MET1, [(vcm.cx, vcm.cy), (vcm.cx, channel)], 0.23)
+        stack(half, vcm.cx, channel, MET1, MET2)
+        stack(half, port.cx, port.cy, MET1, MET3)
+        ports[name] = (port.cx, port.cy)
+        if name == "TOPP":
+            outer_vcm, outer_gate = vcm.cx, nmos.gate_pad.cx
 
-        # gates out to their tracks
-        wire(half, MET1, [(nmos.gate_pad.cx, nmos.gate_pad.cy), (nmos.gate_pad.cx, low)], 0.23)
-        stack(half, nmos.gate_pad.cx, low, MET1, MET2)
-        wire(half, MET1, [(pmos.gate_pad.cx, pmos.gate_pad.cy), (pmos.gate_pad.cx, high)], 0.23)
-        stack(half, pmos.gate_pad.cx, high, MET1, MET2)
-    return ports
+        # gate down to its track
+        pad = nmos.gate_pad
+        wire(half, MET1, [(pad.cx, pad.cy), (pad.cx, tracks[gate_net])], 0.23)
+        stack(half, pad.cx, tracks[gate_net], MET1, MET2)
+    return ports, outer_vcm, outer_gate
 
 
 def draw_tp_reset(cell):
@@ -722,7 +725,7 @@ def draw_tp_reset(cell):
 
     # gate tracks of the switches
     tracks = {"ENA": 6.3, "START_N": 6.8, "START": 7.3, "ENA_N": 7.3,
-              "HOLDLSB": 8.9, "RSTTOP": 9.4, "RST_N": 13.8, "HOLD_N": 14.3}
+              "HOLDLSB": 8.9, "RSTTOP": 9.4}
     for device, net in ((mhp, "ENA_N"), (msp, "START_N"), (msn, "START"), (mhn, "ENA")):
         pad = device.gate_pad
         wire(cell, MET1, [(pad.cx, pad.cy), (pad.cx, tracks[net])], 0.23)
@@ -731,26 +734,28 @@ def draw_tp_reset(cell):
     # ---- substrate tap
     vssa = tap(cell, "p", Box(-14.4, 7.8, 14.4, 8.4))
 
-    # ---- reset pairs, mirrored
+    # ---- reset switches, mirrored
     row_n, row_p = 11.3, 11.98
     channel = (row_n + row_p) / 2
     half = gdstk.Cell("half")
-    ports = reset_half(half, row_n, row_p, channel, tracks)
+    ports, vcm_x, gate_x = reset_half(half, row_n, channel, tracks)
     for polygon in half.polygons:
         cell.add(polygon.copy())
         mirrored = polygon.copy()
         mirrored.mirror((0, 0), (0, 1))
         cell.add(mirrored)
-    rect(cell, LVTN, Box(-3.555, row_n - 1.18, 3.555, row_p + 1.18))
-    wire(cell, MET2, [(-2.675, channel), (2.675, channel)], TRACK_WIDTH)
+    lvt_x = vcm_x - SD_LENGTH / 2 - RESET_L - SD_LENGTH - VT_ENCLOSE
+    rect(cell, LVTN, Box(lvt_x, row_n - RESET_W - VT_ENCLOSE, -lvt_x, row_n + VT_ENCLOSE))
+    wire(cell, MET2, [(vcm_x, channel), (-vcm_x, channel)], TRACK_WIDTH)
     stack(cell, 0.0, channel, MET2, MET3)
     wire(cell, MET3, [(0.0, channel), (0.0, pad_y)], 0.4)
 
-    # ---- logic: ENA, NAND, START, HOLD and RST columns
+    # ---- logic: ENA, NAND and START columns
     column_x = {name: -5.5 - LOGIC_PITCH * index
-                for index, name in enumerate(("R", "H", "S", "B", "A", "E"))}
-    top_edge = 15.6
-    vdda = tap(cell, "n", Box(column_x["E"] - 1.0, 14.8, 1.0 - column_x["E"], 15.4))
+                for index, name in enumerate(("S", "B", "A", "E"))}
+    vdda_y = 13.3
+    top_edge = vdda_y + 0.5
+    vdda = tap(cell, "n", Box(column_x["E"] - 1.0, vdda_y - 0.3, 1.0 - column_x["E"], vdda_y + 0.3))
     nwell(cell, Box(column_x["E"] - 1.2, row_n + 0.4, 1.2 - column_x["E"], top_edge))
     logic = {}
     for name, x in column_x.items():
@@ -766,7 +771,7 @@ def draw_tp_reset(cell):
         if name != "A":
             stack(cell, out_n.cx, out_n.cy, MET1, MET2)
         wire(cell, MET1, [(x, channel), (x - 0.7, channel)], 0.23)
-    rect(cell, HVTP, Box(column_x["E"] - 0.555, row_p - 0.18, column_x["R"] + 0.555, row_p + 0.6))
+    rect(cell, HVTP, Box(column_x["E"] - 0.555, row_p - 0.18, column_x["S"] + 0.555, row_p + 0.6))
 
     def output(name, end):
         strip_n, strip_p = logic[name][0].strips[1], logic[name][1].strips[1]
@@ -795,11 +800,7 @@ def draw_tp_reset(cell):
     stack(cell, start_in, channel, MET1, MET2)
     start = output("S", tracks["START"])
     enable_n = output("E", tracks["ENA_N"])
-    rst_n = output("R", tracks["RST_N"])
-    hold_n = output("H", tracks["HOLD_N"])
 
-    rsttop = gate_input("R", tracks["RSTTOP"])
-    holdlsb = gate_input("H", tracks["HOLDLSB"])
     enable = gate_input("E", tracks["ENA"])
     gate_input("B", tracks["ENA"])
     vcmstart = gate_input("A", None)
@@ -807,8 +808,9 @@ def draw_tp_reset(cell):
     # ---- tracks
     # The reset tracks, the VDDA tap and its well reach as far right as left,
     # so that the port risers of both sides couple the same.
-    for net, end in (("RSTTOP", rsttop), ("HOLDLSB", holdlsb), ("RST_N", rst_n), ("HOLD_N", hold_n)):
-        wire(cell, MET2, [(end, tracks[net]), (-end, tracks[net])], TRACK_WIDTH)
+    reach = -gate_x + 0.9
+    for net in ("RSTTOP", "HOLDLSB"):
+        wire(cell, MET2, [(-reach, tracks[net]), (reach, tracks[net])], TRACK_WIDTH)
     wire(cell, MET2, [(enable, tracks["ENA"]), (mhn.gate_pad.cx, tracks["ENA"])], TRACK_WIDTH)
     wire(cell, MET2, [(start_n, tracks["START_N"]), (msp.gate_pad.cx, tracks["START_N"])], TRACK_WIDTH)
     wire(cell, MET2, [(start, tracks["START"]), (msn.gate_pad.cx, tracks["START"])], TRACK_WIDTH)
@@ -822,8 +824,8 @@ def draw_tp_reset(cell):
             label(cell, MET3, Box(px - 0.2, top_edge - 0.4, px + 0.2, top_edge), port)
     wire(cell, MET3, [(vcmstart, channel), (vcmstart, top_edge)], 0.4)
     label(cell, MET3, Box(vcmstart - 0.2, top_edge - 0.4, vcmstart + 0.2, top_edge), "VCMSTART")
-    label(cell, MET2, Box(rsttop + 0.3, tracks["RSTTOP"] - 0.1, rsttop + 0.7, tracks["RSTTOP"] + 0.1), "RSTTOP")
-    label(cell, MET2, Box(holdlsb + 0.3, tracks["HOLDLSB"] - 0.1, holdlsb + 0.7, tracks["HOLDLSB"] + 0.1), "HOLDLSB")
+    for net in ("RSTTOP", "HOLDLSB"):
+        label(cell, MET2, Box(-reach, tracks[net] - 0.1, -reach + 0.4, tracks[net] + 0.1), net)
     label(cell, MET2, Box(enable + 0.3, tracks["ENA"] - 0.1, enable + 0.7, tracks["ENA"] + 0.1), "ENA")
     label(cell, MET2, Box(-0.7, channel - 0.1, -0.3, channel + 0.1), "VCM")
     label(cell, MET2, Box(-12.0, reference_y - 0.1, -11.6, reference_y + 0.1), "VREFP")
