@@ -1,0 +1,24 @@
+# Top-node reset as NMOS alone
+
+## 1. Failure
+
+At the first step of a reverse conversion the top nodes are thrown far above VDDA (2.29 V at ss, 85 C and 1.62 V), and a held input drifted 2.3 to 5.4 LSB over one calibration frame when hot at 1.62 V. With the low-threshold PMOS of the top reset pairs removed the drift fell to 0.02 LSB at the same overshoot.
+
+## 2. Cause
+
+The reset PMOS had its gate (RST_N) and its well on VDDA. A top node above VDDA turns the PMOS on from the node side and forward-biases its drain junction into the well, so the held charge drains into VDDA. The LSB-node PMOS on HOLD_N had the same path.
+
+## 3. Fix
+
+The top and LSB nodes are reset by low-threshold NMOS alone (1 µm by 0.15 µm each), so no PMOS drain touches a floating node. The RST_N and HOLD_N inverters are gone. In the drawing the four switches sit in one row below the logic well, each gate drops to its own track (RSTTOP or HOLDLSB) and the drains rise on metal 3 to the ports. Both tracks reach equally far either side of the axis. Switch width and length are the constants RESET_W and RESET_L in layout/core.py, and the placement follows from them.
+
+The drawn block is clean in both DRC decks, matches its schematic and is 1773.5 µm² (1848 µm² before), since the two unused tracks above the logic made room to lower the VDDA tap and the top edge by 1.8 µm. The wiring on the top nodes fell to 0.763 fF on TOPP and 0.769 fF on TOPN. The LSB nodes each have 0.858 fF. The only coupling on one side alone is 27 aF from START to TOPP, which switches once after EN and kicks the held top node by about 30 µV.
+
+The table below gives the figures of the new block. The channel runs simulate the extracted bootstrap, comparator and reset block, with the array and the kit buffers as schematic.
+
+| Figure | Bench | Corner | Value |
+|---|---|---|---|
+| VCM at the end of the first sampling | tp_reset | typical, slow_cold, fast_hot, fast_hot_low | 0.784, 0.770, 0.795, 0.796 V |
+| VCM at the end of the first sampling | vcmstart | slow_cold | 0.770 V |
+| code 2 µs after EN against the settled code | wakeup | fast_hot_low | 0 LSB |
+| power-down current, VDDA plus VREFP | powerdown | fast_hot | 0.213 µA |
