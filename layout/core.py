@@ -735,7 +735,10 @@ def draw_tp_reset(cell):
     vssa = tap(cell, "p", Box(-14.4, 7.8, 14.4, 8.4))
 
     # ---- reset switches, mirrored
-    row_n, row_p = 11.3, 11.98
+    # A wider switch lifts its row and the logic with it, so that the gate
+    # contacts stay clear of the RSTTOP track.
+    row_n = max(11.3, tracks["RSTTOP"] + 0.3 + RESET_W)
+    row_p = row_n + 0.68
     channel = (row_n + row_p) / 2
     half = gdstk.Cell("half")
     ports, vcm_x, gate_x = reset_half(half, row_n, channel, tracks)
@@ -753,7 +756,7 @@ def draw_tp_reset(cell):
     # ---- logic: ENA, NAND and START columns
     column_x = {name: -5.5 - LOGIC_PITCH * index
                 for index, name in enumerate(("S", "B", "A", "E"))}
-    vdda_y = 13.3
+    vdda_y = row_p + 1.32
     top_edge = vdda_y + 0.5
     vdda = tap(cell, "n", Box(column_x["E"] - 1.0, vdda_y - 0.3, 1.0 - column_x["E"], vdda_y + 0.3))
     nwell(cell, Box(column_x["E"] - 1.2, row_n + 0.4, 1.2 - column_x["E"], top_edge))
