@@ -6,7 +6,7 @@ The ron row of the bootstrap configuration ran at slow_cold alone, where the boo
 
 ## 2. Cause
 
-The boosted gate sits about VDDA above the input at every corner, so at 1.62 V the gate drive is the same hot or cold. Hot, the channel loses more through mobility than it gains through the lower threshold of the fast corner. The ss crossing at 85 C and 1.62 V is worse still (425.5 Ω), as recorded among the crossed corners.
+The boost capacitor charges to VDDA at every corner, so at 1.62 V the gate drive is about the same hot or cold, and the lower threshold of the fast corner does not make up for the mobility lost at 85 C. The locked corner also takes the MIM capacitance low. The crossed run at ff, 1.62 V and 85 C with typical passives gave 287.4 Ω, so the smaller boost capacitor accounts for part of the rise. The ss crossing at 85 C and 1.62 V is worse still (425.5 Ω), as recorded among the crossed corners.
 
 ## 3. Fix
 
