@@ -642,7 +642,7 @@ def res_column(index):
 
 
 def reset_half(half, row_n, channel, tracks):
-    """P-side reset switches left of the axis, drains facing out. Returns
+    """P-side reset switches left of the axis, VCM strips facing. Returns
     where TOPP and LSBP rise, and the x of the outer VCM strip and gate."""
     length = RESET_L + 2 * SD_LENGTH
     lsb_x = -AXIS_GAP - length
