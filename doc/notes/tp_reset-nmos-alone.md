@@ -20,9 +20,9 @@ The table below gives the figures of the new block. The channel runs simulate th
 |---|---|---|---|
 | VCM at the end of the first sampling | tp_reset | typical, slow_cold, fast_hot, fast_hot_low | 0.784, 0.770, 0.795, 0.796 V |
 | VCM at the end of the first sampling | vcmstart | slow_cold | 0.770 V |
-| code 2 µs after EN against the settled code | wakeup | fast_hot_low | 0 LSB |
+| code 2 µs after EN against the settled code | wakeup | fast_hot_low, slow_cold | 0, 0.344 LSB |
 | power-down current, VDDA plus VREFP | powerdown | fast_hot | 0.213 µA |
-| drift of a held input over a calibration frame | arrays | fast_hot_low | 0.002 LSB |
-| top-node maximum during the conversions | arrays | fast_hot_low | 2.108 V |
+| drift of a held input over a calibration frame | arrays | fast_hot_low, slow_cold | 0.0021, 0.0002 LSB |
+| top-node maximum during the conversions | arrays | fast_hot_low, slow_cold | 2.108, 1.814 V |
 
-With the PMOS in place, the crossed run at ff, 1.62 V and 85 C (typical passives) read 2.69 LSB, so the leakage path is closed. The top nodes still rise to 2.11 V during the multi-bit steps, above the window of the lower of VDDA + 0.3 V and 1.98 V, which is set by the drivers and not by this block.
+The wake-up error at slow_cold, where the lone NMOS has its least overdrive, is the 0.344 LSB of the reset with PMOS. With the PMOS in place, the crossed run at ff, 1.62 V and 85 C (typical passives) read 2.69 LSB, so the leakage path is closed. The top nodes still rise to 2.11 V during the multi-bit steps, above the window of the lower of VDDA + 0.3 V and 1.98 V, which is set by the drivers and not by this block.
