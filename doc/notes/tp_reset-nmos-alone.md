@@ -25,4 +25,4 @@ The table below gives the figures of the new block. The channel runs simulate th
 | drift of a held input over a calibration frame | arrays | fast_hot_low, slow_cold | 0.0021, 0.0002 LSB |
 | top-node maximum during the conversions | arrays | fast_hot_low, slow_cold | 2.108, 1.814 V |
 
-The wake-up error at slow_cold, where the lone NMOS has its least overdrive, is the 0.344 LSB of the reset with PMOS. With the PMOS in place, the crossed run at ff, 1.62 V and 85 C (typical passives) read 2.69 LSB, so the leakage path is closed. The top nodes still rise to 2.11 V during the multi-bit steps, above the window of the lower of VDDA + 0.3 V and 1.98 V, which is set by the drivers and not by this block.
+At slow_cold, where the lone NMOS has its least overdrive, the wake-up error is 0.344 LSB, as it was with the PMOS. With the PMOS in place, the crossed run at ff, 1.62 V and 85 C (typical passives) read a drift of 2.69 LSB, so the leakage path is closed. The top nodes still rise to 2.11 V during the multi-bit steps, above the window of the lower of VDDA + 0.3 V and 1.98 V, which is set by the drivers and not by this block.
