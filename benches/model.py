@@ -45,9 +45,14 @@ def main():
     print(f"margin_min_lsb = {found.margin_min_lsb:.4f}")
     print(f"comparator_offset_mv = {found.offset_mv:.4f}")
     print(f"comparator_noise_mv = {found.noise_mv:.4f}")
+    print(f"sampling_gain = {found.sampling_gain:.6f}")
 
-    # ---- calibrated record
-    for name in ("sndr_db", "sfdr_db", "sndr_random_db", "sndr_nominal_db"):
+    # ---- calibrated record, beside the sampling network's harmonics
+    for name in ("sndr_db", "sfdr_db"):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"hd2_db = {found.hd2_db:.2f}")
+    print(f"hd3_db = {found.hd3_db:.2f}")
+    for name in ("sndr_random_db", "sndr_nominal_db"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"offset_lsb = {figures['offset_lsb']:.4f}")
     print(f"lms_frames_sine = {figures['lms_frames_sine']}")

@@ -57,12 +57,50 @@ class ModelError(ValueError):
 
 
 @dataclasses.dataclass
+class Sampling:
+    """Transfer of the sampling network from the input to the held top voltage.
+
+    A static cubic in the level x plus a sampling delay that is quadratic in
+    it: held = offset + gain x + square x^2 + cube x^3 + x' (delay + delay_per_v x
+    + delay_per_v2 x^2), with x' the input's slope. The delay terms carry the
+    harmonics in quadrature with the static ones, such as those of an
+    on-resistance that moves with the level.
+    """
+
+    gain: float = 1.0
+    offset_v: float = 0.0
+    square_per_v: float = 0.0
+    cube_per_v2: float = 0.0
+    delay_s: float = 0.0
+    delay_per_v_s: float = 0.0
+    delay_per_v2_s: float = 0.0
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"sampling {field.name} is not a number: {value!r}")
+            setattr(self, field.name, float(value))
+        if not 0.5 < self.gain < 1.5:
+            raise ModelError(f"sampling gain {self.gain} is outside (0.5, 1.5)")
+
+    def apply(self, levels_v, slopes_v_per_s):
+        levels = np.asarray(levels_v, dtype=float)
+        slopes = np.asarray(slopes_v_per_s, dtype=float)
+        static = self.offset_v + levels * (self.gain + levels * (self.square_per_v + levels * self.cube_per_v2))
+        delay = self.delay_s + levels * (self.delay_per_v_s + levels * self.delay_per_v2_s)
+        return static + slopes * delay
+
+
+@dataclasses.dataclass
 class Channel:
     """One channel at one corner and mismatch sample.
 
     weights_mv are bits 11 to 0 as positive steps of the converted input and
     termination_mv is C0A's; offset_mv is the comparator's trip point and
     noise_mv its rms noise per decision, both referred to its input.
+    sampling, when given, is the sampling network's gain and distortion;
+    without it the input is sampled ideally.
     """
 
     weights_mv: np.ndarray
@@ -72,6 +110,7 @@ class Channel:
     temperature_c: float = 27.0
     jitter_s: float = JITTER_S
     capacitance_f: float = TOP_CAPACITANCE_F
+    sampling: Sampling = None
 
     def __post_init__(self):
         self.weights_mv = np.asarray(self.weights_mv, dtype=float)
@@ -83,6 +122,8 @@ class Channel:
                 raise ModelError(f"{name} is not a number: {value!r}")
         if self.termination_mv <= 0 or self.noise_mv < 0 or self.jitter_s < 0 or self.capacitance_f <= 0:
             raise ModelError("termination and capacitance must be positive, noise and jitter not negative")
+        if self.sampling is not None and not isinstance(self.sampling, Sampling):
+            raise ModelError(f"sampling must be a Sampling, not {type(self.sampling).__name__}")
 
     @classmethod
     def ideal(cls, **settings):
@@ -93,7 +134,7 @@ class Channel:
     @classmethod
     def from_parameters(cls, parameters, temperature_c):
         return cls(parameters.weights_mv, parameters.termination_mv, parameters.offset_mv,
-                   parameters.noise_mv, float(temperature_c))
+                   parameters.noise_mv, float(temperature_c), sampling=parameters.sampling)
 
     # -------------------------------------------------------------------------
     # Sampling
@@ -101,11 +142,15 @@ class Channel:
 
     def sample(self, levels_v, slopes_v_per_s, rng):
         """The differential voltage held on the top plates: input at a jittered
-        instant, plus the kT/C noise of both sides."""
+        instant through the sampling network's transfer, plus the kT/C noise
+        of both sides."""
         levels = np.asarray(levels_v, dtype=float)
         jitter = rng.normal(0.0, 1.0, levels.shape) * self.jitter_s * np.asarray(slopes_v_per_s, dtype=float)
         thermal = math.sqrt(2 * BOLTZMANN * (self.temperature_c + 273.15) / self.capacitance_f)
-        return levels + jitter + rng.normal(0.0, 1.0, levels.shape) * thermal
+        sampled = levels + jitter
+        if self.sampling is not None:
+            sampled = self.sampling.apply(sampled, slopes_v_per_s)
+        return sampled + rng.normal(0.0, 1.0, levels.shape) * thermal
 
     # -------------------------------------------------------------------------
     # Search

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arrays
+from . import arrays, model, sampling
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_NEEDED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
@@ -31,6 +31,9 @@ class Parameters:
 
     weights_mv holds bits 11 to 0 as positive steps of the converted input;
     the comparator figures are its trip point and its rms noise estimate.
+    The sampling network's gain and harmonics come from its transient, and
+    sampling is the transfer that the model applies; without it the model
+    samples ideally.
     """
 
     weights_mv: np.ndarray
@@ -40,6 +43,10 @@ class Parameters:
     margin_min_lsb: float
     offset_mv: float
     noise_mv: float
+    sampling_gain: float = 1.0
+    hd2_db: float = -math.inf
+    hd3_db: float = -math.inf
+    sampling: model.Sampling = None
 
     def __post_init__(self):
         self.weights_mv = np.asarray(self.weights_mv, dtype=float)
@@ -54,10 +61,19 @@ class Parameters:
             raise ParameterError("the termination step must be positive and the noise not negative")
         if not 0.5 < self.eta <= 1:
             raise ParameterError(f"eta {self.eta} is outside (0.5, 1]")
+        if self.sampling is not None and not isinstance(self.sampling, model.Sampling):
+            raise ParameterError(f"sampling must be a model.Sampling, not {type(self.sampling).__name__}")
+        for name in ("sampling_gain", "hd2_db", "hd3_db"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or math.isnan(value) or value == math.inf:
+                raise ParameterError(f"{name} is not a number: {value!r}")
+        if not 0.5 < self.sampling_gain < 1.5:
+            raise ParameterError(f"sampling gain {self.sampling_gain} is outside (0.5, 1.5)")
 
     @classmethod
-    def from_figures(cls, array, offset_mv, noise_mv):
-        """From the figures of the array parameter deck and the two comparator runs."""
+    def from_figures(cls, array, offset_mv, noise_mv, fit=None):
+        """From the figures of the array parameter deck, the two comparator runs
+        and the fit of the sampling transient, if given."""
         try:
             steps = [array[f"w{bit}"] for bit in range(arrays.BITS - 1, -1, -1)]
             termination = array["wterm"]
@@ -66,7 +82,13 @@ class Parameters:
             raise ParameterError(f"the array figures lack {missing}") from None
         if not (all(step < 0 for step in [*steps, termination]) or all(step > 0 for step in [*steps, termination])):
             raise ParameterError(f"the array steps have mixed signs: {steps}, {termination}")
-        return cls(np.abs(steps), abs(termination), eta, scale, margin, offset_mv, noise_mv)
+        found = cls(np.abs(steps), abs(termination), eta, scale, margin, offset_mv, noise_mv)
+        if fit is not None:
+            if not isinstance(fit, sampling.Fit):
+                raise ParameterError(f"the sampling fit is a {type(fit).__name__}, not a sampling.Fit")
+            found = dataclasses.replace(found, sampling_gain=fit.gain, hd2_db=fit.hd2_db, hd3_db=fit.hd3_db,
+                                        sampling=fit.distortion)
+        return found
 
 
 # -----------------------------------------------------------------------------
@@ -134,22 +156,28 @@ def printed(log, name):
 
 
 # -----------------------------------------------------------------------------
-# All three
+# All four
 # -----------------------------------------------------------------------------
 
 def simulate(header, netlist, folder):
-    """Parameter deck of the arrays, offset search and cmpnoise, side by side, one thread each."""
+    """Parameter deck of the arrays, sampling transient, offset search and
+    cmpnoise, side by side, one thread each."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = missing_kit_cells(netlist, folder)
     decks = {name: comparator_deck(ROOT / "benches" / f"{name}.sp", header, netlist, kit) for name in ("offset", "cmpnoise")}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         array = pool.submit(arrays.simulate, header, netlist, folder / "arrays", True)
+        network = pool.submit(sampling.simulate, header, netlist, folder / "sampling")
         logs = {name: pool.submit(run_deck, folder / name, name, text) for name, text in decks.items()}
         try:
             figures = array.result()
         except arrays.ArrayError as error:
             raise ParameterError(f"array parameter deck: {error}") from None
+        try:
+            fit = network.result()
+        except sampling.SamplingError as error:
+            raise ParameterError(f"sampling transient: {error}") from None
         offset = printed(logs["offset"].result(), "offset_mv")
         noise = printed(logs["cmpnoise"].result(), "vn_mv")
-    return Parameters.from_figures(figures, offset, noise)
+    return Parameters.from_figures(figures, offset, noise, fit)
