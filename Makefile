@@ -82,7 +82,7 @@ JOBS    ?= 2
 
 crossed: cosim layout
 	mkdir -p build/crossed
-	for bench in bootstrap arrays comparator cmpnoise vcmstart powerdown; do \
+	for bench in bootstrap arrays sampling comparator cmpnoise vcmstart powerdown; do \
 		signoff sim sweeps/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$bench \
 			2>&1 | tee build/crossed/$$bench.log; \
 	done

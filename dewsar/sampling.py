@@ -18,11 +18,11 @@ import numpy as np
 from . import arrays, model
 
 # Record. Three cycles over 16 packed samples put every sample on a phase of
-# its own, as 7 cycles in 16 samples at 1 MS/s would, and keep the sine at
-# 490 kHz with its real slope at every sampling instant.
+# its own, as 7 cycles in 16 samples at 1 MS/s would. The packed period sets
+# the sine to 489.9 kHz, so each sampling instant sees the slope of the real
+# input.
 POINTS = 16
 CYCLES = 3
-FREQUENCY_HZ = 490e3
 VCM = 0.8
 AMPLITUDE_V = 1.6 * 10 ** (-1 / 20)
 HARMONICS = 5
@@ -39,7 +39,7 @@ RESET_END_NS = CLOCK_NS
 SAMPLE_RISE_NS = 1.5 * CLOCK_NS
 SAMPLE_FALL_NS = SAMPLE_RISE_NS + 2 * CLOCK_NS
 READ_NS = SAMPLE_FALL_NS + CLOCK_NS / 2 - arrays.PROBE_BEFORE_NS
-PERIOD_NS = round(CYCLES / (POINTS * FREQUENCY_HZ) * 1e9, 1)
+PERIOD_NS = 382.7
 FREQUENCY_HZ = CYCLES / (POINTS * PERIOD_NS * 1e-9)
 
 # VCMSTART is high from ENA to the end of the first sampling, as in the
@@ -123,9 +123,9 @@ def deck(header, netlist, cells):
     if cells:
         lines.append(f'.include "{cells}"')
     lines += ["",
-              "* At this tolerance the harmonics agree with a run at 1e-5 within about",
-              "* 7 uV (-106 dBc), while the default 1e-3 moved single held values by",
-              "* 140 uV. Bypass changed no held value by more than 3 uV.",
+              "* At this tolerance every harmonic lies within 6 uV (-108 dBc) of a run",
+              "* at 1e-6, while the default 1e-3 moved single held values by 140 uV.",
+              "* Bypass moved no held value by more than 3 uV.",
               ".option reltol=1e-4 bypass=1", ""]
 
     lines += ["* supplies, references and the input",
@@ -190,9 +190,10 @@ def held_values(values):
 class Fit:
     """Gain, harmonics and model terms of a held record.
 
-    harmonics_v holds the amplitude of harmonics 1 to HARMONICS; distortion is
-    the model's static polynomial and level-dependent delay that give the
-    same first three harmonics.
+    harmonics_v holds the amplitude of harmonics 1 to HARMONICS, instant_s is
+    how late the fundamental is sampled against the phases given, and
+    distortion is the model's static polynomial and level-dependent delay
+    that give the same first three harmonics.
     """
 
     gain: float
@@ -201,6 +202,7 @@ class Fit:
     worst_db: float
     harmonics_v: np.ndarray
     residual_v: float
+    instant_s: float
     distortion: model.Sampling
     cpu_s: float = None
 
@@ -263,7 +265,7 @@ def fit(held_v, phase_rad, amplitude_v, frequency_hz, harmonics=HARMONICS):
     relative = 20 * np.log10(np.maximum(amplitudes[1:], 1e-300) / amplitudes[0])
     return Fit(gain=float(amplitudes[0] / a), hd2_db=float(relative[0]), hd3_db=float(relative[1]),
                worst_db=float(relative.max()), harmonics_v=amplitudes,
-               residual_v=float(np.sqrt(np.mean(residual ** 2))), distortion=distortion)
+               residual_v=float(np.sqrt(np.mean(residual ** 2))), instant_s=lag / w, distortion=distortion)
 
 
 # -----------------------------------------------------------------------------
@@ -297,7 +299,6 @@ def simulate(header, netlist, folder):
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
     log, status, cpu = run_ngspice(folder, path.name, environment)
-    (folder / "sampling.log").write_text(log)
     if status != 0:
         raise SamplingError(f"ngspice exited with {status}; see {folder / 'sampling.log'}")
     try:
@@ -311,12 +312,13 @@ def simulate(header, netlist, folder):
 
 
 def run_ngspice(folder, name, environment):
-    """Runs ngspice in batch on one deck; returns its log, exit status and CPU seconds.
+    """Runs ngspice in batch on one deck and returns its log, exit status and CPU seconds.
 
-    The CPU comes from the child's own resource usage, so runs side by side in
-    other threads are not counted in it.
+    The CPU is the child's own, so the runs beside it in other threads are
+    not counted in it.
     """
-    with open(Path(folder) / f"{name}.out", "w+") as output:
+    path = Path(folder) / (Path(name).stem + ".log")
+    with open(path, "w+") as output:
         process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=environment,
                                    stdout=output, stderr=subprocess.STDOUT)
         timer = threading.Timer(TIMEOUT_S, process.kill)
@@ -341,6 +343,7 @@ def report(result):
             f"hd3_db = {result.hd3_db:.2f}",
             f"hd_worst_db = {result.worst_db:.2f}",
             f"fit_residual_uv = {result.residual_v * 1e6:.2f}",
+            f"instant_delay_ps = {result.instant_s * 1e12:.1f}",
             f"held_offset_mv = {terms.offset_v * 1e3:.4f}",
             f"square_per_v = {terms.square_per_v:.6g}",
             f"cube_per_v2 = {terms.cube_per_v2:.6g}",

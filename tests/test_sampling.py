@@ -68,6 +68,8 @@ def test_a_late_sampling_instant_is_no_distortion():
     late = sampling.fit(*record(0.999, square, cube, lag=0.02), AMPLITUDE, FREQUENCY)
     on_time = sampling.fit(*record(0.999, square, cube), AMPLITUDE, FREQUENCY)
     assert late.gain == pytest.approx(on_time.gain, abs=1e-12)
+    assert late.instant_s == pytest.approx(0.02 / OMEGA, rel=1e-6)
+    assert abs(on_time.instant_s) < 1e-15
     assert late.hd2_db == pytest.approx(-80.0, abs=0.05)
     assert late.distortion.square_per_v == pytest.approx(square, rel=1e-6)
     assert late.distortion.cube_per_v2 == pytest.approx(cube, rel=1e-6)
@@ -122,6 +124,14 @@ def test_held_values_need_every_measure():
     del values["held5n"]
     with pytest.raises(SamplingError):
         sampling.held_values(values)
+
+
+def test_simulate_refuses_missing_netlists(tmp_path):
+    (tmp_path / "header.spice").write_text("* corner\n")
+    with pytest.raises(SamplingError):
+        sampling.simulate(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    with pytest.raises(SamplingError):
+        sampling.simulate(tmp_path / "none.spice", tmp_path / "header.spice", tmp_path / "run")
 
 
 def test_every_sample_sees_the_frame_of_normal_mode():

@@ -1,0 +1,25 @@
+# Third harmonic from the drawn top-node reset at fast_hot_low
+
+## 1. Failure
+
+The sampling-network transient (`python3 -m dewsar.sampling`, 16 held samples of a −1 dBFS sine at 489.9 kHz) gives a third harmonic of −78.9 dBc at fast_hot_low with the core extracted, against −95.7 dBc with every block on its schematic. The fit leaves 45 µV rms beyond the fifth harmonic, where the other corners leave 1.5 to 3.5 µV. With these terms the model's calibrated SFDR at fast_hot_low falls from 88.9 dB to 78.1 dB (model bench, no mismatch).
+
+The held error is sharp at the ends of the swing and comes from the higher of the two top nodes. A node held at 1.509 V falls by about 15 µV/ns after SAMPLE falls, about 0.4 mV by the time the value is read 30 ns later, and the rate drops by about three times for every 54 mV that the node sits lower. That is a leakage of about 22 nA out of the node at the top of the −1 dBFS swing. The node at the bottom of the swing (0.085 V) holds within 1 µV/ns.
+
+## 2. Cause
+
+The drawn tp_reset still holds the transmission gates that the schematic gave up: on each top node an lvt NMOS (W = 0.5 µm) and an lvt PMOS (W = 0.5 µm, L = 0.35 µm) whose gate is driven to VDDA when off and whose well is on VDDA, and the same pair on each LSB node. The benches simulate the extracted netlist of the drawn block, so the schematic's NMOS-only reset never reaches them. With VDDA at 1.62 V, a top node at 1.509 V becomes the PMOS source only 0.11 V below its gate, and the lvt device at ff and 85 C conducts towards VCM. At fast_hot (1.98 V) the same node sits 0.47 V below the gate, and the extracted and schematic netlists agree (HD3 of −90.7 and −89.3 dBc).
+
+Swapping blocks at fast_hot_low shows where the harmonic comes from.
+
+| Netlist | HD3 |
+|---|---|
+| every block on its schematic | −95.7 dBc |
+| extracted bootstrap, the rest schematic | −96.7 dBc |
+| extracted tp_reset, the rest schematic | −78.9 dBc |
+| extracted tp_reset without its two top-node PMOS | −95.3 dBc |
+| extracted tp_reset without its two top-node NMOS | −78.9 dBc |
+
+## 3. Fix
+
+The drawn reset switches must follow the schematic, with an NMOS alone on each top node and no PMOS drain on it, as section 2 of the Dewsar architecture requires. The layout script still draws the pairs, and until it is redrawn, the model at fast_hot_low carries this leakage in its sampling terms, and every transistor bench that simulates the extracted core at that corner sees it as well.
