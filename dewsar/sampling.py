@@ -125,8 +125,8 @@ def deck(header, netlist, cells):
     lines += ["",
               "* At this tolerance every harmonic lies within 6 uV (-108 dBc) of a run",
               "* at 1e-6, while the default 1e-3 moved single held values by 140 uV.",
-              "* Bypass moved no held value by more than 3 uV.",
-              ".option reltol=1e-4 bypass=1", ""]
+              "* Bypass moved no held value by more than 3 uV, and KLU none at all.",
+              ".option reltol=1e-4 bypass=1 klu", ""]
 
     lines += ["* supplies, references and the input",
               "VDDA VDDA 0 {vdd}", "VSSA VSSA 0 0", "VDDD VDDD 0 {vddd}", "VSSD VSSD 0 0",

@@ -24,10 +24,11 @@ RAMP_SPAN_V = 1.5
 def channel_of(run):
     found = json.loads((run / "parameters.json").read_text())
     try:
+        terms = found.get("sampling")
         chip = model.Channel(found["weights_mv"], found["termination_mv"], found["offset_mv"], found["noise_mv"],
-                             found["temperature_c"])
+                             found["temperature_c"], sampling=model.Sampling(**terms) if terms is not None else None)
         learned = np.asarray(found["learned_units"], dtype=float)
-    except (KeyError, TypeError) as error:
+    except (KeyError, TypeError, model.ModelError) as error:
         sys.exit(f"{run}/parameters.json: {error}")
     return chip, learned
 

@@ -10,7 +10,7 @@ The quiet hold between samples costs little. Nearly all the time goes to the six
 
 ## 3. Fix
 
-The transient holds 16 samples, three cycles over 16 packed samples of 382.7 ns (489.9 kHz), which still puts every sample on a phase of its own and keeps the input's real slope at each instant. It runs at a tolerance of 1e-4 with bypass and a 10 ns step limit, and the static DAC inputs of each side share one kit inverter per level. The table below compares the settings at typical with the core extracted. The 1e-6 row differs from the bench only in its settings, and the 1e-5 row also ran one sample ahead of the record and a kit inverter for every DAC input.
+The transient holds 16 samples, three cycles over 16 packed samples of 382.7 ns (489.9 kHz), which still puts every sample on a phase of its own and keeps the input's real slope at each instant. It runs at a tolerance of 1e-4 with bypass, KLU and a 10 ns step limit, and the static DAC inputs of each side share one kit inverter per level. The table below compares the settings at typical with the core extracted. The 1e-6 row differs from the bench only in its settings, and the 1e-5 row also ran one sample ahead of the record and a kit inverter for every DAC input.
 
 | Samples | Settings | Gain | HD2 | HD3 | CPU |
 |---|---|---|---|---|---|
@@ -18,5 +18,6 @@ The transient holds 16 samples, three cycles over 16 packed samples of 382.7 ns 
 | 16 | reltol 1e-6, 2 ns | 0.998804 | −115.2 dBc | −96.7 dBc | 179 s |
 | 16 | reltol 1e-5, 2 ns | 0.998804 | −113.3 dBc | −95.9 dBc | 132 s |
 | 16 | reltol 1e-4, bypass, 10 ns | 0.998794 | −114.9 dBc | −99.5 dBc | 25 to 41 s |
+| 16 | as above, KLU | 0.998794 | −114.9 dBc | −99.5 dBc | 0.83 of the above |
 
-Every harmonic of the bench's settings lies within 6 µV (−108 dBc) of the run at 1e-6, and the gain within 10 ppm, so the bench resolves harmonics to about −100 dBc. The default tolerance of 1e-3 moved single held values by 140 µV and is not usable. The CPU depends on the machine's load: 25 s on a lightly loaded machine and 41 s on a busy one, where the array parameter deck beside it took 48 s (20 s in the CI run of 713a487). In the model bench the sampling transient ended before the array parameter deck and cmpnoise at both corners that were run.
+Every harmonic of the bench's settings lies within 6 µV (−108 dBc) of the run at 1e-6, and the gain within 10 ppm, so the bench resolves harmonics to about −100 dBc. The default tolerance of 1e-3 moved single held values by 140 µV and is not usable. KLU gave the same held values to every printed digit at typical. The CPU depends on the machine's load: 25 s on a lightly loaded machine and 41 s on a busy one, where the array parameter deck beside it took 48 s (20 s in the CI run of 713a487). In the model bench the sampling transient ended before the array parameter deck and cmpnoise at both corners that were run.
