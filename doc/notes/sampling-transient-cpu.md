@@ -20,4 +20,4 @@ The transient holds 16 samples, three cycles over 16 packed samples of 382.7 ns 
 | 16 | reltol 1e-4, bypass, 10 ns | 0.998794 | −114.9 dBc | −99.5 dBc | 25 to 41 s |
 | 16 | as above, KLU | 0.998794 | −114.9 dBc | −99.5 dBc | 0.83 of the above |
 
-Every harmonic of the bench's settings lies within 6 µV (−108 dBc) of the run at 1e-6, and the gain within 10 ppm, so the bench resolves harmonics to about −100 dBc. The default tolerance of 1e-3 moved single held values by 140 µV and is not usable. KLU gave the same held values to every printed digit at typical. The CPU depends on the machine's load. With KLU the bench took 27 to 31 s at the four locked corners while other simulations kept three to four of the eight cores busy, and 32 to 36 s inside the model bench, where the array parameter deck beside it took 48 s (20 s in the CI run of 713a487). In the model bench the sampling transient ended before the array parameter deck and cmpnoise at both corners that were run (typical and fast_hot_low).
+Every harmonic of the bench's settings lies within 6 µV (−108 dBc) of the run at 1e-6, and the gain within 10 ppm, so the bench resolves harmonics to about −100 dBc. At slow_hot_low the bench gives −100.0 dBc of HD3 where a run at 1e-5 and 2 ns gives −102.7 dBc. The default tolerance of 1e-3 moved single held values by 140 µV and is not usable. KLU gave the same held values to every printed digit at typical. The CPU depends on the machine's load. With KLU the bench took 27 to 31 s at the four locked corners while other simulations kept three to four of the eight cores busy, and 32 to 36 s inside the model bench, where the array parameter deck beside it took 48 s (20 s in the CI run of 713a487). In the model bench the sampling transient ended before the array parameter deck and cmpnoise at both corners that were run (typical and fast_hot_low).
