@@ -150,7 +150,8 @@ def deck(header, netlist, cells):
               *(f"CW{node} {node} VSSA {load}" for node, load in arrays.JOIN_LOADS.items()), ""]
 
     # The code is static, so the inputs of one side at one level share a kit
-    # inverter instead of one each, which saves a fifth of the CPU.
+    # inverter instead of one each, which leaves 44 transistors out of every
+    # Newton iteration.
     lines.append("* array held at the sampling code")
     for side in "PN":
         for value in (0, 1):
