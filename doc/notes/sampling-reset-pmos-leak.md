@@ -8,7 +8,7 @@ The held error is sharp at the ends of the swing and comes from the higher of th
 
 ## 2. Cause
 
-The drawn tp_reset still holds the transmission gates that the schematic gave up: on each top node an lvt NMOS (W = 0.5 µm) and an lvt PMOS (W = 0.5 µm, L = 0.35 µm) whose gate is driven to VDDA when off and whose well is on VDDA, and the same pair on each LSB node. The benches simulate the extracted netlist of the drawn block, so the schematic's NMOS-only reset never reaches them. With VDDA at 1.62 V, a top node at 1.509 V becomes the PMOS source only 0.11 V below its gate, and the lvt device at ff and 85 C conducts towards VCM. At fast_hot (1.98 V) the same node sits 0.47 V below the gate, and the extracted and schematic netlists agree (HD3 of −90.7 and −89.3 dBc).
+The drawn tp_reset still holds the transmission gates that the schematic gave up: on each top node an lvt NMOS (W = 0.5 µm) and an lvt PMOS (W = 0.5 µm, L = 0.35 µm) whose gate is driven to VDDA when off and whose well is on VDDA, and the same pair on each LSB node. The benches simulate the extracted netlist of the drawn block, so the schematic's NMOS-only reset never reaches them, and `signoff extract` reports that the layout no longer matches the schematic (four lvt PMOS and the two inverters that drive them are extra). With VDDA at 1.62 V, a top node at 1.509 V becomes the PMOS source only 0.11 V below its gate, and the lvt device at ff and 85 C conducts towards VCM. At fast_hot (1.98 V) the same node sits 0.47 V below the gate, and the extracted and schematic netlists agree (HD3 of −90.7 and −89.3 dBc).
 
 Swapping blocks at fast_hot_low shows where the harmonic comes from.
 
