@@ -22,4 +22,4 @@ Swapping blocks at fast_hot_low shows where the harmonic comes from.
 
 ## 3. Fix
 
-The drawn reset switches must follow the schematic, with an NMOS alone on each top node and no PMOS drain on it, as section 2 of the Dewsar architecture requires. The layout script still draws the pairs, and until it is redrawn, the model at fast_hot_low carries this leakage in its sampling terms, and every transistor bench that simulates the extracted core at that corner sees it as well.
+The reset block was redrawn to its schematic, with an lvt NMOS alone on each top and LSB node (see the note on the NMOS-alone reset). The sampling bench at fast_hot_low on the redrawn and extracted block gives HD3 of −93.5 dBc and HD2 of −120.5 dBc, with a gain of 0.99873 (`signoff sim signoff/dewsar.toml sampling --corner fast_hot_low`, commit 4ce97c7 with the redrawn layout), within 2.2 dB of the all-schematic run.
