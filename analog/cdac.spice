@@ -2,7 +2,7 @@
 * cdac.spice : split sub-binary MIM array with bottom-plate drivers
 * ------------------------------------------------------------------------------
 
-* A logic 1 on D or TERM pulls that bottom plate to VREFN. The unit is 1 fF, and
+* A logic 1 on D or TERM pulls that bottom plate to VREFP. The unit is 1 fF, and
 * the LSB section repeats the MSB capacitors, so its scale through CB is 1/34.
 
 .subckt cdac TOP LSB D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 TERM VREFP VREFN
@@ -38,44 +38,78 @@ XC0  LSB B0  sky130_fd_pr__cap_mim_m3_1 w=3.975  l=3.975    $ 1 unit through CB,
 XC0A LSB BT  sky130_fd_pr__cap_mim_m3_1 w=3.975  l=3.975    $ termination, 1 unit through CB
 
 * ------------------------------------------------------------------------------
-* Bottom-plate drivers
+* Predrivers and bottom-plate drivers
 * ------------------------------------------------------------------------------
 
-* Every capacitor rises and falls in about the same time as every other, so
-* that a code change moving plates both ways drags no floating node beyond
-* its final value. The times given run from the input edge to 63 % of the
-* plate swing, with the capacitor and its wiring to ground and a kit buf_2 at
-* the input. At equal L the PMOS is 3.4 to 3.75 times as wide as the NMOS,
-* between the saturated and triode current ratios, and a small capacitor gets
-* a long channel rather than C11 a wide one.
+* Predriver and driver both run from VREFP and VREFN, so every driver gate
+* swings over the same 1.6 V whatever VDDD and the corner. The driver PMOS is
+* lvt because a regular one has little overdrive from 1.6 V at ss and -40 C,
+* and its shortest length in the kit's models is 0.35 um. Times run from the
+* kit inverter's input edge to 63 % of the plate swing with the top node held
+* (driver runs), and small capacitors get long channels rather than C11 a
+* wide one.
+*
+* Where plates move both ways at once, a floating node follows the balance of
+* the driver currents in the first nanosecond, not the 63 % times. At the
+* first reverse step C11 moves against 723 units, so its NMOS and PMOS are
+* sized to match the early current per fF of the plates moving the other
+* way, from -40 C to 85 C. C11 therefore falls faster than it rises with the
+* top held (fall to rise 0.84 at slow_cold).
 
-XMP11  B11  D11   VREFP VREFP sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ rises in 3.1 ns at slow_cold
-XMN11  B11  D11   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                  $ falls in 3.1 ns at slow_cold
-XMP10  B10  D10   VREFP VREFP sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98                  $ rises in 3.1 ns at slow_cold
-XMN10  B10  D10   VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ falls in 3.1 ns at slow_cold
-XMP9   B9   D9    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ rises in 3.1 ns at slow_cold
-XMN9   B9   D9    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.1 ns at slow_cold
-XMP8   B8   D8    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ rises in 3.2 ns at slow_cold
-XMN8   B8   D8    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.0 ns at slow_cold
-XMP7   B7   D7    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ rises in 3.1 ns at slow_cold
-XMN7   B7   D7    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.0 ns at slow_cold
-XMP6   B6   D6    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ rises in 3.1 ns at slow_cold
-XMN6   B6   D6    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=2.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ falls in 3.0 ns at slow_cold
+XQP11  G11   D11   VREFP VREFP sky130_fd_pr__pfet_01v8       w=1.26  l=0.15  ad=0.3654 as=0.3654 pd=3.1 ps=3.1             $ predriver, fan-out 4 by gate area, wider than the rest so G11 turns with their gates
+XQN11  G11   D11   VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.55  l=0.15  ad=0.1595 as=0.1595 pd=1.68 ps=1.68           $ predriver
+XMP11  B11   G11   VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=2.7   l=0.35  ad=0.783 as=0.783 pd=5.98 ps=5.98             $ lvt minimum length, rises in 3.0 ns at slow_cold
+XMN11  B11   G11   VREFN VREFN sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ falls in 2.5 ns at slow_cold, see above
+XQP10  G10   D10   VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ predriver, fan-out 3 by gate area
+XQN10  G10   D10   VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ predriver
+XMP10  B10   G10   VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=1.45  l=0.35  ad=0.4205 as=0.4205 pd=3.48 ps=3.48           $ rises in 3.2 ns at slow_cold
+XMN10  B10   G10   VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58             $ falls in 3.1 ns at slow_cold
+XQP9   G9    D9    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ predriver, fan-out 2.5 by gate area
+XQN9   G9    D9    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ predriver
+XMP9   B9    G9    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.85  l=0.35  ad=0.2465 as=0.2465 pd=2.28 ps=2.28           $ rises in 3.2 ns at slow_cold
+XMN9   B9    G9    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, falls in 3.1 ns at slow_cold
+XQP8   G8    D8    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ predriver, fan-out 3 by gate area
+XQN8   G8    D8    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ predriver
+XMP8   B8    G8    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.5   l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58             $ rises in 3.2 ns at slow_cold
+XMN8   B8    G8    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.95  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, falls in 3.0 ns at slow_cold
+XQP7   G7    D7    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ predriver, fan-out 5 by gate area
+XQN7   G7    D7    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ predriver
+XMP7   B7    G7    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.55  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, rises in 3.5 ns at slow_cold
+XMN7   B7    G7    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=1.6   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, falls in 3.1 ns at slow_cold
+XQP6   G6    D6    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ predriver, fan-out 8 by gate area, still under 0.2 ns
+XQN6   G6    D6    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ predriver
+XMP6   B6    G6    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.85  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, rises in 3.4 ns at slow_cold
+XMN6   B6    G6    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=2.6   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, falls in 3.1 ns at slow_cold
 
-XMP5   B5   D5    VREFP VREFP sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ as C11
-XMN5   B5   D5    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                  $ as C11
-XMP4   B4   D4    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98                  $ as C10
-XMN4   B4   D4    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ as C10
-XMP3   B3   D3    VREFP VREFP sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as C9
-XMN3   B3   D3    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C9
-XMP2   B2   D2    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ as C8
-XMN2   B2   D2    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C8
-XMP1   B1   D1    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C7
-XMN1   B1   D1    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C7
-XMP0   B0   D0    VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
-XMN0   B0   D0    VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=2.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
-XMPT   BT   TERM  VREFP VREFP sky130_fd_pr__pfet_01v8 w=0.42 l=0.29 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
-XMNT   BT   TERM  VREFN VREFN sky130_fd_pr__nfet_01v8 w=0.42 l=2.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ as C6
+XQP5   G5    D5    VREFP VREFP sky130_fd_pr__pfet_01v8       w=1.26  l=0.15  ad=0.3654 as=0.3654 pd=3.1 ps=3.1             $ as C11
+XQN5   G5    D5    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.55  l=0.15  ad=0.1595 as=0.1595 pd=1.68 ps=1.68           $ as C11
+XMP5   B5    G5    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=2.7   l=0.35  ad=0.783 as=0.783 pd=5.98 ps=5.98             $ as C11
+XMN5   B5    G5    VREFN VREFN sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ as C11
+XQP4   G4    D4    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as C10
+XQN4   G4    D4    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C10
+XMP4   B4    G4    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=1.45  l=0.35  ad=0.4205 as=0.4205 pd=3.48 ps=3.48           $ as C10
+XMN4   B4    G4    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58             $ as C10
+XQP3   G3    D3    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as C9
+XQN3   G3    D3    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C9
+XMP3   B3    G3    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.85  l=0.35  ad=0.2465 as=0.2465 pd=2.28 ps=2.28           $ as C9
+XMN3   B3    G3    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C9
+XQP2   G2    D2    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as C8
+XQN2   G2    D2    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C8
+XMP2   B2    G2    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.5   l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58             $ as C8
+XMN2   B2    G2    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.95  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C8
+XQP1   G1    D1    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as C7
+XQN1   G1    D1    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C7
+XMP1   B1    G1    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.55  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C7
+XMN1   B1    G1    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=1.6   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C7
+XQP0   G0    D0    VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as C6
+XQN0   G0    D0    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C6
+XMP0   B0    G0    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.85  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C6
+XMN0   B0    G0    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=2.6   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C6
+
+XQPT   GT    TERM  VREFP VREFP sky130_fd_pr__pfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as C6
+XQNT   GT    TERM  VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C6
+XMPT   BT    GT    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.85  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C6
+XMNT   BT    GT    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=2.6   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as C6
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -47,35 +47,36 @@ Xbvcm    VCMSTART_L VSSD VSSD VDDD VDDD VCMSTART sky130_fd_sc_hd__buf_2
 
 * ---- DAC drivers, matched on both sides
 * Each bit goes through one kit inverter, the cheapest kit driver, which keeps
-* the channel transient within its CPU budget. The P array's inverters take
-* DACN and the N array's take DACP, so each array sees its own vector with
-* the controller's polarity and both sides see the same cell delay.
-Xbdp11   DACN_L11 VSSD VSSD VDDD VDDD DP11 sky130_fd_sc_hd__inv_1
-Xbdp10   DACN_L10 VSSD VSSD VDDD VDDD DP10 sky130_fd_sc_hd__inv_1
-Xbdp9    DACN_L9 VSSD VSSD VDDD VDDD DP9 sky130_fd_sc_hd__inv_1
-Xbdp8    DACN_L8 VSSD VSSD VDDD VDDD DP8 sky130_fd_sc_hd__inv_1
-Xbdp7    DACN_L7 VSSD VSSD VDDD VDDD DP7 sky130_fd_sc_hd__inv_1
-Xbdp6    DACN_L6 VSSD VSSD VDDD VDDD DP6 sky130_fd_sc_hd__inv_1
-Xbdp5    DACN_L5 VSSD VSSD VDDD VDDD DP5 sky130_fd_sc_hd__inv_1
-Xbdp4    DACN_L4 VSSD VSSD VDDD VDDD DP4 sky130_fd_sc_hd__inv_1
-Xbdp3    DACN_L3 VSSD VSSD VDDD VDDD DP3 sky130_fd_sc_hd__inv_1
-Xbdp2    DACN_L2 VSSD VSSD VDDD VDDD DP2 sky130_fd_sc_hd__inv_1
-Xbdp1    DACN_L1 VSSD VSSD VDDD VDDD DP1 sky130_fd_sc_hd__inv_1
-Xbdp0    DACN_L0 VSSD VSSD VDDD VDDD DP0 sky130_fd_sc_hd__inv_1
-Xbtp     TERMN_L VSSD VSSD VDDD VDDD TERMP sky130_fd_sc_hd__inv_1
-Xbdn11   DACP_L11 VSSD VSSD VDDD VDDD DN11 sky130_fd_sc_hd__inv_1
-Xbdn10   DACP_L10 VSSD VSSD VDDD VDDD DN10 sky130_fd_sc_hd__inv_1
-Xbdn9    DACP_L9 VSSD VSSD VDDD VDDD DN9 sky130_fd_sc_hd__inv_1
-Xbdn8    DACP_L8 VSSD VSSD VDDD VDDD DN8 sky130_fd_sc_hd__inv_1
-Xbdn7    DACP_L7 VSSD VSSD VDDD VDDD DN7 sky130_fd_sc_hd__inv_1
-Xbdn6    DACP_L6 VSSD VSSD VDDD VDDD DN6 sky130_fd_sc_hd__inv_1
-Xbdn5    DACP_L5 VSSD VSSD VDDD VDDD DN5 sky130_fd_sc_hd__inv_1
-Xbdn4    DACP_L4 VSSD VSSD VDDD VDDD DN4 sky130_fd_sc_hd__inv_1
-Xbdn3    DACP_L3 VSSD VSSD VDDD VDDD DN3 sky130_fd_sc_hd__inv_1
-Xbdn2    DACP_L2 VSSD VSSD VDDD VDDD DN2 sky130_fd_sc_hd__inv_1
-Xbdn1    DACP_L1 VSSD VSSD VDDD VDDD DN1 sky130_fd_sc_hd__inv_1
-Xbdn0    DACP_L0 VSSD VSSD VDDD VDDD DN0 sky130_fd_sc_hd__inv_1
-Xbtn     TERMP_L VSSD VSSD VDDD VDDD TERMN sky130_fd_sc_hd__inv_1
+* the channel transient within its CPU budget, and then through the array's
+* own predriver and driver. The P array's inverters take DACP and the N
+* array's take DACN, so a logic 1 pulls that plate to VREFN and both sides see
+* the same cell delay.
+Xbdp11   DACP_L11 VSSD VSSD VDDD VDDD DP11 sky130_fd_sc_hd__inv_1
+Xbdp10   DACP_L10 VSSD VSSD VDDD VDDD DP10 sky130_fd_sc_hd__inv_1
+Xbdp9    DACP_L9 VSSD VSSD VDDD VDDD DP9 sky130_fd_sc_hd__inv_1
+Xbdp8    DACP_L8 VSSD VSSD VDDD VDDD DP8 sky130_fd_sc_hd__inv_1
+Xbdp7    DACP_L7 VSSD VSSD VDDD VDDD DP7 sky130_fd_sc_hd__inv_1
+Xbdp6    DACP_L6 VSSD VSSD VDDD VDDD DP6 sky130_fd_sc_hd__inv_1
+Xbdp5    DACP_L5 VSSD VSSD VDDD VDDD DP5 sky130_fd_sc_hd__inv_1
+Xbdp4    DACP_L4 VSSD VSSD VDDD VDDD DP4 sky130_fd_sc_hd__inv_1
+Xbdp3    DACP_L3 VSSD VSSD VDDD VDDD DP3 sky130_fd_sc_hd__inv_1
+Xbdp2    DACP_L2 VSSD VSSD VDDD VDDD DP2 sky130_fd_sc_hd__inv_1
+Xbdp1    DACP_L1 VSSD VSSD VDDD VDDD DP1 sky130_fd_sc_hd__inv_1
+Xbdp0    DACP_L0 VSSD VSSD VDDD VDDD DP0 sky130_fd_sc_hd__inv_1
+Xbtp     TERMP_L VSSD VSSD VDDD VDDD TERMP sky130_fd_sc_hd__inv_1
+Xbdn11   DACN_L11 VSSD VSSD VDDD VDDD DN11 sky130_fd_sc_hd__inv_1
+Xbdn10   DACN_L10 VSSD VSSD VDDD VDDD DN10 sky130_fd_sc_hd__inv_1
+Xbdn9    DACN_L9 VSSD VSSD VDDD VDDD DN9 sky130_fd_sc_hd__inv_1
+Xbdn8    DACN_L8 VSSD VSSD VDDD VDDD DN8 sky130_fd_sc_hd__inv_1
+Xbdn7    DACN_L7 VSSD VSSD VDDD VDDD DN7 sky130_fd_sc_hd__inv_1
+Xbdn6    DACN_L6 VSSD VSSD VDDD VDDD DN6 sky130_fd_sc_hd__inv_1
+Xbdn5    DACN_L5 VSSD VSSD VDDD VDDD DN5 sky130_fd_sc_hd__inv_1
+Xbdn4    DACN_L4 VSSD VSSD VDDD VDDD DN4 sky130_fd_sc_hd__inv_1
+Xbdn3    DACN_L3 VSSD VSSD VDDD VDDD DN3 sky130_fd_sc_hd__inv_1
+Xbdn2    DACN_L2 VSSD VSSD VDDD VDDD DN2 sky130_fd_sc_hd__inv_1
+Xbdn1    DACN_L1 VSSD VSSD VDDD VDDD DN1 sky130_fd_sc_hd__inv_1
+Xbdn0    DACN_L0 VSSD VSSD VDDD VDDD DN0 sky130_fd_sc_hd__inv_1
+Xbtn     TERMN_L VSSD VSSD VDDD VDDD TERMN sky130_fd_sc_hd__inv_1
 
 * ---- decision to the logic
 Xboutp   OUTP VSSD VSSD VDDD VDDD OUTP_L sky130_fd_sc_hd__buf_2
