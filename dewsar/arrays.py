@@ -21,6 +21,7 @@ CAPACITORS = (*range(BITS - 1, -1, -1), TERM)
 # the whole 5 ns logic allowance is spent after it, so the strobe is taken
 # 5 + 18 ns after that edge.
 EDGE_NS = 0.3
+INPUT_EDGE_NS = 1.0
 RESET_NS = 150
 PARAMETER_RESET_NS = 300
 CYCLE_NS = 62.5
@@ -41,6 +42,9 @@ VCM = 0.8
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 DRIVER = "sky130_fd_sc_hd__inv_1"
+# Controls that the channel drives through other cells than BUFFER
+CONTROL_CELLS = {"SAMPLE": "sky130_fd_sc_hd__buf_4", "HOLDLSB": "sky130_fd_sc_hd__dlygate4sd3_1",
+                 "CMPCLK": "sky130_fd_sc_hd__clkbuf_4"}
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                      r"Timestep too small|Unable to open input file|^Undefined parameter|"
@@ -89,9 +93,10 @@ def direct_tests(reset_state, weights=None):
 
     Resetting both top nodes to VCM under reset_state and then moving to the
     sampling code is an input of (reset - sampling) units, so a test code is
-    kept where its sum does not exceed the reset code's.
+    kept where its sum does not exceed the reset code's. A number in place of
+    the code is taken as the target in units.
     """
-    target = units(reset_state, weights)
+    target = reset_state if isinstance(reset_state, (int, float)) else units(reset_state, weights)
     decided, tests = set(), []
     for bit in range(BITS - 1, -1, -1):
         test = code(decided | {bit})
@@ -108,7 +113,7 @@ def reverse_tests(reset_state, weights=None):
     a decided bit keeps its decision. Bit i is decided 1 where the test code's
     sum does not exceed the reset code's, as in the direct search.
     """
-    target = units(reset_state, weights)
+    target = reset_state if isinstance(reset_state, (int, float)) else units(reset_state, weights)
     decided, tests = set(), []
     for bit in range(BITS - 1, -1, -1):
         test = code(decided | set(range(bit)), term=1)
@@ -121,12 +126,33 @@ def reverse_tests(reset_state, weights=None):
 # Bits 11 and 7 off and 10 and 8 on, so the first decision is 0 and bit 11 moves
 RESET_CODE = code((10, 8, 5))
 
-# Held inputs of about -1.2 V and +1.2 V differential (tops at VCM -/+ 0.6 V).
-# Only MSB bits differ from the sampling code, so the LSB nodes start at VCM
-# under the sampling code as they do after a real sampling.
-HELD_CODES = {"neg": code((8, 6, 5)), "pos": code((11, 10, 9, 7, 5))}
+# Held inputs in V differential, each sampled through the bootstraps. The
+# largest reaches the ends of the range, which no reset under a held code can.
+HELD_LEVELS = (-1.6, -1.45, 1.45, 1.6)
+SAMPLE_NS = 4 * CYCLE_NS
+SAMPLE_TO_TEST_NS = CYCLE_NS / 2
 RESTORE_NS = 125
 HELD_NODES = {"top": ("topp", "topn"), "lsb": ("lsbp", "lsbn")}
+ETA_PLAN = 0.97
+REFERENCE_V = 1.6
+WINDOW_LOW_V = -0.3
+WINDOW_ABOVE_VDDA_V = 0.3
+WINDOW_HIGH_V = 1.98
+
+
+def level_name(held):
+    """A figure name for a differential level in V: m1600mv, p1450mv."""
+    return f"{'m' if held < 0 else 'p'}{abs(held) * 1000:04.0f}mv"
+
+
+def held_target(held, eta=ETA_PLAN):
+    """The P-side units that balance a sampled differential level.
+
+    A P-side 1 pulls its plate to VREFN and lowers TOPP, and its complement on
+    the N side raises TOPN, so the tops meet where each has moved by half the
+    input. Beyond the range the target lies outside 0 to the full array.
+    """
+    return units(SAMPLING_CODE) + held * sum(nominal_weights().values()) / (2 * REFERENCE_V * eta)
 
 
 # -----------------------------------------------------------------------------
@@ -134,12 +160,14 @@ HELD_NODES = {"top": ("topp", "topn"), "lsb": ("lsbp", "lsbn")}
 # -----------------------------------------------------------------------------
 
 def plan():
-    """Code changes, resets and probe times in ns.
+    """Code changes, resets, probe times, samplings and input levels in ns.
 
-    Returns (changes, resets, probes, stop, tests, windows): changes is a list
-    of (time, code), resets a list of (start, end) of RSTTOP, probes maps a
-    probe name to its time, tests are the direct test codes, and windows maps
-    a held input to the (start, end) of its conversions.
+    Returns (changes, resets, probes, stop, tests, windows, samplings, inputs):
+    changes is a list of (time, code), resets a list of (start, end) of
+    RSTTOP, probes maps a probe name to its time, tests are the direct test
+    codes, windows maps a held level's name to the (start, end) of its
+    sampling and conversions, samplings is a list of (start, end) of SAMPLE,
+    and inputs a list of (time, differential level in V).
     """
     changes, resets, probes = [(0.0, RESET_CODE)], [(0.0, RESET_NS)], {}
     time = RESET_NS + 50
@@ -160,35 +188,38 @@ def plan():
         probes[f"slow{index}"] = time - PROBE_BEFORE_NS
     changes.append((time, SAMPLING_CODE))
 
-    # A second reset under the sampling code centres both tops on VCM, so the
-    # widest swings below stay above 0 V.
+    # A second reset under the sampling code centres both tops on VCM for the
+    # weight probes.
     resets.append((time + 20, time + 20 + RESET_NS))
     time = weight_probes(changes, probes, time + RESET_NS + 70)
 
-    # Direct conversion, restore, reverse conversion and restore of each held
-    # input, as the controller runs them in calibration mode
-    windows = {}
-    for name, held in HELD_CODES.items():
-        changes.append((time, held))
+    # Each level is sampled as in calibration mode and converted direct, then
+    # reverse, with the sampling code restored between and after. The input
+    # moves inside the reset, never while a sample is held.
+    windows, samplings, inputs = {}, [], [(0.0, 0.0)]
+    changes.append((time, SAMPLING_CODE))
+    for held in HELD_LEVELS:
+        name = level_name(held)
+        inputs.append((time + 10, held))
         resets.append((time + 20, time + 20 + RESET_NS))
-        time += RESET_NS + 70
-        changes.append((time, SAMPLING_CODE))
-        time += SETTLED_HOLD_NS
+        start = time + 20 + RESET_NS + 30
+        samplings.append((start, start + SAMPLE_NS))
+        time = start + SAMPLE_NS + SAMPLE_TO_TEST_NS
         probes[f"{name}_before"] = time - PROBE_BEFORE_NS
-        start = time
-        for test in direct_tests(held):
+        target = held_target(held)
+        for test in direct_tests(target):
             changes.append((time, test))
             time += CYCLE_NS
         changes.append((time, SAMPLING_CODE))
         time += RESTORE_NS
-        for test in reverse_tests(held):
+        for test in reverse_tests(target):
             changes.append((time, test))
             time += CYCLE_NS
         changes.append((time, SAMPLING_CODE))
         time += STEP_HOLD_NS
         probes[f"{name}_after"] = time - PROBE_BEFORE_NS
-        windows[name] = (start - PROBE_BEFORE_NS, time - PROBE_BEFORE_NS)
-    return changes, resets, probes, time, tests, windows
+        windows[name] = (start, time - PROBE_BEFORE_NS)
+    return changes, resets, probes, time, tests, windows, samplings, inputs
 
 
 def weight_probes(changes, probes, time):
@@ -212,13 +243,13 @@ def weight_probes(changes, probes, time):
 def parameter_plan():
     """The short parameter deck: one reset under the sampling code and the weight probes.
 
-    Returns the same six items as plan(), with no settling tests and no held
-    inputs. VCMSTART is high through the whole reset, which is longer than a
-    channel reset so that VCM has reached 0.8 V when the tops are let go.
+    Returns the same items as plan(), with no settling tests, no samplings and
+    no held inputs. VCMSTART is high through the whole reset, which is longer
+    than a channel reset so that VCM has reached 0.8 V when the tops are let go.
     """
     changes, resets, probes = [(0.0, SAMPLING_CODE)], [(0.0, PARAMETER_RESET_NS)], {}
     stop = weight_probes(changes, probes, PARAMETER_RESET_NS + 70)
-    return changes, resets, probes, stop, [], {}
+    return changes, resets, probes, stop, [], {}, [], [(0.0, 0.0)]
 
 
 def stepped(state, capacitor):
@@ -245,6 +276,17 @@ def pwl(events, high):
     return f"PWL({text})"
 
 
+def analog_pwl(levels, share):
+    """PWL text of an input pin: VCM plus share of each (time ns, differential V) level."""
+    points, current = [(0.0, VCM + share * levels[0][1])], levels[0][1]
+    for time, value in levels[1:]:
+        if time <= points[-1][0]:
+            raise ArrayError(f"input change at {time} ns is not after {points[-1][0]} ns")
+        points += [(time, VCM + share * current), (time + INPUT_EDGE_NS, VCM + share * value)]
+        current = value
+    return "PWL(" + " ".join(f"{time:.4f}n {value:.6f}" for time, value in points) + ")"
+
+
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
@@ -262,7 +304,7 @@ def kit_cells(names, source):
 
 
 def deck(header, netlist, cells, short=False):
-    changes, resets, probes, stop, _, windows = parameter_plan() if short else plan()
+    changes, resets, probes, stop, _, windows, samplings, inputs = parameter_plan() if short else plan()
     lines = [f"* dewsar array {'parameter deck' if short else 'block simulation'}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', "",
              "* The smallest step is 2 mV and settling is judged to 0.3 mV, so the",
@@ -273,8 +315,8 @@ def deck(header, netlist, cells, short=False):
               "VDDA VDDA 0 {vdd}", "VSSA VSSA 0 0", "VDDD VDDD 0 {vddd}", "VSSD VSSD 0 0",
               "VREFPS REFPS 0 {vrefp}", f"RREFP REFPS VREFP {REFERENCE_OHMS}",
               "VREFNS REFNS 0 0", f"RREFN REFNS VREFN {REFERENCE_OHMS}",
-              f"VINPS INPS 0 {VCM}", f"RINP INPS VINP {SOURCE_OHMS}",
-              f"VINNS INNS 0 {VCM}", f"RINN INNS VINN {SOURCE_OHMS}", ""]
+              f"VINPS INPS 0 {analog_pwl(inputs, 0.5)}", f"RINP INPS VINP {SOURCE_OHMS}",
+              f"VINNS INNS 0 {analog_pwl(inputs, -0.5)}", f"RINN INNS VINN {SOURCE_OHMS}", ""]
 
     lines += ["* arrays and their neighbours",
               "Xbp VINP TOPP SAMPLE ENA VDDA VSSA bootstrap",
@@ -290,28 +332,31 @@ def deck(header, netlist, cells, short=False):
 
     controls = {"ENA": [(0.0, 1)], "SAMPLE": [(0.0, 0)], "CMPCLK": [(0.0, 0)],
                 "RSTTOP": [], "HOLDLSB": [], "VCMSTART": [(0.0, 1), (resets[0][1] + 20, 0)]}
+    # HOLDLSB stays high through a sampling that follows a reset and falls
+    # with SAMPLE, behind the delay gate, as in the channel.
     for start, end in resets:
         controls["RSTTOP"] += [(start, 1), (end, 0)]
-        controls["HOLDLSB"] += [(start, 1), (end + 10, 0)]
+        following = [finish for begin, finish in samplings if end <= begin <= end + CYCLE_NS]
+        controls["HOLDLSB"] += [(start, 1), (following[0] if following else end + 10, 0)]
+    for start, end in samplings:
+        controls["SAMPLE"] += [(start, 1), (end, 0)]
     for capacitor in CAPACITORS:
         positive, negative = ("TERMP", "TERMN") if capacitor == TERM else (f"DP{capacitor}", f"DN{capacitor}")
         controls[positive] = [(time, level(state, capacitor)) for time, state in changes]
         controls[negative] = [(time, 1 - level(state, capacitor)) for time, state in changes]
 
-    # The DAC bits go through one kit inverter each, as in the channel, so the
-    # sources carry the complement.
+    # Each DAC bit goes through one kit inverter, as in the channel, and then
+    # the array's predriver and driver, so a source at logic 1 pulls its plate
+    # to VREFN.
     lines.append("* logic through kit cells")
     for name, events in controls.items():
-        if name.startswith(("DP", "DN", "TERM")):
-            lines.append(f"V{name}L {name}_L 0 {pwl([(time, 1 - value) for time, value in events], 'vddd')}")
-            lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {DRIVER}")
-        else:
-            lines.append(f"V{name}L {name}_L 0 {pwl(events, 'vddd')}")
-            lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {BUFFER}")
+        lines.append(f"V{name}L {name}_L 0 {pwl(events, 'vddd')}")
+        cell = DRIVER if name.startswith(("DP", "DN", "TERM")) else CONTROL_CELLS.get(name, BUFFER)
+        lines.append(f"XB{name} {name}_L VSSD VSSD VDDD VDDD {name} {cell}")
     lines.append("")
 
     lines += ["* probes", f".tran {MAX_STEP_NS}n {stop:.4f}n",
-              ".save v(topp) v(topn) v(lsbp) v(lsbn) v(vrefp) v(vrefn)"]
+              ".save v(topp) v(topn) v(lsbp) v(lsbn) v(vrefp) v(vrefn) v(vdda)"]
     for name, time in probes.items():
         for side, node in (("p", "topp"), ("n", "topn")):
             lines.append(f".meas tran {name}{side} find v({node}) at={time:.4f}n")
@@ -323,6 +368,8 @@ def deck(header, netlist, cells, short=False):
             for extreme in ("min", "max"):
                 lines.append(f".meas tran {name}_{node}_{extreme} {extreme} v({node}) "
                              f"from={start:.4f}n to={end:.4f}n")
+    if windows:
+        lines.append(f".meas tran vdda_v find v(vdda) at={stop / 2:.4f}n")
     lines.append(".end")
     return "\n".join(lines) + "\n", measure_names(probes, windows)
 
@@ -331,6 +378,8 @@ def measure_names(probes, windows=()):
     names = [name + side for name in probes for side in ("pnrz" if name.startswith("all") else "pn")]
     names += [f"{name}_{node}_{extreme}" for name in windows for pair in HELD_NODES.values()
               for node in pair for extreme in ("min", "max")]
+    if windows:
+        names.append("vdda_v")
     return names
 
 
@@ -360,7 +409,7 @@ def difference(values, probe):
 
 def parameter_figures(values):
     """Steps in mV with sign, eta, bridge scale and redundancy margins from the weight probes."""
-    _, _, probes, _, _, _ = parameter_plan()
+    _, _, probes, _, _, _, _, _ = parameter_plan()
     if missing := [name for name in measure_names(probes) if name not in values]:
         raise ArrayError(f"measures missing: {', '.join(missing[:6])}")
     result = {}
@@ -397,8 +446,9 @@ def parameter_figures(values):
 
 def figures(values):
     """Figures from the measures: those of parameter_figures, settling in LSB, held-node
-    extremes in V and the drift of each held input over its conversions in LSB."""
-    _, _, probes, _, _, windows = plan()
+    extremes and the top-node window margin in V, and the drift of each held
+    level over its conversions in LSB."""
+    _, _, probes, _, _, windows, _, _ = plan()
     if missing := [name for name in measure_names(probes, windows) if name not in values]:
         raise ArrayError(f"measures missing: {', '.join(missing[:6])}")
     result = parameter_figures(values)
@@ -411,8 +461,17 @@ def figures(values):
     # Extremes are the raw node voltages, with no input-dependent part removed
     for group, nodes in HELD_NODES.items():
         for extreme, pick in (("min", min), ("max", max)):
-            result[f"{group}_{extreme}_v"] = pick(values[f"{name}_{node}_{extreme}"]
-                                                  for name in windows for node in nodes)
+            for node in nodes:
+                result[f"{node}_{extreme}_v"] = pick(values[f"{name}_{node}_{extreme}"] for name in windows)
+            result[f"{group}_{extreme}_v"] = pick(result[f"{node}_{extreme}_v"] for node in nodes)
+
+    vdda = values["vdda_v"]
+    if not 1.0 < vdda < 2.5:
+        raise ArrayError(f"VDDA reads {vdda} V")
+    high = min(vdda + WINDOW_ABOVE_VDDA_V, WINDOW_HIGH_V)
+    result["top_window_high_v"] = high
+    result["top_window_margin_v"] = min(result["top_min_v"] - WINDOW_LOW_V, high - result["top_max_v"])
+
     drifts = {name: (difference(values, f"{name}_after") - difference(values, f"{name}_before")) / LSB_V
               for name in windows}
     for name, drift in drifts.items():
@@ -439,7 +498,7 @@ def simulate(header, netlist, folder, short=False):
     if not root:
         raise ArrayError("PDK_ROOT is not set, so the kit buffers can't be read")
     cells = folder / "arrays_kit.spice"
-    cells.write_text(kit_cells([BUFFER, DRIVER], Path(root, KIT_CELLS)))
+    cells.write_text(kit_cells([BUFFER, DRIVER, *CONTROL_CELLS.values()], Path(root, KIT_CELLS)))
 
     text, names = deck(Path(header).resolve(), Path(netlist).resolve(), cells.resolve(), short)
     path = folder / "arrays.sp"
@@ -460,8 +519,9 @@ def simulate(header, netlist, folder, short=False):
 
 ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_scale",
          *(f"margin{bit}_lsb" for bit in range(1, BITS)), "margin_min_lsb", "settle_err_lsb",
-         "top_min_v", "top_max_v", "lsb_min_v", "lsb_max_v", "hold_drift_lsb",
-         *(f"hold_{name}_drift_lsb" for name in HELD_CODES))
+         *(f"{node}_{extreme}_v" for pair in HELD_NODES.values() for node in pair for extreme in ("min", "max")),
+         "top_min_v", "top_max_v", "lsb_min_v", "lsb_max_v", "top_window_high_v", "top_window_margin_v",
+         "hold_drift_lsb", *(f"hold_{level_name(held)}_drift_lsb" for held in HELD_LEVELS))
 
 
 def main():

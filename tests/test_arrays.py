@@ -10,7 +10,7 @@ from dewsar.arrays import ArrayError, TERM
 UNIT_MV = 2.0
 
 
-def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference=1.6, drift=None):
+def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference=1.6, drift=None, vdda=1.8):
     """Measures of an ideal array: every step is -unit_mv per unit, split over both tops."""
     weights = arrays.nominal_weights()
     values = {}
@@ -27,12 +27,14 @@ def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference
         error = (settle or {}).get(index, 0.0)
         values[f"slow{index}p"], values[f"slow{index}n"] = 0.8, 0.8
         values[f"fast{index}p"], values[f"fast{index}n"] = 0.8 + error / 2, 0.8 - error / 2
-    for name in arrays.HELD_CODES:
+    for held in arrays.HELD_LEVELS:
+        name = arrays.level_name(held)
         for node in ("topp", "topn", "lsbp", "lsbn"):
             values[f"{name}_{node}_min"], values[f"{name}_{node}_max"] = 0.1, 1.5
         error = (drift or {}).get(name, 0.0)
-        values[f"{name}_beforep"], values[f"{name}_beforen"] = 0.2, 1.4
-        values[f"{name}_afterp"], values[f"{name}_aftern"] = 0.2 + error / 2, 1.4 - error / 2
+        values[f"{name}_beforep"], values[f"{name}_beforen"] = 0.8 + held / 2, 0.8 - held / 2
+        values[f"{name}_afterp"], values[f"{name}_aftern"] = 0.8 + held / 2 + error / 2, 0.8 - held / 2 - error / 2
+    values["vdda_v"] = vdda
     return values
 
 
@@ -77,27 +79,46 @@ def test_reverse_tests_start_and_first_decision():
 
 
 def test_reverse_tests_keep_a_bit_below_the_level():
-    # 1278.2 units lie above bits 10 to 0 and the termination, so bit 11 stays
-    tests = arrays.reverse_tests(arrays.HELD_CODES["pos"])
+    # 1398.2 units lie above bits 10 to 0 and the termination, so bit 11 stays
+    tests = arrays.reverse_tests(arrays.held_target(1.45))
     assert tests[1] == arrays.code({11, *range(10)}, 1)
 
 
 def test_reverse_tests_converge_on_the_reset_level():
-    for held in (arrays.RESET_CODE, *arrays.HELD_CODES.values()):
-        target = arrays.units(held)
-        sums = [arrays.units(test) for test in arrays.reverse_tests(held)]
-        assert all(test[1] == 1 for test in arrays.reverse_tests(held))
+    targets = [arrays.units(arrays.RESET_CODE), arrays.held_target(-1.45), arrays.held_target(1.45)]
+    for target in targets:
+        sums = [arrays.units(test) for test in arrays.reverse_tests(target)]
+        assert all(test[1] == 1 for test in arrays.reverse_tests(target))
         assert min(abs(total - target) for total in sums[-3:]) < 1.0
 
 
-def test_held_codes_leave_the_lsb_section_alone():
-    # Tops near VCM -/+ 0.6 V at an eta of 0.98, LSB bits as the sampling code
-    sampling = arrays.units(arrays.SAMPLING_CODE)
-    for name, sign in (("neg", -1), ("pos", 1)):
-        held = arrays.HELD_CODES[name]
-        top = (arrays.units(held) - sampling) / 1445.7 * 1.6 * 0.98
-        assert top == pytest.approx(sign * 0.6, abs=0.02)
-        assert {bit for bit in held[0] if bit < 6} == {5} and held[1] == 0
+def test_direct_and_reverse_tests_accept_a_code_or_its_units():
+    units = arrays.units(arrays.RESET_CODE)
+    assert arrays.direct_tests(units) == arrays.direct_tests(arrays.RESET_CODE)
+    assert arrays.reverse_tests(units) == arrays.reverse_tests(arrays.RESET_CODE)
+
+
+def test_held_targets_of_the_range_ends():
+    # 722.80 units of sampling code plus the level over 3.2 V at eta 0.97
+    assert arrays.held_target(1.45) == pytest.approx(722.80 + 1.45 * 1445.79 / (3.2 * 0.97), abs=0.01)
+    assert arrays.held_target(-1.6) == pytest.approx(-22.45, abs=0.02)
+    assert arrays.held_target(1.6) == pytest.approx(1468.05, abs=0.02)
+    assert arrays.held_target(1.45, eta=1.0) < arrays.held_target(1.45)
+
+
+def test_range_ends_convert_to_the_end_codes():
+    # +1.6 V lies beyond the whole array, so every direct decision is 1; -1.6 V
+    # lies below zero, so every one is 0 and the direct tests hold one bit each.
+    high = arrays.direct_tests(arrays.held_target(1.6))
+    assert high[-1] == arrays.code(range(arrays.BITS))
+    low = arrays.direct_tests(arrays.held_target(-1.6))
+    assert all(len(test[0]) == 1 for test in low)
+    assert arrays.reverse_tests(arrays.held_target(-1.6))[-1] == arrays.code((), 1)
+
+
+def test_level_names():
+    assert [arrays.level_name(held) for held in arrays.HELD_LEVELS] == ["m1600mv", "m1450mv", "p1450mv", "p1600mv"]
+    assert arrays.level_name(0.15) == "p0150mv"
 
 
 def test_code_rejects_bit_out_of_range():
@@ -127,10 +148,10 @@ def test_pwl_rejects_backward_time():
 
 
 def test_plan_strobes_and_probes_in_order():
-    changes, resets, probes, stop, tests, windows = arrays.plan()
+    changes, resets, probes, stop, tests, windows, samplings, inputs = arrays.plan()
     times = [time for time, _ in changes]
     assert times == sorted(times) and stop > times[-1]
-    assert len(resets) == 2 + len(arrays.HELD_CODES) and resets[0][0] == 0.0
+    assert len(resets) == 2 + len(arrays.HELD_LEVELS) and resets[0][0] == 0.0
     assert not any(start <= time <= end for time in probes.values() for start, end in resets)
     first = next(time for time, state in changes if state == tests[0])
     assert probes["fast0"] - first == pytest.approx(arrays.STROBE_NS)
@@ -138,26 +159,57 @@ def test_plan_strobes_and_probes_in_order():
 
 
 def test_plan_windows_hold_both_conversions():
-    changes, resets, probes, stop, _, windows = arrays.plan()
-    for name, held in arrays.HELD_CODES.items():
+    changes, resets, probes, stop, _, windows, samplings, inputs = arrays.plan()
+    assert [level for _, level in inputs] == [0.0, *arrays.HELD_LEVELS]
+    for held, (sample_start, sample_end) in zip(arrays.HELD_LEVELS, samplings):
+        name = arrays.level_name(held)
         start, end = windows[name]
+        assert start == sample_start and sample_end - sample_start == pytest.approx(4 * arrays.CYCLE_NS)
         assert not any(begin <= end and finish >= start for begin, finish in resets)
+        # the input moves inside the reset before its sampling, never in a window
+        moved = next(time for time, level in inputs if level == held)
+        assert any(begin - 20 <= moved <= finish for begin, finish in resets if finish < start)
+        assert not any(first <= moved <= last for first, last in windows.values())
         inside = [state for time, state in changes if start < time < end]
         # 12 direct tests, restore, 12 reverse tests, restore
         assert len(inside) == 2 * arrays.BITS + 2
-        assert inside[:arrays.BITS] == arrays.direct_tests(held)
+        assert inside[:arrays.BITS] == arrays.direct_tests(arrays.held_target(held))
         assert inside[arrays.BITS] == arrays.SAMPLING_CODE
         assert inside[arrays.BITS + 1] == arrays.code(range(11), 1)
         assert inside[-1] == arrays.SAMPLING_CODE
+        # the direct search starts half a clock after SAMPLE falls
+        first = next(time for time, state in changes if time > sample_end)
+        assert first - sample_end == pytest.approx(arrays.CYCLE_NS / 2)
+        assert sample_end < probes[f"{name}_before"] < first
         assert start < probes[f"{name}_after"] <= end
-        assert probes[f"{name}_before"] <= start
 
 
 def test_deck_measures_held_node_extremes():
     text, names = arrays.deck("header.spice", "cells.spice", "kit.spice")
-    start, end = arrays.plan()[5]["neg"]
-    assert f".meas tran neg_lsbn_min min v(lsbn) from={start:.4f}n to={end:.4f}n" in text
-    assert "pos_topp_max" in names and "v(lsbp)" in text
+    start, end = arrays.plan()[5]["m1600mv"]
+    assert f".meas tran m1600mv_lsbn_min min v(lsbn) from={start:.4f}n to={end:.4f}n" in text
+    assert "p1450mv_topp_max" in names and "v(lsbp)" in text and "vdda_v" in names
+
+
+def test_deck_samples_the_levels_through_the_bootstraps():
+    text, _ = arrays.deck("header.spice", "cells.spice", "kit.spice")
+    lines = text.split("\n")
+    source = next(line for line in lines if line.startswith("VINPS"))
+    other = next(line for line in lines if line.startswith("VINNS"))
+    # +1.6 V puts VINP at 1.6 V and VINN at 0 V
+    assert "1.600000" in source and "0.000000" in source and "1.525000" in source
+    assert "0.000000" in other and "0.075000" in other
+    assert "XBSAMPLE SAMPLE_L VSSD VSSD VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_4" in text
+    assert "XBHOLDLSB HOLDLSB_L VSSD VSSD VDDD VDDD HOLDLSB sky130_fd_sc_hd__dlygate4sd3_1" in text
+    sample = next(line for line in lines if line.startswith("VSAMPLEL"))
+    assert sample.count("{vddd}") == 2 * len(arrays.HELD_LEVELS)
+
+
+def test_short_deck_holds_no_sampling():
+    text, names = arrays.deck("header.spice", "cells.spice", "kit.spice", short=True)
+    sample = next(line for line in text.split("\n") if line.startswith("VSAMPLEL"))
+    assert "{vddd}" not in sample and "vdda_v" not in names
+    assert next(line for line in text.split("\n") if line.startswith("VINPS")) == "VINPS INPS 0 PWL(0.0000n 0.800000)"
 
 
 def test_deck_drives_both_sides_complementary():
@@ -165,10 +217,10 @@ def test_deck_drives_both_sides_complementary():
     assert "Xdacp TOPP LSBP DP11" in text and "Xdacn TOPN LSBN DN11" in text
     positive = next(line for line in text.split("\n") if line.startswith("VDP5L"))
     negative = next(line for line in text.split("\n") if line.startswith("VDN5L"))
-    # Bit 5 is set on P in the sampling code; the kit inverter restores the
-    # complement that its source carries.
-    assert positive.split("PWL(")[1].split()[1] == "0"
-    assert negative.split("PWL(")[1].split()[1] == "{vddd}"
+    # Bit 5 is set on P in the sampling code. The kit inverter and the array's
+    # predriver and driver invert three times, so the source carries the code.
+    assert positive.split("PWL(")[1].split()[1] == "{vddd}"
+    assert negative.split("PWL(")[1].split()[1] == "0"
     assert "XBDP5 DP5_L VSSD VSSD VDDD VDDD DP5 sky130_fd_sc_hd__inv_1" in text
     assert "fast0p" in names and "allbr" in names
 
@@ -276,33 +328,96 @@ def test_figures_settling_worst_in_both_orders():
 
 def test_figures_held_extremes_worst_in_both_orders():
     values = ideal_values()
-    values["neg_topp_min"], values["pos_topn_min"] = -0.3, -0.1
-    values["neg_lsbn_max"], values["pos_lsbp_max"] = 1.7, 1.9
+    values["m1600mv_topp_min"], values["p1600mv_topn_min"] = -0.3, -0.1
+    values["m1450mv_lsbn_max"], values["p1450mv_lsbp_max"] = 1.7, 1.9
     result = arrays.figures(values)
-    assert result["top_min_v"] == pytest.approx(-0.3)
-    assert result["lsb_max_v"] == pytest.approx(1.9)
-    values["neg_topp_min"], values["pos_topn_min"] = -0.1, -0.3
-    values["neg_lsbn_max"], values["pos_lsbp_max"] = 1.9, 1.7
+    assert result["top_min_v"] == pytest.approx(-0.3) and result["topp_min_v"] == pytest.approx(-0.3)
+    assert result["topn_min_v"] == pytest.approx(-0.1)
+    assert result["lsb_max_v"] == pytest.approx(1.9) and result["lsbp_max_v"] == pytest.approx(1.9)
+    assert result["lsbn_max_v"] == pytest.approx(1.7)
+    values["m1600mv_topp_min"], values["p1600mv_topn_min"] = -0.1, -0.3
+    values["m1450mv_lsbn_max"], values["p1450mv_lsbp_max"] = 1.9, 1.7
     result = arrays.figures(values)
-    assert result["top_min_v"] == pytest.approx(-0.3)
-    assert result["lsb_max_v"] == pytest.approx(1.9)
+    assert result["top_min_v"] == pytest.approx(-0.3) and result["topn_min_v"] == pytest.approx(-0.3)
+    assert result["lsb_max_v"] == pytest.approx(1.9) and result["lsbn_max_v"] == pytest.approx(1.9)
     assert result["top_max_v"] == pytest.approx(1.5) and result["lsb_min_v"] == pytest.approx(0.1)
 
 
+def test_figures_window_margin_low_side():
+    values = ideal_values(vdda=1.8)
+    values["p1450mv_topn_min"] = -0.25
+    result = arrays.figures(values)
+    assert result["top_window_high_v"] == pytest.approx(1.98)
+    assert result["top_window_margin_v"] == pytest.approx(0.05)
+    values["p1450mv_topn_min"] = -0.35
+    assert arrays.figures(values)["top_window_margin_v"] == pytest.approx(-0.05)
+
+
+def test_figures_window_high_side_follows_vdda():
+    # At 1.62 V the window ends at VDDA + 0.3 V; at 1.8 V it is held at 1.98 V
+    values = ideal_values(vdda=1.62)
+    values["m1600mv_topn_max"] = 1.9
+    result = arrays.figures(values)
+    assert result["top_window_high_v"] == pytest.approx(1.92)
+    assert result["top_window_margin_v"] == pytest.approx(0.02)
+    values["vdda_v"] = 1.8
+    assert arrays.figures(values)["top_window_margin_v"] == pytest.approx(0.08)
+    values["m1600mv_topn_max"] = 2.0
+    assert arrays.figures(values)["top_window_margin_v"] == pytest.approx(-0.02)
+
+
+def test_figures_window_margin_worst_side_in_both_orders():
+    values = ideal_values(vdda=1.62)
+    values["m1600mv_topp_min"], values["p1600mv_topn_max"] = -0.2, 1.9
+    assert arrays.figures(values)["top_window_margin_v"] == pytest.approx(0.02)
+    values["m1600mv_topp_min"], values["p1600mv_topn_max"] = -0.29, 1.8
+    assert arrays.figures(values)["top_window_margin_v"] == pytest.approx(0.01)
+
+
+def test_figures_dead_vdda():
+    values = ideal_values()
+    values["vdda_v"] = 0.0
+    with pytest.raises(ArrayError):
+        arrays.figures(values)
+
+
 def test_figures_hold_drift_signed_and_worst():
-    one = arrays.figures(ideal_values(drift={"neg": -0.5 * arrays.LSB_V, "pos": 0.2 * arrays.LSB_V}))
-    two = arrays.figures(ideal_values(drift={"neg": 0.2 * arrays.LSB_V, "pos": -0.5 * arrays.LSB_V}))
-    assert one["hold_neg_drift_lsb"] == pytest.approx(-0.5)
+    one = arrays.figures(ideal_values(drift={"m1600mv": -0.5 * arrays.LSB_V, "p1450mv": 0.2 * arrays.LSB_V}))
+    two = arrays.figures(ideal_values(drift={"m1600mv": 0.2 * arrays.LSB_V, "p1450mv": -0.5 * arrays.LSB_V}))
+    assert one["hold_m1600mv_drift_lsb"] == pytest.approx(-0.5)
+    assert one["hold_p1450mv_drift_lsb"] == pytest.approx(0.2)
     assert one["hold_drift_lsb"] == pytest.approx(0.5)
     assert two["hold_drift_lsb"] == pytest.approx(0.5)
-    assert two["hold_pos_drift_lsb"] == pytest.approx(-0.5)
+    assert two["hold_p1450mv_drift_lsb"] == pytest.approx(-0.5)
+    assert two["hold_m1450mv_drift_lsb"] == pytest.approx(0.0)
+
+
+def test_figures_hold_drift_of_a_tenth_of_an_lsb():
+    # 0.31 mV differential is 0.1 LSB of 3.125 mV
+    result = arrays.figures(ideal_values(drift={"p1600mv": 0.3125e-3}))
+    assert result["hold_p1600mv_drift_lsb"] == pytest.approx(0.1)
 
 
 def test_figures_missing_extreme():
     values = ideal_values()
-    del values["pos_lsbn_max"]
+    del values["p1600mv_lsbn_max"]
     with pytest.raises(ArrayError):
         arrays.figures(values)
+
+
+def test_figures_missing_vdda():
+    values = ideal_values()
+    del values["vdda_v"]
+    with pytest.raises(ArrayError):
+        arrays.figures(values)
+
+
+def test_analog_pwl_levels_and_order():
+    assert arrays.analog_pwl([(0.0, 0.0), (10.0, 1.6)], 0.5) == \
+        "PWL(0.0000n 0.800000 10.0000n 0.800000 11.0000n 1.600000)"
+    assert arrays.analog_pwl([(0.0, 0.0), (10.0, 1.6)], -0.5).endswith("11.0000n 0.000000)")
+    with pytest.raises(ArrayError):
+        arrays.analog_pwl([(0.0, 0.0), (10.0, 1.6), (5.0, -1.6)], 0.5)
 
 
 def test_parse_failed_extreme():
