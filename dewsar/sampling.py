@@ -109,8 +109,12 @@ def missing_cells(names, netlist):
 
 
 def held_code(side):
-    """The array's D and TERM nets of one side at the sampling code; the N side is the complement."""
-    flip = side == "N"
+    """The array's D and TERM pin nets of one side at the sampling code.
+
+    Each pin sits behind a kit inverter, so it is the complement of the
+    controller's bit, and the N side's bits are the complement of the P side's.
+    """
+    flip = side == "P"
     return " ".join(f"D{side}{arrays.level(arrays.SAMPLING_CODE, capacitor) ^ flip}" for capacitor in arrays.CAPACITORS)
 
 

@@ -179,7 +179,7 @@ def test_deck_drives_both_sides_and_reads_every_sample(tmp_path):
     assert re.search(rf"^VINPS INPS 0 SIN\(0\.8 {half} ", text, re.M)
     assert re.search(rf"^VINNS INNS 0 SIN\(0\.8 -{half} ", text, re.M)
     assert f"Xdacp TOPP LSBP {sampling.held_code('P')} VREFP" in text
-    assert sampling.held_code("P").split()[0] == "DP1" and sampling.held_code("N").split()[0] == "DN0"
+    assert sampling.held_code("P").split()[0] == "DP0" and sampling.held_code("N").split()[0] == "DN1"
 
 
 def test_controls_go_through_the_channel_kit_cells():
