@@ -55,10 +55,10 @@ XC0A LSB BT  sky130_fd_pr__cap_mim_m3_1 w=3.975  l=3.975    $ termination, 1 uni
 * first reverse step C11 moves against 723 units, so its NMOS, PMOS and
 * predriver are sized to match the early current per fF of the plates moving
 * the other way, from -40 C to 85 C. C11 therefore falls faster than it rises
-* with the top held (fall to rise 0.88 at slow_cold).
+* with the top held (fall to rise 0.89 to 0.99 over the corners, driver bench).
 
-XQP11  G11   D11   VREFP VREFP sky130_fd_pr__pfet_01v8       w=3.2   l=0.15  ad=0.928 as=0.928 pd=6.98 ps=6.98             $ predriver, fan-out 11 by gate area, kept small so the kit inverter turns it with the other bits
-XQN11  G11   D11   VREFN VREFN sky130_fd_pr__nfet_01v8       w=1.6   l=0.15  ad=0.464 as=0.464 pd=3.78 ps=3.78             $ predriver
+XQP11  G11   D11   VREFP VREFP sky130_fd_pr__pfet_01v8       w=3.4   l=0.15  ad=0.986 as=0.986 pd=7.38 ps=7.38             $ predriver, fan-out 10 by gate area, kept small so the kit inverter turns it with the other bits
+XQN11  G11   D11   VREFN VREFN sky130_fd_pr__nfet_01v8_lvt   w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98             $ predriver, lvt so that G11 falls as early at ss and -40 C as the other gates rise
 XMP11  B11   G11   VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=7.8   l=1     ad=2.262 as=2.262 pd=16.18 ps=16.18           $ lvt, 1 um long for leakage, rises in 2.9 ns at slow_cold
 XMN11  B11   G11   VREFN VREFN sky130_fd_pr__nfet_01v8       w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68           $ falls in 2.6 ns at slow_cold, see above
 XQP10  G10   D10   VREFP VREFP sky130_fd_pr__pfet_01v8       w=6.16  l=0.15  ad=1.786 as=1.786 pd=12.9 ps=12.9             $ predriver, fan-out 3 by gate area
@@ -82,8 +82,8 @@ XQN6   G6    D6    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.45  l=0.15  ad=
 XMP6   B6    G6    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=0.47  l=1     ad=0.1363 as=0.1363 pd=1.52 ps=1.52           $ lvt, 1 um long for leakage, rises in 3.5 ns at slow_cold
 XMN6   B6    G6    VREFN VREFN sky130_fd_pr__nfet_01v8       w=0.42  l=2.6   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum width, falls in 3.2 ns at slow_cold
 
-XQP5   G5    D5    VREFP VREFP sky130_fd_pr__pfet_01v8       w=3.2   l=0.15  ad=0.928 as=0.928 pd=6.98 ps=6.98             $ as C11
-XQN5   G5    D5    VREFN VREFN sky130_fd_pr__nfet_01v8       w=1.6   l=0.15  ad=0.464 as=0.464 pd=3.78 ps=3.78             $ as C11
+XQP5   G5    D5    VREFP VREFP sky130_fd_pr__pfet_01v8       w=3.4   l=0.15  ad=0.986 as=0.986 pd=7.38 ps=7.38             $ as C11
+XQN5   G5    D5    VREFN VREFN sky130_fd_pr__nfet_01v8_lvt   w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98             $ as C11
 XMP5   B5    G5    VREFP VREFP sky130_fd_pr__pfet_01v8_lvt   w=7.8   l=1     ad=2.262 as=2.262 pd=16.18 ps=16.18           $ as C11
 XMN5   B5    G5    VREFN VREFN sky130_fd_pr__nfet_01v8       w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68           $ as C11
 XQP4   G4    D4    VREFP VREFP sky130_fd_pr__pfet_01v8       w=6.16  l=0.15  ad=1.786 as=1.786 pd=12.9 ps=12.9             $ as C10

@@ -24,7 +24,8 @@ About 13 um of short lvt PMOS was off, which accounts for the 3.85 uA.
 ## Fix
 Every driver PMOS is 1 um long and about 2.9 times as wide as at 0.35 um, so
 each plate still rises in about the same time at slow_cold. Some 35 um of
-lvt PMOS is then off in power-down, about 0.18 uA. The wider gates need wider
+lvt PMOS is then off in power-down, and the powerdown bench at fast_hot
+(schematic) reads 0.286 uA, of which 0.08 uA is on VREFP. The wider gates need wider
 predrivers, sized by gate area, except that of C11, which is kept small so
 that its kit inverter still turns it with the other bits. The balance of the
 first reverse step was then set again (note on the first reverse step).

@@ -43,7 +43,37 @@ early when cold. The knobs were C11's NMOS width, C11's predriver and the
 predrivers of C10, C9 and C8, and the room left is a few tens of mV at ss
 and -40 C and at the 1.98 V fast corners.
 
-With the 1 um driver PMOS of the note on driver leakage, the result is an
-NMOS of 1.05/0.15 um, an lvt PMOS of 7.8/1 um and a predriver of 3.2/1.6 um
-for C11. With the top held, C11 now falls faster than it rises (fall to rise
-0.88 at slow_cold in the array's own driver runs), by design.
+With the 1 um driver PMOS of the note on driver leakage, the result for C11
+is an NMOS of 1.05/0.15 um, an lvt PMOS of 7.8/1 um and a predriver of
+3.4/1.7 um whose NMOS is lvt. A larger predriver loads the kit inverter, whose
+hvt PMOS is slow at ss and -40 C, so C11's PMOS turned on late there and the
+top fell to -0.316 V at the first reverse step of -1.6 V (arrays bench,
+slow_cold, schematic, NMOS of 1.05 um and a regular predriver of 3.2/1.6 um).
+The lvt predriver NMOS turns G11 down earlier from the same slow edge and
+leaves the other edge alone. With the top held, C11 falls faster than it
+rises, by design (driver bench).
+
+## Figures after the fix
+The arrays bench gave the figures below on the schematic (sampled levels of
+-1.6, -1.45, +1.45 and +1.6 V, each through a direct conversion, the restore,
+a reverse conversion and a second restore). The window runs from -0.3 V to
+top_window_high_v, and the drift is the worst of the four levels.
+
+| Figure | typical | slow_cold | fast_hot | fast_hot_low | slow_hot_low | fast_cold_high | typical_cold | typical_hot | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| topp_min_v | -0.125 | -0.275 | -0.124 | -0.117 | -0.118 | -0.131 | -0.152 | -0.125 | -0.276 | -0.135 |
+| topp_max_v | 1.811 | 1.769 | 1.813 | 1.816 | 1.866 | 1.795 | 1.781 | 1.820 | 1.767 | 1.818 |
+| topn_min_v | -0.121 | -0.172 | -0.128 | -0.122 | -0.117 | -0.121 | -0.116 | -0.124 | -0.182 | -0.129 |
+| topn_max_v | 1.874 | 1.755 | 1.945 | 1.857 | 1.820 | 1.923 | 1.830 | 1.930 | 1.744 | 1.958 |
+| lsbp_min_v | -0.134 | -0.130 | -0.151 | -0.127 | -0.128 | -0.133 | -0.125 | -0.157 | -0.115 | -0.157 |
+| lsbp_max_v | 1.612 | 1.593 | 1.624 | 1.625 | 1.620 | 1.603 | 1.602 | 1.619 | 1.605 | 1.612 |
+| lsbn_min_v | 0.032 | 0.045 | 0.015 | 0.030 | 0.041 | 0.031 | 0.039 | 0.029 | 0.042 | 0.027 |
+| lsbn_max_v | 1.860 | 1.817 | 1.875 | 1.873 | 1.868 | 1.846 | 1.836 | 1.874 | 1.818 | 1.882 |
+| top_window_high_v | 1.980 | 1.920 | 1.980 | 1.920 | 1.920 | 1.980 | 1.980 | 1.980 | 1.920 | 1.980 |
+| top_window_margin_v | 0.106 | 0.025 | 0.035 | 0.063 | 0.054 | 0.057 | 0.148 | 0.050 | 0.024 | 0.022 |
+| hold_drift_lsb | 0.0011 | 0.0010 | 0.0085 | 0.0098 | 0.0043 | 0.0006 | 0.0006 | 0.0062 | 0.0018 | 0.0051 |
+| settle_err_lsb | 0.0004 | 0.0006 | 0.0014 | 0.0006 | 0.0006 | 0.0009 | 0.0011 | 0.0003 | 0.0004 | 0.0005 |
+
+The driver bench gave a fall to rise ratio of C11 of 0.89 at ss and -40 C
+(0.91 with the kit inverter at 1.98 V), 0.97 at ff and 85 C, and 0.99 at ff,
+-40 C and 1.98 V. The powerdown bench at fast_hot read 0.286 uA.
