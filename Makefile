@@ -70,10 +70,14 @@ flow:
 	$(PYTHON) flow/run.py
 
 # ---- design-review runs outside the rows (results in doc/design_review.rst)
+LOCKED := typical,slow_cold,fast_hot,fast_hot_low
+
 review: cosim layout
-	signoff sim $(CONFIG) arrays --corner typical,slow_cold,fast_hot
-	signoff sim $(CONFIG) bootstrap --corner typical,slow_cold,fast_hot
-	signoff sim $(CONFIG) vcmstart --corner typical,slow_cold,fast_hot
+	signoff sim $(CONFIG) arrays --corner $(LOCKED) -j $(JOBS)
+	signoff sim $(CONFIG) sampling --corner $(LOCKED) -j $(JOBS)
+	signoff sim $(CONFIG) driver --corner $(LOCKED) -j $(JOBS)
+	signoff sim $(CONFIG) bootstrap --corner $(LOCKED) -j $(JOBS)
+	signoff sim $(CONFIG) vcmstart --corner $(LOCKED) -j $(JOBS)
 	signoff sim $(CONFIG) metastable --corner slow_cold
 
 # ---- crossed corners, drawn blocks extracted, outside CI (results in doc/crossed_corners.md)
@@ -82,7 +86,7 @@ JOBS    ?= 2
 
 crossed: cosim layout
 	mkdir -p build/crossed
-	for bench in bootstrap arrays sampling comparator cmpnoise vcmstart powerdown; do \
+	for bench in bootstrap arrays sampling driver comparator cmpnoise vcmstart powerdown; do \
 		signoff sim sweeps/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$bench \
 			2>&1 | tee build/crossed/$$bench.log; \
 	done

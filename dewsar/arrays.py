@@ -309,7 +309,7 @@ def deck(header, netlist, cells, short=False):
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', "",
              "* The smallest step is 2 mV and settling is judged to 0.3 mV, so the",
              "* default tolerance of 1e-3 (0.7 LSB of noise here) is too coarse.",
-             ".option reltol=1e-5", ""]
+             ".option reltol=1e-5 klu", ""]
 
     lines += ["* supplies and references",
               "VDDA VDDA 0 {vdd}", "VSSA VSSA 0 0", "VDDD VDDD 0 {vddd}", "VSSD VSSD 0 0",
