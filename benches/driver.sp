@@ -9,10 +9,11 @@ Dewsar C11 bottom-plate driver, rise and fall
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-* The second array's kit inverters run from 1.98 V whatever the corner, so
-* every corner also shows the driver behind the fastest logic supply.
+* VDDD equals VDDA at every corner, and the second array's kit inverters run
+* from 1.98 V whatever the corner, so every corner also shows the driver
+* behind the fastest logic supply.
 
-Vvddd  vddd   0 {vddd}
+Vvddd  vddd   0 {vdd}
 Vvddh  vddh   0 1.98
 Vrefp  refp_s 0 {vrefp}
 Rrefp  refp_s vrefp 2
@@ -42,7 +43,7 @@ Rlsbh  lsbh 0 1g
 * ------------------------------------------------------------------------------
 
 * The input rises at 5 ns, so the plate falls, and falls at 30 ns.
-Vin    in   0 pwl(0 0 5n 0 5.3n {vddd} 30n {vddd} 30.3n 0)
+Vin    in   0 pwl(0 0 5n 0 5.3n {vdd} 30n {vdd} 30.3n 0)
 Vinh   inh  0 pwl(0 0 5n 0 5.3n 1.98 30n 1.98 30.3n 0)
 Xinv   in  0 0 vddd vddd d  sky130_fd_sc_hd__inv_1
 Xinvh  inh 0 0 vddh vddh dh sky130_fd_sc_hd__inv_1
