@@ -374,3 +374,89 @@ every crossed corner (doc/crossed_corners.md). The crossed corners found two
 more misses, listed in ``signoff/pending``: the bootstrap's Ron at ss, 85 C and
 1.62 V, and the drift of a held input at 85 C and 1.62 V. The R3, R12 and R14
 figures come from the model bench in the CI run of 713a487.
+
+3. Results of the whole-range runs
+==================================
+
+The R17 to R23 figures come from ``signoff sim`` on commit c62752f with the
+bootstrap, the comparator and the reset switches extracted and the arrays on
+their schematic: the arrays, sampling and driver benches at the four locked
+corners (``make review``). The crossed corners of the same benches are in
+doc/crossed_corners.md. The table below gives each finding's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 12 12 12 12 8
+
+   * - Finding
+     - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+     - Bench
+   * - R17
+     - Top-node extremes over +/-1.45 V and +/-1.6 V held, direct,
+       restore and reverse conversions
+     - -0.121 to 1.865 V
+     - -0.263 to 1.764 V
+     - -0.127 to 1.935 V
+     - -0.121 to 1.850 V
+     - arrays
+   * - R17
+     - Upper bound of the window (lower of VDDA + 0.3 V and 1.98 V), and
+       the smallest distance inside the window
+     - 1.98 V, 115 mV
+     - 1.92 V, 37 mV
+     - 1.98 V, 45 mV
+     - 1.92 V, 70 mV
+     - arrays
+   * - R17
+     - Largest drift of a held input over a calibration frame (limit
+       0.1 LSB), and the level that gave it
+     - 0.0024 LSB, -1.6 V
+     - 0.0011 LSB, -1.6 V
+     - 0.0076 LSB, -1.6 V
+     - 0.0064 LSB, -1.6 V
+     - arrays
+   * - R17
+     - LSB-node extremes over the same conversions
+     - -0.132 to 1.858 V
+     - -0.129 to 1.814 V
+     - -0.149 to 1.872 V
+     - -0.125 to 1.871 V
+     - arrays
+   * - R18
+     - DAC error at the twelve strobes of one direct conversion
+     - 0.0008 LSB
+     - 0.0005 LSB
+     - 0.0009 LSB
+     - 0.0007 LSB
+     - arrays
+   * - R19
+     - Sampling network: gain, HD2 and HD3 at -1 dBFS, 489.9 kHz
+     - 0.99882, -108.5 dBc, -97.8 dBc
+     - 0.99903, -101.8 dBc, -97.1 dBc
+     - 0.99861, -104.0 dBc, -89.4 dBc
+     - 0.99876, -110.7 dBc, -93.2 dBc
+     - sampling
+   * - R23
+     - C11 fall-to-rise with the top held, at the corner's VDDD and with
+       its kit inverter at 1.98 V
+     - 0.957, 0.964
+     - 0.885, 0.906
+     - 0.974, 0.974
+     - 0.958, 0.974
+     - driver
+
+Every drift is below 0.01 LSB and every top node stays inside its window at
+the four locked corners, the smallest distance being 37 mV at slow_cold,
+where a top node dips to -0.263 V at a restore. The window holds, but with
+little room, so a drawn array with its wiring must be judged again by the
+same bench. With the reset already an NMOS alone but the drivers still on
+VDDD, the same bench at fast_hot_low threw a top node to 2.108 V, while the
+drift had already fallen to 0.002 LSB. R20 is judged at the crossing
+slow_hot_low of ``make crossed``, where the bootstrap's Ron is 425.5 Ohm and
+the sampling network's HD3 is -99.1 dBc. That is far below the -75 dBc at
+which the switch would be widened, so the switch keeps its size. At ff, -40 C and
+1.98 V, R23's third case, the ratio is 0.988 (doc/crossed_corners.md).
