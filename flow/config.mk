@@ -30,4 +30,5 @@ export PLACE_DENSITY    = 0.55
 export HOLD_SLACK_MARGIN = 0.1
 
 # ---- machine
-export NUM_CORES = 2
+# The flow's rows come last in sign-off, when most cores are idle.
+export NUM_CORES = 4

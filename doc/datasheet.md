@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-Dewsar is one channel of a 10-bit, 1 MS/s differential SAR ADC in SKY130 (sky130A), made for the I/Q baseband of a duty-cycled receiver. The input is sampled on the top plates of two split MIM arrays through bootstrapped switches. Each array has twelve capacitors in a sub-binary radix of 1.8 and a termination capacitor C0A, and each capacitor has its own inverter driver on the reference rails. A StrongArm latch with an SR output latch makes one decision per clock, and the controller `sar_ctrl` runs the search and presents the twelve raw decisions.
+Dewsar is one channel of a 10-bit, 1 MS/s differential SAR ADC in SKY130 (sky130A), made for the I/Q baseband of a duty-cycled receiver. The input is sampled on the top plates of two split MIM arrays through bootstrapped switches. Each array has twelve capacitors in a sub-binary radix of 1.8 and a termination capacitor C0A, and each capacitor has its own predriver and inverter driver, both on the reference rails. A StrongArm latch with an SR output latch makes one decision per clock, and the controller `sar_ctrl` runs the search and presents the twelve raw decisions.
 
 The search runs with direct or reverse switching. Both conversions of one held sample give the same input only when the receiver's bit weights match the capacitors, so the receiver learns the weights by an LMS update on their difference. The calibrated code is the weighted sum of the decisions, with four fractional bits of the 10-bit LSB (3.125 mV). No block draws a static bias current, and with EN low only leakage flows (0.21 µA at fast_hot, core extracted, section 8).
 
@@ -45,6 +45,24 @@ In a direct conversion the capacitor under test is driven high, the untested cap
 ### 3.3 Enable and power-down
 
 EN low clears the enable synchroniser without a clock edge. It stops CMPCLK, opens the sampling switches, sets the arrays to a static code, ties the top-plate nodes to VCM and removes every bias path, also with CLK stopped. The release of EN passes two flip-flops, and the first frame starts with one clock of bootstrap precharge. A start-up string of kit poly resistors brings VCM to 0.8 V before the first sampling ends, and a divider of at most 2 µA holds it afterwards.
+
+### 3.4 Array drivers and the top-node swing
+
+Every bottom plate is driven by an inverter whose input comes from a predriver, and both run from VREFP and VREFN, so every driver gate swings over the same 1.6 V whatever VDDD and the corner. The driver PMOS is an lvt device 1 µm long, which keeps its off current in power-down small, and each predriver is sized to its driver's gate. The kit inverter that the controller drives sits in front of each predriver.
+
+Once settled, a top node stays within its held input ±0.09 V, but the first step of a reverse conversion moves about 723 units of plates on each side at once while C11 moves the other way, so the drivers must switch together. C11's driver is sized on its early current against the plates that move the other way, not on its 63 % time, and with the top node held it falls slightly faster than it rises (fall-to-rise 0.885 at slow_cold to 0.988 at ff, -40 C, 1.98 V, driver bench). Throughout every conversion the top nodes must stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, so that no junction is forward-biased by more than 0.3 V and no device sees more than 1.98 V. The top-node and LSB-node reset switches are lvt NMOS alone, so no device on a floating node conducts in its off state anywhere in that swing.
+
+The table below gives the arrays bench at the four locked corners, with held inputs of -1.6, -1.45, +1.45 and +1.6 V sampled through the bootstraps and each taken through a direct conversion, the restore and a reverse conversion (`make review`, commit c62752f, core extracted, arrays on their schematic). A held input may drift by at most 0.1 LSB over the frame.
+
+| Figure | typical | slow_cold | fast_hot | fast_hot_low |
+|---|---|---|---|---|
+| Top-node extremes | -0.121 to 1.865 V | -0.263 to 1.764 V | -0.127 to 1.935 V | -0.121 to 1.850 V |
+| Upper bound of the window | 1.98 V | 1.92 V | 1.98 V | 1.92 V |
+| Smallest distance inside the window | 115 mV | 37 mV | 45 mV | 70 mV |
+| Largest drift of a held input over a calibration frame | 0.0024 LSB | 0.0011 LSB | 0.0076 LSB | 0.0064 LSB |
+| DAC error at the twelve strobes of a direct conversion | 0.0008 LSB | 0.0005 LSB | 0.0009 LSB | 0.0007 LSB |
+
+The crossed corners hold the window and the drift as well, with at least 31 mV of room (doc/crossed_corners.md). The room is small at slow_cold and at two crossings, so a drawn array must be judged again by the same bench.
 
 ## 4. Calibration interface
 
