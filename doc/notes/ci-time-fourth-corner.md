@@ -33,5 +33,40 @@ were.
   seven other simulations.
 
 The powerdown transient takes about 1 minute at fast_hot with either solver,
-so it was left on Sparse. The CI time with the fourth corner is recorded in
-the README.
+so it was left on Sparse.
+
+## Result
+Two clean-clone runs of `.ci/run` were made with the fourth corner, the
+predrivers and the sampling transient in every model run, on an otherwise
+idle machine.
+
+| Commit | Result | Rows | Faults | Whole run |
+|---|---|---|---|---|
+| 2b8e0e8 | failed: calpair at fast_hot ran past its 10 minutes | 27.4 min | 10.3 min | 38 min 8 s |
+| d7680cb | SIGNOFF PASS on all four configurations | 24.0 min | 8.9 min | 33 min 25 s |
+
+The first run showed where the time goes. sign-off starts the benches in the
+order of the rows, so the sine, calpair and dc transients ran first, eight at
+a time, each with its four block simulations beside it, at a load of 20 to
+30. The flow came last and ran 4.8 minutes on two threads while most cores
+were idle, and calpair at fast_hot outran its 10 minutes. The faults ran side
+by side, but the model fault reran the sndr row's 24 model benches two at a
+time, about 50 s each, bounded by the longest of their four block
+simulations.
+
+The second run took three further steps: cmpnoise ends its transient with
+the strobe's half clock instead of 36 ns later (the same integration time and
+noise figure at all four corners), the channel benches get 20 minutes, and
+the flow runs on four threads (3.9 minutes, the same slack and power). Every
+row kept its figure.
+
+The 30 minutes are still missed by 3 min 25 s, and `signoff/pending` lists
+it. The rows are bound by their CPU, about 165 CPU-minutes at that load, and
+the fault phase by the longest block simulation of a model run. Measured alone
+on an idle machine the four block simulations of one model run took 36 s (the
+array parameter deck), 44 s (cmpnoise, of which 29 s remain for its transient
+once it ends at the strobe's half clock), 28 s (the sampling transient) and
+16 s (the offset search), all of CPU. The next step is to split the array parameter deck
+into two halves and to run cmpnoise's transient apart from its .noise, so
+that a model run is bound by about 25 s and the fault phase falls by about
+3 minutes.
