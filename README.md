@@ -23,59 +23,63 @@ Every controller output reaches its analog block through a transistor-level sky1
 
 ## 2. Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the frames, the calibration interface, the range and gain, power and wake-up, and every row with its source and run.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the frames, the array drivers and the top-node swing, the calibration interface, the range and gain, the sampling distortion, power and wake-up, and every row with its source and run.
 
-The bootstrap, the comparator and the reset switches are drawn by `layout/core.py`, and every transistor row simulates their netlists as Magic extracts them (capacitance only). The arrays, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The transistor benches decode with the weights that the numpy model's LMS learned at the bench's own corner, from block simulations at that corner. The row figures below come from `.ci/run` in a fresh clone of commit 713a487, with ../shared beside it and an empty HOME. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
+The bootstrap, the comparator and the reset switches are drawn by `layout/core.py`, and every transistor row simulates their netlists as Magic extracts them (capacitance only). The arrays with their predrivers and drivers, the kit buffers and the channel level stay schematic with estimated wire loads. The controller acts in d_cosim wherever the whole channel runs. The transistor benches decode with the weights that the numpy model's LMS learned at the bench's own corner, from block simulations at that corner. The row figures below come from `.ci/run` in a fresh clone of commit d7680cb, with ../shared beside it and an empty HOME. The LSB is 3.125 mV (1.6 V differential full scale, 10 bits), and codes are the unrounded weighted sum with four fractional bits.
 
-The table below holds the specification's rows.
+The table below holds the specification's rows at the four locked corners.
 
-| Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
-|---|---|---|---|---|---|---|
-| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 60.20 dB | | | core extracted | sine |
-| supply_current: VDDA at 1 MS/s, normal mode | <= 150 uA | 2.59 uA | | | core extracted | sine |
-| conversion_corners: direct minus reverse, 5 held levels | <= 2 LSB | 0.562 LSB | 0.375 LSB | 0.688 LSB | core extracted | calpair |
-| dc_linearity: 8 levels, distance from the best-fit line | <= 3 LSB | 0.484 LSB | 0.274 LSB | 0.205 LSB | core extracted | dc |
-| model_agreement: model against transistors, 8 levels | <= 2 LSB | 0.562 LSB | 0.625 LSB | 1.125 LSB | model, core extracted | dc |
-| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0.344 LSB | 0 LSB | core extracted | wakeup |
-| comparator_speed: 0.4 mV about the trip point, strobe to decision | <= 5 ns | | 2.87 ns | | comparator extracted | comparator |
-| comparator_noise: input-referred, estimate from .noise | <= 0.6 mV | 0.258 mV | 0.206 mV | 0.313 mV | comparator extracted | cmpnoise |
-| power_down_current: VDDA plus VREFP, EN low | <= 2 uA | | | 0.213 uA | core extracted | powerdown |
-| sndr: calibrated, 490 kHz, -1 dBFS, 4096 points, worst of 8 samples | >= 58 dB | 63.88 dB | 63.66 dB | 63.80 dB | model | model |
-| offset after calibration, 8 samples (reported) | | -3.93 to 3.58 LSB | -3.87 to 3.66 LSB | -4.07 to 3.56 LSB | model | model |
-| sfdr: calibrated, worst of 8 samples (stretch) | >= 72 dB | 86.18 dB | 84.73 dB | 87.12 dB | model | model |
-| logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | RTL | logic |
-| flow_setup_slack, flow_hold_slack: worst of slow and fast, 5 % derate | >= 0 ns | 0.340 ns, 0.139 ns | | | routed netlist | flow |
-| flow_violations: routing DRC, antenna, unrouted nets | 0 | 0 | | | routed layout | flow |
-| logic_power: 16 MHz, normal mode (reported) | | 79.3 uW | | | routed netlist | flow |
+| Row | Limit | typical | slow_cold | fast_hot | fast_hot_low | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| conversion_typical: SNDR, 484 kHz, -1 dBFS, 64 points | >= 58 dB | 59.60 dB | | | | core extracted | sine |
+| supply_current: VDDA at 1 MS/s, normal mode | <= 150 uA | 2.48 uA | | | | core extracted | sine |
+| conversion_corners: direct minus reverse, 5 held levels to +/-1.45 V | <= 2 LSB | 0.812 LSB | 0.438 LSB | 0.750 LSB | 0.688 LSB | core extracted | calpair |
+| dc_linearity: 8 levels to +/-1.45 V, distance from the best-fit line | <= 3 LSB | 0.553 LSB | 0.446 LSB | 0.522 LSB | 0.536 LSB | core extracted | dc |
+| model_agreement: model against transistors, 8 levels | <= 2 LSB | 0.625 LSB | 0.625 LSB | 1.000 LSB | 1.250 LSB | model, core extracted | dc |
+| wake_up: code held 2 us after EN against the settled code | <= 2 LSB | 0 LSB | 0 LSB | 0.188 LSB | 0 LSB | core extracted | wakeup |
+| comparator_speed: 0.4 mV about the trip point, strobe to decision | <= 5 ns | | 2.87 ns | | | comparator extracted | comparator |
+| comparator_noise: input-referred, estimate from .noise | <= 0.6 mV | 0.258 mV | 0.206 mV | 0.313 mV | 0.305 mV | comparator extracted | cmpnoise |
+| power_down_current: VDDA plus VREFP, EN low | <= 2 uA | | | 0.287 uA | | core extracted | powerdown |
+| sndr: calibrated, 490 kHz, -1 dBFS, 4096 points, worst of 8 samples | >= 58 dB | 63.89 dB | 63.63 dB | 63.74 dB | | model | model |
+| offset after calibration, 8 samples (reported) | | -3.91 to 3.63 LSB | -3.87 to 3.68 LSB | -4.10 to 3.57 LSB | | model | model |
+| sfdr: calibrated, worst of 8 samples (stretch) | >= 72 dB | 85.91 dB | 83.60 dB | 84.28 dB | | model | model |
+| logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | | RTL | logic |
+| flow_setup_slack, flow_hold_slack: worst of slow and fast, 5 % derate | >= 0 ns | 0.340 ns, 0.139 ns | | | | routed netlist | flow |
+| flow_violations: routing DRC, antenna, unrouted nets | 0 | 0 | | | | routed layout | flow |
+| logic_power: 16 MHz, normal mode (reported) | | 79.3 uW | | | | routed netlist | flow |
 
-`signoff` words each transistor row of the channel's configuration as met on the schematic even where it simulates the extracted blocks. The column Netlist above says which was simulated, and `signoff/pending` carries the wording as a tool item. Every row is met, and `signoff run` on the channel gave SIGNOFF PASS. The four planted faults were caught: a driver PMOS bulk on VREFN by power_down_current, a bit-9 capacitor drawn at bit 10's size by sndr, a word taken before its last decision by logic_bench, and both reset gates on one track in the layout by LVS.
+`signoff` words each transistor row of the channel's configuration as met on the schematic even where it simulates the extracted blocks. The column Netlist above says which was simulated, and `signoff/pending` carries the wording as a tool item. Every row is met at every corner it runs at, and `signoff run` on the channel gave SIGNOFF PASS. The four planted faults were caught: a driver PMOS bulk on VREFN by power_down_current, a bit-9 capacitor drawn at bit 10's size by sndr, a word taken before its last decision by logic_bench, and both reset gates on one track in the layout by LVS.
 
 Each drawn block also has a configuration of its own, which the same CI run signed off (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen, and one row on the extracted block.
 
 | Block | Row | Limit | Figure | Corners | Area |
 |---|---|---|---|---|---|
-| bootstrap | Ron over VIN = 0 to 1.6 V | <= 350 ohm | 292 ohm | slow_cold | 964 um² |
+| bootstrap | Ron over VIN = 0 to 1.6 V | <= 350 ohm | 292.0 ohm, 304.3 ohm | slow_cold, fast_hot_low | 964 um² |
 | comparator | resolve time, 0.4 mV about the trip point | <= 5 ns | 2.88 ns | slow_cold | 360 um² |
-| tp_reset | VCM at the end of the first sampling from 0 V | 0.75 to 0.85 V | 0.769 to 0.795 V | typical, slow_cold, fast_hot | 1848 um² |
+| tp_reset | VCM at the end of the first sampling from 0 V | 0.75 to 0.85 V | 0.770 to 0.796 V | all four | 1773.5 um² |
 
 The same CI run gave these further figures.
 
-| Figure | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|
-| SFDR of the transistor sine record | 70.1 dB | | | sine |
-| VREFP current at 1 MS/s | 9.79 uA | | | sine |
-| VDDD current of the kit buffers at 1 MS/s | 0.98 uA | | | sine |
-| eta of the P array | 0.9795 | 0.9818 | 0.9768 | model |
-| LMS frames to come within 0.5 dB, sine and band-limited noise, 8 samples | 64 to 448 | 1344 to 2240 | 1088 to 2112 | model |
-| Comparator trip point (systematic offset of the drawn pair) | | -0.31 mV | | comparator |
-| First word after EN rises | 1.083 us | 1.083 us | 1.083 us | wakeup |
-| VCM at the end of the first sampling, from 0 V | 0.786 V | 0.770 V | 0.797 V | wakeup |
-| CPU of the channel sine transient, and per simulated clock | 631 s, 586 ms | | | sine |
-| CPU of one model bench run (three block simulations, side by side) | 65 to 85 s | 78 to 89 s | 79 to 90 s | model |
+| Figure | typical | slow_cold | fast_hot | fast_hot_low | Bench |
+|---|---|---|---|---|---|
+| SFDR of the transistor sine record | 68.8 dB | | | | sine |
+| VREFP current at 1 MS/s, predrivers included | 11.02 uA | | | | sine |
+| VDDD current of the kit buffers at 1 MS/s | 1.02 uA | | | | sine |
+| eta of the P array | 0.9797 | 0.9820 | 0.9770 | | model |
+| Sampling network HD2 and HD3, worst of 8 samples | -102.2, -94.5 dBc | -98.1, -95.2 dBc | -98.2, -88.4 dBc | | model |
+| LMS frames to come within 0.5 dB, sine and band-limited noise, 8 samples | 64 to 256 | 1408 to 2304 | 1024 to 2048 | | model |
+| First word after EN rises | 1.083 us | 1.083 us | 1.083 us | 1.083 us | wakeup |
+| VCM at the end of the first sampling, from 0 V | 0.786 V | 0.771 V | 0.797 V | 0.798 V | wakeup |
+| CPU of the four sine transients in all, and of the longest | 1218 s, 311 s | | | | sine |
+| CPU of one model bench run (four block simulations, side by side) | 128 to 146 s | 149 to 160 s | 132 to 152 s | | model |
 
-The whole `.ci/run` took 23 min 29 s on 8 cores, of which 7 min 35 s went to the four planted faults. The model's SNDR is 3.5 to 4 dB above the transistor sine record. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted. Most of the loss is numerical. The bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gives 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
+The whole `.ci/run` took 33 min 25 s on 8 cores (24.0 minutes of rows, 8.9 minutes of planted faults), above the 30 minutes aimed at, and `signoff/pending` lists it with its cause (see [the note](doc/notes/ci-time-fourth-corner.md)). The sine record is simulated as four transients of 16 points side by side, so that it is no longer the long pole, and the channel decks solve with KLU.
 
-The crossed corners (`make crossed`) and the block mismatch (`make mismatch`) are recorded in [doc/crossed_corners.md](doc/crossed_corners.md) and [doc/mismatch.md](doc/mismatch.md). On the schematic (`make mismatch`), the comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples.
+The held input at the ends of the range is judged by the arrays bench, outside CI (`make review` and `make crossed`). With the top and LSB reset switches as NMOS alone and the array's predrivers and drivers on VREFP and VREFN, a held input of up to +/-1.6 V drifts by at most 0.0076 LSB over a calibration frame at the four locked corners and 0.0064 LSB at the crossed ones, against 0.1 LSB, and the top nodes stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, with 31 mV of room at the tightest crossing ([doc/crossed_corners.md](doc/crossed_corners.md), [the design review](doc/design_review.rst)). Before the change the same input drifted by up to 2.7 LSB at 85 C and 1.62 V.
+
+The model's SNDR is about 4 dB above the transistor sine record. A 64-point record resolves SNDR to about 0.8 dB (1 sigma) and spurs only to about -70 dBc, so the model's SFDR, which carries the sampling network's fitted distortion, is the figure for distortion. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted before the drivers changed. Most of the loss is numerical: the bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gave 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
+
+The block mismatch (`make mismatch`) is recorded in [doc/mismatch.md](doc/mismatch.md), run on the schematic before the drivers moved to the reference rails. On the schematic, the comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples. In the CI run the model's smallest redundancy margin over the 8 samples of each corner, with the new drivers, stays positive too.
 
 ![Learning curve of the LMS at fast_hot](doc/plots/model_learning.png)
 
@@ -91,10 +95,10 @@ Two commands serve a fresh machine with the tools listed below.
 | `make check` | Installs the Python packages, builds everything from source, runs the project's tests and `signoff run` on every configuration in `signoff/`. CI runs this through `.ci/run`. |
 | `make model` | Runs the model bench at one corner with no mismatch (`CORNER=typical` unless given) and draws the datasheet's model plots in `doc/plots/`. |
 | `make flow` | Runs the OpenROAD flow of `sar_ctrl` on sky130hd into `build/flow/` and prints its slack, violations and power. |
-| `make review` | The design-review runs that are not rows: array weights, eta and settling, the bootstrap's Ron, droop and device voltages, the VCM start-up and the comparator's held decision for inputs of 0 and 1 uV. |
+| `make review` | The design-review runs that are not rows, at the four locked corners: array weights, eta and settling with the top-node extremes and the drift of held inputs to +/-1.6 V, the sampling network's gain and harmonics, C11's fall-to-rise, the bootstrap's Ron, droop and device voltages, the VCM start-up, and the comparator's held decision for inputs of 0 and 1 uV at slow_cold. |
 | `make layout` | Draws the core (bootstrap, comparator, reset switches) into `build/layout/` with `layout/core.py`. |
 | `make plots` | Draws the layout plots in `doc/plots/` from those GDS files, with KLayout's Python module from `$PYTHON_EXE`. |
-| `make crossed` | Runs each block's shortest bench at the crossed corners of `sweeps/crossed.toml` (results in `doc/crossed_corners.md`). |
+| `make crossed` | Runs each block's shortest bench, the arrays and sampling benches among them, at the crossed corners of `sweeps/crossed.toml` (results in `doc/crossed_corners.md`). |
 | `make mismatch` | Runs the comparator offset search at 30 fixed seeds and the array simulation at 8 fixed seeds, at every corner (results in `doc/mismatch.md`). |
 | `make sizing` | Rewrites the gm/ID and inverter-delay tables in `doc/sizing/` from ngspice sweeps. |
 
@@ -130,4 +134,13 @@ The project needs these tools on the machine:
 
 ## 5. Open items
 
-`signoff/pending` lists every item not yet met, and CI prints it on each run. Every row of the specification is met. The items still open are the project's own: the bootstrap's device voltage during edges stays above the kit buffer's own, its Ron misses at ss, 85 C and 1.62 V, a held input drifts at 85 C and 1.62 V, the sine bench's transient settings understate the extracted channel by about 2.3 dB, and on an exact array the LMS settles w0 about 0.13 unit low. Two more are signoff's wording and naming, marked 'tool:'.
+`signoff/pending` lists every item not yet met, and CI prints it on each run. Every row of the specification is met at every corner it runs at. The items still open are the project's own:
+
+- the bootstrap's device voltage during edges stays above the kit buffer's own;
+- the sine bench's transient settings understate the extracted channel, by about 2.3 dB when last measured at tighter settings;
+- with EN low at fast_hot_low the channel draws 0.773 uA, above the plan's 0.5 uA, because the predrivers' PMOS are barely off there;
+- the four sine transients take 1218 s of CPU in all, against the plan's 15 minutes;
+- `.ci/run` takes 33 min 25 s against the 30 minutes aimed at;
+- on an exact array the LMS settles w0 about 0.13 unit low.
+
+Two more are signoff's wording and naming, marked 'tool:'.
