@@ -440,6 +440,22 @@ doc/crossed_corners.md. The table below gives each finding's figures.
      - 0.99861, -104.0 dBc, -89.4 dBc
      - 0.99876, -110.7 dBc, -93.2 dBc
      - sampling
+   * - R17
+     - conversion_corners, calpair with levels to +/-1.45 V (2.812 LSB at
+       fast_hot_low on the signed-off design), CI run of d7680cb
+     - 0.812 LSB
+     - 0.438 LSB
+     - 0.750 LSB
+     - 0.688 LSB
+     - calpair
+   * - R19
+     - Model bench, worst HD3 of the sampling network and worst SFDR over
+       8 samples, CI run of d7680cb
+     - -94.5 dBc, 85.9 dB
+     - -95.2 dBc, 83.6 dB
+     - -88.4 dBc, 84.3 dB
+     -
+     - model
    * - R23
      - C11 fall-to-rise with the top held, at the corner's VDDD and with
        its kit inverter at 1.98 V
