@@ -93,7 +93,7 @@ The weights are held as real numbers in units of the smallest capacitor. Their n
 | w1 | 1.800 | 1.727 |
 | w0 | 1.000 | 0.801 |
 
-The learned column comes from the model bench at typical with no mismatch (`make model`, commit a5cfe85). The LSB section of the array reaches the top node through a bridge capacitor, and its scale moves with the corner (0.976 of nominal at fast_hot and 1.025 at slow_cold in the array parameter deck with the core extracted, CI run of 713a487), which the LMS absorbs.
+The learned column comes from the model bench at typical with no mismatch (`make model`, commit a5cfe85). The LSB section of the array reaches the top node through a bridge capacitor, and its scale moves with the corner (0.976 of nominal at fast_hot and 1.026 at slow_cold in the arrays bench with the core extracted and no mismatch, `make review` on commit c62752f), which the LMS absorbs.
 
 ### 4.3 LMS update
 
