@@ -73,7 +73,7 @@ The same CI run gave these further figures.
 | CPU of the four sine transients in all, and of the longest | 1218 s, 311 s | | | | sine |
 | CPU of one model bench run (four block simulations, side by side) | 128 to 146 s | 149 to 160 s | 132 to 152 s | | model |
 
-The whole `.ci/run` took 33 min 25 s on 8 cores (24.0 minutes of rows, 8.9 minutes of planted faults), above the 30 minutes aimed at, and `signoff/pending` lists it with its cause (see [the note](doc/notes/ci-time-fourth-corner.md)). The sine record is simulated as four transients of 16 points side by side, so that it is no longer the long pole, and the channel decks solve with KLU.
+The whole `.ci/run` took 33 min 25 s on 8 cores (24.0 minutes of rows, 8.9 minutes of planted faults), and 32 min 20 s in a later clean clone of 96cc23c with the same figures, above the 30 minutes aimed at, and `signoff/pending` lists it with its cause (see [the note](doc/notes/ci-time-fourth-corner.md)). The sine record is simulated as four transients of 16 points side by side, so that it is no longer the long pole, and the channel decks solve with KLU.
 
 The held input at the ends of the range is judged by the arrays bench, outside CI (`make review` and `make crossed`). With the top and LSB reset switches as NMOS alone and the array's predrivers and drivers on VREFP and VREFN, a held input of up to +/-1.6 V drifts by at most 0.0076 LSB over a calibration frame at the four locked corners and 0.0064 LSB at the crossed ones, against 0.1 LSB, and the top nodes stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, with 31 mV of room at the tightest crossing ([doc/crossed_corners.md](doc/crossed_corners.md), [the design review](doc/design_review.rst)). Before the change the same input drifted by up to 2.7 LSB at 85 C and 1.62 V.
 

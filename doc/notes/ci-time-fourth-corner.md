@@ -44,6 +44,7 @@ idle machine.
 |---|---|---|---|---|
 | 2b8e0e8 | failed: calpair at fast_hot ran past its 10 minutes | 27.4 min | 10.3 min | 38 min 8 s |
 | d7680cb | SIGNOFF PASS on all four configurations | 24.0 min | 8.9 min | 33 min 25 s |
+| 96cc23c | SIGNOFF PASS on all four configurations, documents changed only | 23.2 min | 8.7 min | 32 min 20 s |
 
 The first run showed where the time goes. sign-off starts the benches in the
 order of the rows, so the sine, calpair and dc transients ran first, eight at
