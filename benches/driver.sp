@@ -56,8 +56,8 @@ Xinvh  inh 0 0 vddh vddh dh sky130_fd_sc_hd__inv_1
 * Edge to 63 % of the 1.6 V swing
 * ------------------------------------------------------------------------------
 
-.meas tran t_in_rise  when v(in)='vddd/2' rise=1
-.meas tran t_in_fall  when v(in)='vddd/2' fall=1
+.meas tran t_in_rise  when v(in)='vdd/2' rise=1
+.meas tran t_in_fall  when v(in)='vdd/2' fall=1
 .meas tran t_inh_rise when v(inh)=0.99 rise=1
 .meas tran t_inh_fall when v(inh)=0.99 fall=1
 .meas tran t_fall     when v(xdac.b11)='vrefp*0.37' fall=1

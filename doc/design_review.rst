@@ -378,10 +378,12 @@ figures come from the model bench in the CI run of 713a487.
 3. Results of the whole-range runs
 ==================================
 
-The R17 to R23 figures come from ``signoff sim`` on commit c62752f with the
-bootstrap, the comparator and the reset switches extracted and the arrays on
-their schematic: the arrays, sampling and driver benches at the four locked
-corners (``make review``). The crossed corners of the same benches are in
+The R17 to R23 figures come from ``signoff sim`` with the bootstrap, the
+comparator and the reset switches extracted and the arrays on their
+schematic, at the four locked corners (``make review``): the arrays and
+sampling benches on commit c62752f, and the driver bench on 041f880, which
+changed only that bench's supply parameter. Two rows name the CI run they
+come from. The crossed corners of the same benches are in
 doc/crossed_corners.md. The table below gives each finding's figures.
 
 .. list-table::

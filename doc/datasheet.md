@@ -50,7 +50,7 @@ EN low clears the enable synchroniser without a clock edge. It stops CMPCLK, ope
 
 Every bottom plate is driven by an inverter whose input comes from a predriver, and both run from VREFP and VREFN, so every driver gate swings over the same 1.6 V whatever VDDD and the corner. The driver PMOS is an lvt device 1 µm long, which keeps its off current in power-down small, and each predriver is sized to its driver's gate. The kit inverter that the controller drives sits in front of each predriver.
 
-Once settled, a top node stays within its held input ±0.09 V, but the first step of a reverse conversion moves about 723 units of plates on each side at once while C11 moves the other way, so the drivers must switch together. C11's driver is sized on its early current against the plates that move the other way, not on its 63 % time, and with the top node held it falls slightly faster than it rises (fall-to-rise 0.885 at slow_cold to 0.988 at ff, -40 C, 1.98 V, driver bench). Throughout every conversion the top nodes must stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, so that no junction is forward-biased by more than 0.3 V and no device sees more than 1.98 V. The top-node and LSB-node reset switches are lvt NMOS alone, so no device on a floating node conducts in its off state anywhere in that swing.
+Once settled, a top node stays within its held input ±0.09 V, but the first step of a reverse conversion moves about 723 units of plates on each side at once while C11 moves the other way, so the drivers must switch together. C11's driver is sized on its early current against the plates that move the other way, not on its 63 % time, and with the top node held it falls slightly faster than it rises (fall-to-rise 0.885 at slow_cold to 0.988 at ff, -40 C, 1.98 V, array schematic, driver bench of `make review` and `make crossed` on commit 041f880). Throughout every conversion the top nodes must stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, so that no junction is forward-biased by more than 0.3 V and no device sees more than 1.98 V. The top-node and LSB-node reset switches are lvt NMOS alone, so no device on a floating node conducts in its off state anywhere in that swing.
 
 The table below gives the arrays bench at the four locked corners, with held inputs of -1.6, -1.45, +1.45 and +1.6 V sampled through the bootstraps and each taken through a direct conversion, the restore and a reverse conversion (`make review`, commit c62752f, core extracted, arrays on their schematic). A held input may drift by at most 0.1 LSB over the frame.
 
