@@ -25,17 +25,22 @@ def main():
     run.wait()
 
     # ---- pair each reverse word with the direct word of the same sample
-    pairs, direct = {}, None
+    # A pair of end codes agrees whatever the weights, so it tests nothing.
+    pairs, direct, ends = {}, None, []
     for time, direction, word in run.words():
         level, instant = channel.sampled_level(schedule, time, 1, direction)
         code = measure.decode([word], steps)[0]
         if direction == 0:
-            direct = (round(instant * 1e9), level, code)
+            direct = (round(instant * 1e9), level, code, len(set(word)) == 1)
         elif direct and direct[0] == round(instant * 1e9):
             pairs[level] = (direct[2], code)
+            if direct[3] and len(set(word)) == 1:
+                ends.append(level)
     missing = [level for level in LEVELS if level not in pairs]
     if missing:
         raise channel.SimulationError(f"no direct and reverse pair converted the levels {missing}")
+    if overranged := [level for level in LEVELS if level in ends]:
+        raise channel.SimulationError(f"the levels {overranged} gave end codes in both words")
 
     worst = 0.0
     for level in LEVELS:

@@ -129,8 +129,19 @@ RESET_CODE = code((10, 8, 5))
 # Held inputs in V differential, each sampled through the bootstraps. The
 # largest reaches the ends of the range, which no reset under a held code can.
 HELD_LEVELS = (-1.6, -1.45, 1.45, 1.6)
+
+# Calibration mode samples against a dither code whose family follows the
+# input's sign, so the held level moves towards the centre by 30 to 365
+# units. Each range end is held at both extremes of its family. A sine of
+# -1 dBFS at 490 kHz moves 0.41 V between the sign strobe and the sampling
+# edge, so a level that small may take the outward family, at its far end.
+DITHER_NEAR = 0
+DITHER_FAR = 0x3FF
+WRONG_SIGN_V = 0.41
 SAMPLE_NS = 4 * CYCLE_NS
 SAMPLE_TO_TEST_NS = CYCLE_NS / 2
+DITHER_BEFORE_NS = 1.5 * CYCLE_NS
+HOLD_BEFORE_NS = 2 * CYCLE_NS
 RESTORE_NS = 125
 HELD_NODES = {"top": ("topp", "topn"), "lsb": ("lsbp", "lsbn")}
 ETA_PLAN = 0.97
@@ -140,19 +151,47 @@ WINDOW_ABOVE_VDDA_V = 0.3
 WINDOW_HIGH_V = 1.98
 
 
+def dither_code(sign, draw):
+    """The dither code of a calibration frame from the comparator's sign and 10 drawn bits.
+
+    Bit 8 is forced where bits 9 and 8 are both clear, so the code always
+    points towards the centre. A positive input (sign 1) takes bit 10 and
+    the complement of the bits, with C0A high; a negative one takes bit 11
+    and the bits as drawn.
+    """
+    if not 0 <= draw < 1 << 10:
+        raise ArrayError(f"dither draw {draw} is not 10 bits")
+    if not draw & 0x300:
+        draw |= 0x100
+    if sign:
+        return code([10, *(bit for bit in range(10) if not draw >> bit & 1)], 1)
+    return code([11, *(bit for bit in range(10) if draw >> bit & 1)], 0)
+
+
+def held_cases():
+    """(name, differential level in V, sampling code) of each held conversion pair."""
+    cases = [(level_name(held), held, SAMPLING_CODE) for held in HELD_LEVELS]
+    for held in HELD_LEVELS:
+        for tag, draw in (("near", DITHER_NEAR), ("far", DITHER_FAR)):
+            cases.append((f"{level_name(held)}_{tag}", held, dither_code(held > 0, draw)))
+    for held in (-WRONG_SIGN_V, WRONG_SIGN_V):
+        cases.append((f"{level_name(held)}_wrong", held, dither_code(held < 0, DITHER_FAR)))
+    return cases
+
+
 def level_name(held):
     """A figure name for a differential level in V: m1600mv, p1450mv."""
     return f"{'m' if held < 0 else 'p'}{abs(held) * 1000:04.0f}mv"
 
 
-def held_target(held, eta=ETA_PLAN):
-    """The P-side units that balance a sampled differential level.
+def held_target(held, eta=ETA_PLAN, sampled=SAMPLING_CODE):
+    """The P-side units that balance a differential level sampled under a code.
 
     A P-side 1 pulls its plate to VREFN and lowers TOPP, and its complement on
     the N side raises TOPN, so the tops meet where each has moved by half the
     input. Beyond the range the target lies outside 0 to the full array.
     """
-    return units(SAMPLING_CODE) + held * sum(nominal_weights().values()) / (2 * REFERENCE_V * eta)
+    return units(sampled) + held * sum(nominal_weights().values()) / (2 * REFERENCE_V * eta)
 
 
 # -----------------------------------------------------------------------------
@@ -166,7 +205,8 @@ def plan():
     changes is a list of (time, code), resets a list of (start, end) of
     RSTTOP, probes maps a probe name to its time, tests are the direct test
     codes, windows maps a held level's name to the (start, end) of its
-    sampling and conversions, samplings is a list of (start, end) of SAMPLE,
+    sampling and conversions, samplings is a list of (start, end, hold) of
+    SAMPLE with the time at which HOLDLSB falls,
     and inputs a list of (time, differential level in V).
     """
     changes, resets, probes = [(0.0, RESET_CODE)], [(0.0, RESET_NS)], {}
@@ -194,28 +234,37 @@ def plan():
     time = weight_probes(changes, probes, time + RESET_NS + 70)
 
     # Each level is sampled as in calibration mode and converted direct, then
-    # reverse, with the sampling code restored between and after. The input
-    # moves inside the reset, never while a sample is held.
+    # reverse, with its sampling code restored between and after. A dither
+    # code is taken 1.5 clocks before SAMPLE falls, as the controller does.
+    # The input moves inside the reset, never while a sample is held.
     windows, samplings, inputs = {}, [], [(0.0, 0.0)]
     changes.append((time, SAMPLING_CODE))
-    for held in HELD_LEVELS:
-        name = level_name(held)
+    for name, held, sampled in held_cases():
+        if changes[-1][1] != SAMPLING_CODE:
+            changes.append((time + 5, SAMPLING_CODE))
         inputs.append((time + 10, held))
         resets.append((time + 20, time + 20 + RESET_NS))
         start = time + 20 + RESET_NS + 30
-        samplings.append((start, start + SAMPLE_NS))
+        # A dither code reaches the LSB node only through the bridge: the LSB
+        # node is let go half a clock before the code changes, while the tops
+        # still track, so it swings no further than under the fixed code.
+        if sampled != SAMPLING_CODE:
+            samplings.append((start, start + SAMPLE_NS, start + SAMPLE_NS - HOLD_BEFORE_NS))
+            changes.append((start + SAMPLE_NS - DITHER_BEFORE_NS, sampled))
+        else:
+            samplings.append((start, start + SAMPLE_NS, start + SAMPLE_NS))
         time = start + SAMPLE_NS + SAMPLE_TO_TEST_NS
         probes[f"{name}_before"] = time - PROBE_BEFORE_NS
-        target = held_target(held)
+        target = held_target(held, sampled=sampled)
         for test in direct_tests(target):
             changes.append((time, test))
             time += CYCLE_NS
-        changes.append((time, SAMPLING_CODE))
+        changes.append((time, sampled))
         time += RESTORE_NS
         for test in reverse_tests(target):
             changes.append((time, test))
             time += CYCLE_NS
-        changes.append((time, SAMPLING_CODE))
+        changes.append((time, sampled))
         time += STEP_HOLD_NS
         probes[f"{name}_after"] = time - PROBE_BEFORE_NS
         windows[name] = (start, time - PROBE_BEFORE_NS)
@@ -336,9 +385,9 @@ def deck(header, netlist, cells, short=False):
     # with SAMPLE, behind the delay gate, as in the channel.
     for start, end in resets:
         controls["RSTTOP"] += [(start, 1), (end, 0)]
-        following = [finish for begin, finish in samplings if end <= begin <= end + CYCLE_NS]
+        following = [hold for begin, _, hold in samplings if end <= begin <= end + CYCLE_NS]
         controls["HOLDLSB"] += [(start, 1), (following[0] if following else end + 10, 0)]
-    for start, end in samplings:
+    for start, end, _ in samplings:
         controls["SAMPLE"] += [(start, 1), (end, 0)]
     for capacitor in CAPACITORS:
         positive, negative = ("TERMP", "TERMN") if capacitor == TERM else (f"DP{capacitor}", f"DN{capacitor}")
@@ -521,7 +570,7 @@ ORDER = ("eta_p", "eta_n", *(f"w{bit}" for bit in range(BITS)), "wterm", "lsb_sc
          *(f"margin{bit}_lsb" for bit in range(1, BITS)), "margin_min_lsb", "settle_err_lsb",
          *(f"{node}_{extreme}_v" for pair in HELD_NODES.values() for node in pair for extreme in ("min", "max")),
          "top_min_v", "top_max_v", "lsb_min_v", "lsb_max_v", "top_window_high_v", "top_window_margin_v",
-         "hold_drift_lsb", *(f"hold_{level_name(held)}_drift_lsb" for held in HELD_LEVELS))
+         "hold_drift_lsb", *(f"hold_{name}_drift_lsb" for name, _, _ in held_cases()))
 
 
 def main():

@@ -27,8 +27,7 @@ def ideal_values(eta=0.98, unit_mv=UNIT_MV, lsb_gain=1.0, settle=None, reference
         error = (settle or {}).get(index, 0.0)
         values[f"slow{index}p"], values[f"slow{index}n"] = 0.8, 0.8
         values[f"fast{index}p"], values[f"fast{index}n"] = 0.8 + error / 2, 0.8 - error / 2
-    for held in arrays.HELD_LEVELS:
-        name = arrays.level_name(held)
+    for name, held, _ in arrays.held_cases():
         for node in ("topp", "topn", "lsbp", "lsbn"):
             values[f"{name}_{node}_min"], values[f"{name}_{node}_max"] = 0.1, 1.5
         error = (drift or {}).get(name, 0.0)
@@ -151,7 +150,7 @@ def test_plan_strobes_and_probes_in_order():
     changes, resets, probes, stop, tests, windows, samplings, inputs = arrays.plan()
     times = [time for time, _ in changes]
     assert times == sorted(times) and stop > times[-1]
-    assert len(resets) == 2 + len(arrays.HELD_LEVELS) and resets[0][0] == 0.0
+    assert len(resets) == 2 + len(arrays.held_cases()) and resets[0][0] == 0.0
     assert not any(start <= time <= end for time in probes.values() for start, end in resets)
     first = next(time for time, state in changes if state == tests[0])
     assert probes["fast0"] - first == pytest.approx(arrays.STROBE_NS)
@@ -160,28 +159,72 @@ def test_plan_strobes_and_probes_in_order():
 
 def test_plan_windows_hold_both_conversions():
     changes, resets, probes, stop, _, windows, samplings, inputs = arrays.plan()
-    assert [level for _, level in inputs] == [0.0, *arrays.HELD_LEVELS]
-    for held, (sample_start, sample_end) in zip(arrays.HELD_LEVELS, samplings):
-        name = arrays.level_name(held)
+    cases = arrays.held_cases()
+    assert [level for _, level in inputs] == [0.0, *(held for _, held, _ in cases)]
+    for (name, held, sampled), (sample_start, sample_end, hold_end) in zip(cases, samplings):
         start, end = windows[name]
         assert start == sample_start and sample_end - sample_start == pytest.approx(4 * arrays.CYCLE_NS)
         assert not any(begin <= end and finish >= start for begin, finish in resets)
         # the input moves inside the reset before its sampling, never in a window
-        moved = next(time for time, level in inputs if level == held)
+        moved = next(time for time, level in inputs[1:] if time > (start - 300) and level == held)
         assert any(begin - 20 <= moved <= finish for begin, finish in resets if finish < start)
         assert not any(first <= moved <= last for first, last in windows.values())
-        inside = [state for time, state in changes if start < time < end]
+        # every reset sees the fixed sampling code
+        assert [state for time, state in changes if time <= moved][-1] == arrays.SAMPLING_CODE
+        inside = [(time, state) for time, state in changes if start < time < end]
+        states = [state for _, state in inside]
+        if sampled != arrays.SAMPLING_CODE:
+            # the dither code is taken 1.5 clocks before SAMPLE falls
+            assert inside[0] == (pytest.approx(sample_end - 1.5 * arrays.CYCLE_NS), sampled)
+            # the LSB node is let go half a clock before that
+            assert hold_end == pytest.approx(sample_end - 2 * arrays.CYCLE_NS)
+            states = states[1:]
+        else:
+            assert hold_end == sample_end
         # 12 direct tests, restore, 12 reverse tests, restore
-        assert len(inside) == 2 * arrays.BITS + 2
-        assert inside[:arrays.BITS] == arrays.direct_tests(arrays.held_target(held))
-        assert inside[arrays.BITS] == arrays.SAMPLING_CODE
-        assert inside[arrays.BITS + 1] == arrays.code(range(11), 1)
-        assert inside[-1] == arrays.SAMPLING_CODE
+        assert len(states) == 2 * arrays.BITS + 2
+        assert states[:arrays.BITS] == arrays.direct_tests(arrays.held_target(held, sampled=sampled))
+        assert states[arrays.BITS] == sampled
+        assert states[arrays.BITS + 1] == arrays.code(range(11), 1)
+        assert states[-1] == sampled
         # the direct search starts half a clock after SAMPLE falls
         first = next(time for time, state in changes if time > sample_end)
         assert first - sample_end == pytest.approx(arrays.CYCLE_NS / 2)
         assert sample_end < probes[f"{name}_before"] < first
         assert start < probes[f"{name}_after"] <= end
+
+
+def test_dither_codes_of_both_families():
+    # sign 0: bit 11 and the draw; sign 1: bit 10, the draw's complement and C0A
+    assert arrays.units(arrays.dither_code(0, 0)) == pytest.approx(1.8 ** 11 + 1.8 ** 8)
+    assert arrays.units(arrays.dither_code(1, 0)) == pytest.approx(1445.79 - 1.8 ** 11 - 1.8 ** 8, abs=0.01)
+    assert arrays.units(arrays.dither_code(0, 0x3FF)) == pytest.approx(1087.74, abs=0.01)
+    assert arrays.units(arrays.dither_code(1, 0x3FF)) == pytest.approx(1.8 ** 10 + 1, abs=0.01)
+    # bit 8 is forced only where bits 9 and 8 are both clear
+    assert arrays.dither_code(0, 0x200) == arrays.code((11, 9), 0)
+    assert arrays.dither_code(0, 0x001) == arrays.code((11, 8, 0), 0)
+    with pytest.raises(ArrayError):
+        arrays.dither_code(0, 1 << 10)
+
+
+def test_dither_points_towards_the_centre():
+    zero = arrays.units(arrays.SAMPLING_CODE)
+    for draw in range(1 << 10):
+        assert 29.8 < arrays.units(arrays.dither_code(0, draw)) - zero < 365.1
+        assert 29.8 < zero - arrays.units(arrays.dither_code(1, draw)) < 365.1
+
+
+def test_held_cases_fold_the_range_ends_inwards():
+    zero = arrays.units(arrays.SAMPLING_CODE)
+    cases = {name: (held, sampled) for name, held, sampled in arrays.held_cases()}
+    assert cases["m1600mv"] == (-1.6, arrays.SAMPLING_CODE)
+    assert arrays.units(cases["p1600mv_near"][1]) == pytest.approx(zero - 29.95, abs=0.1)
+    assert arrays.units(cases["p1600mv_far"][1]) == pytest.approx(zero - 364.9, abs=0.2)
+    assert arrays.units(cases["m1600mv_far"][1]) == pytest.approx(zero + 365.0, abs=0.2)
+    # the wrong sign takes the outward family at its far end, still inside the range
+    assert arrays.units(cases["p0410mv_wrong"][1]) > zero + 360
+    assert 0 < arrays.held_target(0.41, sampled=cases["p0410mv_wrong"][1]) < 1445.79
+    assert 0 < arrays.held_target(-0.41, sampled=cases["m0410mv_wrong"][1]) < 1445.79
 
 
 def test_deck_measures_held_node_extremes():
@@ -202,7 +245,7 @@ def test_deck_samples_the_levels_through_the_bootstraps():
     assert "XBSAMPLE SAMPLE_L VSSD VSSD VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_4" in text
     assert "XBHOLDLSB HOLDLSB_L VSSD VSSD VDDD VDDD HOLDLSB sky130_fd_sc_hd__dlygate4sd3_1" in text
     sample = next(line for line in lines if line.startswith("VSAMPLEL"))
-    assert sample.count("{vddd}") == 2 * len(arrays.HELD_LEVELS)
+    assert sample.count("{vddd}") == 2 * len(arrays.held_cases())
 
 
 def test_short_deck_holds_no_sampling():
