@@ -237,11 +237,12 @@ class Calibration:
 
 
 def calibrate(environment, folder):
-    """Block simulations at the bench's corner, then the model and its LMS on a sine."""
+    """Block simulations at the bench's corner, then the model and its LMS on a
+    -1 dBFS sine, which learns the same weights as in the model bench."""
     found = parameters.simulate(environment.header, environment.netlist, folder)
     channel = model.Channel.from_parameters(found, environment.temperature)
-    figures, learned = model.evaluate(channel, model.SEED)
-    return Calibration(found, channel, figures, learned["sine"][0])
+    figures, learned = model.evaluate(channel, model.SEED, sources=("sine",))
+    return Calibration(found, channel, figures, learned["sine"].weights)
 
 
 # -----------------------------------------------------------------------------

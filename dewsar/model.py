@@ -50,6 +50,14 @@ AMPLITUDE_V = 2 * REFERENCE_V / 2 * 10 ** (-1 / 20)
 RANDOM_RMS_V = 0.4
 RANDOM_LIMIT_V = 1.45
 RANDOM_BAND_HZ = 490e3
+SMALL_AMPLITUDE_V = 2 * REFERENCE_V / 2 * 10 ** (-20 / 20)
+SOURCES = ("sine", "random", "sine20", "zero")
+
+# Dither of calibration mode
+DITHER_SEED = 0xACE1
+DITHER_STEPS = 16
+DITHER_BITS = 10
+STROBE_LEAD_S = 1.5 / 16e6
 
 
 class ModelError(ValueError):
@@ -168,28 +176,33 @@ class Channel:
         zero = sum(weights[BITS - 1 - bit] for bit in SAMPLING_BITS)
         return weights, below, zero
 
-    def convert(self, held_v, reverse, rng, held_state=0):
+    def convert(self, held_v, reverse, rng, held_state=0, zero_v=None):
         """Decisions (bit 11 first) of conversions in order, one held voltage each.
 
-        The comparator decides 1 where the top-node difference is above its
-        trip point. A decision within UNRESOLVED_V of it reads as the latch's
-        held state, which is the previous decision, and for the first bit of a
-        conversion the last decision of the one before.
+        zero_v is the weight sum in V of the code that each conversion sampled
+        against (a dither code in calibration mode); without it, the sampling
+        code's. The comparator decides 1 where the top-node difference is
+        above its trip point. A decision within UNRESOLVED_V of it reads as
+        the latch's held state, which is the previous decision, and for the
+        first bit of a conversion the last decision of the one before.
         """
         held_v = np.atleast_1d(np.asarray(held_v, dtype=float))
         reverse = np.broadcast_to(np.asarray(reverse, dtype=bool), held_v.shape)
+        zero = np.broadcast_to(self.thresholds()[2] if zero_v is None else np.asarray(zero_v, dtype=float),
+                               held_v.shape)
         noise = rng.normal(0.0, 1.0, (held_v.size, BITS)) * self.noise_mv * 1e-3
-        decisions, unresolved_first = self._search(held_v, reverse, noise, np.full(held_v.shape, held_state))
+        decisions, unresolved_first = self._search(held_v, reverse, zero, noise, np.full(held_v.shape, held_state))
 
         # a rare unresolved first decision takes the previous conversion's last
         for index in np.flatnonzero(unresolved_first):
             previous = decisions[index - 1, -1] if index else held_state
-            decisions[index], _ = self._search(held_v[index:index + 1], reverse[index:index + 1],
-                                               noise[index:index + 1], np.array([previous]))
+            window = slice(index, index + 1)
+            decisions[index], _ = self._search(held_v[window], reverse[window], zero[window], noise[window],
+                                               np.array([previous]))
         return decisions
 
-    def _search(self, held_v, reverse, noise, held_first):
-        weights, below, zero = self.thresholds()
+    def _search(self, held_v, reverse, zero, noise, held_first):
+        weights, below, _ = self.thresholds()
         decided = np.zeros(held_v.shape)
         decisions = np.zeros((held_v.size, BITS), dtype=int)
         latch = held_first.astype(int)
@@ -204,6 +217,85 @@ class Channel:
             decisions[:, index] = latch
             decided = decided + latch * weights[index]
         return decisions, unresolved_first
+
+    # -------------------------------------------------------------------------
+    # Calibration mode
+    # -------------------------------------------------------------------------
+
+    def code_level(self, codes, terminations):
+        """Weight sum in V of DAC codes (bit 11 first) with C0A set where terminations is 1."""
+        codes = np.asarray(codes, dtype=float)
+        return codes @ (self.weights_mv * 1e-3) + np.asarray(terminations, dtype=float) * self.termination_mv * 1e-3
+
+    def strobe(self, levels_v, slopes_v_per_s, rng):
+        """Sign strobe of each calibration frame, 1.5 clocks before its sampling instant.
+
+        Returns the decisions (1 for a positive input) and where they did not
+        resolve; an unresolved strobe reads the latch's held state, which the
+        caller supplies.
+        """
+        levels = np.asarray(levels_v, dtype=float)
+        early = levels - np.asarray(slopes_v_per_s, dtype=float) * STROBE_LEAD_S
+        difference = early - self.offset_mv * 1e-3 + rng.normal(0.0, 1.0, levels.shape) * self.noise_mv * 1e-3
+        return (difference > 0).astype(int), np.abs(difference) < UNRESOLVED_V
+
+
+# -----------------------------------------------------------------------------
+# Dither of calibration mode
+# -----------------------------------------------------------------------------
+
+def lfsr_step(state):
+    """One step of the 16-bit Fibonacci LFSR, x^16 + x^14 + x^13 + x^11 + 1."""
+    feedback = (state >> 15 ^ state >> 13 ^ state >> 12 ^ state >> 10) & 1
+    return (state << 1 & 0xFFFF) | feedback
+
+
+def dither_draws(count):
+    """r' of calibration frames 0 to count - 1 after ENA rises: L[9:0] after 16 steps a frame,
+    with bit 8 forced high where bit 9 is low."""
+    draws = np.empty(count, dtype=int)
+    state = DITHER_SEED
+    for frame in range(count):
+        draws[frame] = state & 0x3FF
+        for _ in range(DITHER_STEPS):
+            state = lfsr_step(state)
+    return draws | (~draws >> 1 & 0x100)
+
+
+def dither_codes(draws, signs):
+    """DAC codes (bit 11 first) and C0A of each frame's dither, folded towards the centre.
+
+    A positive input (sign 1) takes {0, 1, ~r'} with C0A set, a negative one
+    {1, 0, r'} with C0A clear.
+    """
+    draws = np.asarray(draws, dtype=int)
+    signs = np.asarray(signs, dtype=int)
+    if draws.shape != signs.shape or np.any((draws < 0) | (draws > 0x3FF)) or np.any((signs != 0) & (signs != 1)):
+        raise ModelError("dither codes need one 10-bit draw and one sign of 0 or 1 per frame")
+    low = draws[:, None] >> np.arange(DITHER_BITS - 1, -1, -1) & 1
+    codes = np.column_stack([1 - signs, signs, np.where(signs[:, None] == 1, 1 - low, low)])
+    return codes, signs.copy()
+
+
+@dataclasses.dataclass
+class Frames:
+    """Calibration frames: both words, the dither code that both sampled against, and the sign strobe."""
+
+    direct: np.ndarray
+    reverse: np.ndarray
+    codes: np.ndarray
+    terminations: np.ndarray
+    signs: np.ndarray
+
+    @property
+    def overranged(self):
+        """Frames whose two words are both end codes (all zeros or all ones)."""
+        return end_code(self.direct) & end_code(self.reverse)
+
+
+def end_code(words):
+    words = np.asarray(words)
+    return np.all(words == 0, axis=1) | np.all(words == 1, axis=1)
 
 
 # -----------------------------------------------------------------------------
@@ -227,8 +319,10 @@ def learn(direct, reverse, step=STEP, start=None, checkpoint=CHECKPOINT):
     """LMS on the direct-minus-reverse difference of each calibration frame.
 
     The error of a frame is the weighted difference of its two words less a
-    learned constant. Bit 11 is held as the scale. Returns the final weights
-    in units, the constant, and the weights at every checkpoint.
+    learned constant. Bit 11 is held as the scale. A frame whose two words are
+    both end codes is left out but still counts towards the checkpoints.
+    Returns the final weights in units, the constant, the weights at every
+    checkpoint and the number of frames left out.
     """
     direct = np.asarray(direct, dtype=float)
     reverse = np.asarray(reverse, dtype=float)
@@ -236,25 +330,36 @@ def learn(direct, reverse, step=STEP, start=None, checkpoint=CHECKPOINT):
         raise ModelError("learn needs as many direct as reverse words of 12 decisions")
     if math.log2(step) != round(math.log2(step)):
         raise ModelError(f"the step {step} is not a power of two")
+    if not np.all((direct == 0) | (direct == 1)) or not np.all((reverse == 0) | (reverse == 1)):
+        raise ModelError("learn needs words of decisions 0 and 1")
     weights = np.array(NOMINAL_UNITS if start is None else start, dtype=float)
     constant = 0.0
     history = []
-    for frame, difference in enumerate(direct - reverse, start=1):
-        error = difference @ weights - constant
-        weights[1:] -= step * error * difference[1:]
-        constant += step * error
+    skip = end_code(direct) & end_code(reverse)
+    for frame, (difference, skipped) in enumerate(zip(direct - reverse, skip), start=1):
+        if not skipped:
+            error = difference @ weights - constant
+            weights[1:] -= step * error * difference[1:]
+            constant += step * error
         if frame % checkpoint == 0:
             history.append(weights.copy())
-    return weights, constant, history
+    return weights, constant, history, int(skip.sum())
 
 
-def settled_frames(sndr_history, checkpoint=CHECKPOINT, within_db=SETTLED_DB):
-    """Frames after which every checkpoint's SNDR stays within within_db of the last."""
+def settled_frames(sndr_history, target_db, checkpoint=CHECKPOINT, within_db=SETTLED_DB):
+    """Frames after which every checkpoint's SNDR stays at or above target_db less within_db.
+
+    The LMS may end above the target (the bit-0 bias). A history whose last
+    checkpoint is still below never settled, and gives its length plus one
+    checkpoint, which is more than the frames run.
+    """
     history = np.asarray(sndr_history, dtype=float)
     if history.ndim != 1 or history.size == 0 or not np.all(np.isfinite(history)):
         raise ModelError("the SNDR history is empty or not finite")
-    outside = np.flatnonzero(np.abs(history - history[-1]) > within_db)
-    return int((outside[-1] + 2 if outside.size else 1) * checkpoint)
+    if isinstance(target_db, bool) or not isinstance(target_db, (int, float)) or not math.isfinite(target_db):
+        raise ModelError(f"the target SNDR is not a number: {target_db!r}")
+    below = np.flatnonzero(history < target_db - within_db)
+    return int((below[-1] + 2 if below.size else 1) * checkpoint)
 
 
 # -----------------------------------------------------------------------------
@@ -288,13 +393,34 @@ def band_limited(count, rate, rng, band=RANDOM_BAND_HZ, rms=RANDOM_RMS_V, limit=
 # Runs
 # -----------------------------------------------------------------------------
 
-def calibration_words(channel, levels, slopes, rng):
-    """Direct and reverse words of each held sample, in the order of calibration mode."""
+def calibration_frames(channel, levels, slopes, rng):
+    """Calibration frames in order, from ENA rising: the sign strobe, the held
+    sample, and its direct and reverse words against the frame's dither code."""
+    levels = np.asarray(levels, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    draws = dither_draws(levels.size)
+    signs, unresolved = channel.strobe(levels, slopes, rng)
     held = channel.sample(levels, slopes, rng)
-    order = np.repeat(held, 2)
-    reverse = np.tile([False, True], held.size)
-    decisions = channel.convert(order, reverse, rng)
-    return decisions[0::2], decisions[1::2]
+    noise = rng.normal(0.0, 1.0, (2, levels.size, BITS)) * channel.noise_mv * 1e-3
+
+    def convert(window, window_signs):
+        codes, terminations = dither_codes(draws[window], window_signs)
+        zero = channel.code_level(codes, terminations)
+        count = zero.size
+        direct, _ = channel._search(held[window], np.zeros(count, bool), zero, noise[0, window], window_signs)
+        reverse, _ = channel._search(held[window], np.ones(count, bool), zero, noise[1, window], direct[:, -1])
+        return codes, terminations, direct, reverse
+
+    # The latch holds the sign through the first direct decision and the last
+    # direct decision through the first reverse one, so an unresolved first
+    # decision reads those. An unresolved strobe reads the previous frame's
+    # last reverse decision, which takes these rare frames one at a time.
+    codes, terminations, direct, reverse = convert(slice(None), signs)
+    for frame in np.flatnonzero(unresolved):
+        signs[frame] = reverse[frame - 1, -1] if frame else 0
+        window = slice(frame, frame + 1)
+        codes[window], terminations[window], direct[window], reverse[window] = convert(window, signs[window])
+    return Frames(direct, reverse, codes, terminations, signs)
 
 
 def record_words(channel, rng, points=RECORD_POINTS):
@@ -308,40 +434,86 @@ def spectrum(words, weights_units):
     return measure.spectrum(codes, SIGNAL_BIN), codes
 
 
-def calibrate(channel, source, rng, frames=CALIBRATION_FRAMES, record=None):
-    """LMS over frames of one calibration input; returns the weights, constant,
-    frames to settle, and the record's SNDR at each checkpoint."""
+def true_units(channel):
+    """The array's own weights in units, as the receiver would need them."""
+    return channel.weights_mv / (UNIT_V * 1e3)
+
+
+def calibration_input(source, frames, rng):
     if source == "sine":
-        levels, slopes = sine(frames, CALIBRATION_RATE)
-    elif source == "random":
-        levels, slopes = band_limited(frames, CALIBRATION_RATE, rng)
-    else:
-        raise ModelError(f"unknown calibration input {source!r}")
-    direct, reverse = calibration_words(channel, levels, slopes, rng)
-    weights, constant, history = learn(direct, reverse)
+        return sine(frames, CALIBRATION_RATE)
+    if source == "random":
+        return band_limited(frames, CALIBRATION_RATE, rng)
+    if source == "sine20":
+        return sine(frames, CALIBRATION_RATE, amplitude=SMALL_AMPLITUDE_V)
+    if source == "zero":
+        return np.zeros(frames), np.zeros(frames)
+    raise ModelError(f"unknown calibration input {source!r}")
+
+
+@dataclasses.dataclass
+class Learned:
+    """One LMS run: final weights and constant, the record's SNDR at each
+    checkpoint, frames to settle against the true weights' SNDR, frames left out."""
+
+    weights: np.ndarray
+    constant: float
+    curve: list
+    frames: int
+    skipped: int
+    target_db: float
+
+    @property
+    def settled(self):
+        return self.frames <= len(self.curve) * CHECKPOINT
+
+
+def calibrate(channel, source, rng, frames=CALIBRATION_FRAMES, record=None):
+    """LMS over frames of one calibration input with the dither of calibration mode."""
+    levels, slopes = calibration_input(source, frames, rng)
+    run = calibration_frames(channel, levels, slopes, rng)
+    weights, constant, history, skipped = learn(run.direct, run.reverse)
     record = record_words(channel, rng) if record is None else record
+    target = spectrum(record, true_units(channel))[0]["sndr_db"]
     curve = [spectrum(record, snapshot)[0]["sndr_db"] for snapshot in history]
-    return weights, constant, settled_frames(curve), curve
+    return Learned(weights, constant, curve, settled_frames(curve, target), skipped, target)
 
 
-def evaluate(channel, seed):
-    """Both calibrations and the calibrated record's figures, from one seed."""
-    rng = np.random.default_rng(seed)
-    record = record_words(channel, rng)
-    figures = {}
-    learned = {}
-    for source in ("sine", "random"):
-        weights, constant, frames, curve = calibrate(channel, source, rng, record=record)
-        learned[source] = (weights, constant, curve)
-        figures[f"lms_frames_{source}"] = frames
-    weights = learned["sine"][0]
-    result, codes = spectrum(record, weights)
-    figures["sndr_db"] = result["sndr_db"]
-    figures["sfdr_db"] = result["sfdr_db"]
-    figures["offset_lsb"] = float(codes.mean()) - zero_code(weights)
-    figures["sndr_random_db"] = spectrum(record, learned["random"][0])[0]["sndr_db"]
-    figures["sndr_nominal_db"] = spectrum(record, NOMINAL_UNITS)[0]["sndr_db"]
-    figures["lms_constant"] = learned["sine"][1]
+def worst(figures, sources):
+    """Worst SNDR and SFDR and the most frames to settle over the given inputs."""
+    try:
+        return {"sndr_db": min(figures[f"sndr_{source}_db"] for source in sources),
+                "sfdr_db": min(figures[f"sfdr_{source}_db"] for source in sources),
+                "lms_frames_worst": max(figures[f"lms_frames_{source}"] for source in sources)}
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"no figures of every calibration input: {error}") from None
+
+
+def evaluate(channel, seed, sources=SOURCES):
+    """Calibration on each input and the calibrated record's figures.
+
+    The record and each input take their own generator from the seed, so a
+    run of fewer inputs learns the same weights. offset_lsb and the constant
+    are those of the -1 dBFS sine.
+    """
+    if "sine" not in sources or not set(sources) <= set(SOURCES):
+        raise ModelError(f"calibration inputs must include the sine and be among {SOURCES}: {sources}")
+    record = record_words(channel, np.random.default_rng(seed))
+    learned = {source: calibrate(channel, source, np.random.default_rng([seed, SOURCES.index(source)]), record=record)
+               for source in sources}
+    figures = {"sndr_true_db": spectrum(record, true_units(channel))[0]["sndr_db"],
+               "sndr_nominal_db": spectrum(record, NOMINAL_UNITS)[0]["sndr_db"]}
+    for source, run in learned.items():
+        result = spectrum(record, run.weights)[0]
+        figures[f"sndr_{source}_db"] = result["sndr_db"]
+        figures[f"sfdr_{source}_db"] = result["sfdr_db"]
+        figures[f"lms_frames_{source}"] = run.frames
+        figures[f"lms_skipped_{source}"] = run.skipped
+    figures.update(worst(figures, sources))
+    figures["lms_unsettled"] = sum(not run.settled for run in learned.values())
+    _, codes = spectrum(record, learned["sine"].weights)
+    figures["offset_lsb"] = float(codes.mean()) - zero_code(learned["sine"].weights)
+    figures["lms_constant"] = learned["sine"].constant
     return figures, learned
 
 

@@ -53,17 +53,30 @@ def spectrum(chip, learned, target, title):
     return result
 
 
+LEARNING_LABELS = {"sine": "-1 dBFS sine", "random": "band-limited noise", "sine20": "-20 dBFS sine", "zero": "0 V"}
+
+
 def learning(run, target, title):
-    table = np.loadtxt(run / "learning.txt")
+    path = run / "learning.txt"
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        sys.exit(f"{path}: {error}")
+    if table.shape[1] != len(model.SOURCES) + 2 or table.shape[0] == 0 or not np.all(np.isfinite(table)):
+        sys.exit(f"{path}: wanted frames, {len(model.SOURCES)} inputs and the true weights' SNDR in each row")
+
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(table[:, 0], table[:, 1], label="calibrated on a sine", linewidth=0.9)
-    axes.plot(table[:, 0], table[:, 2], label="calibrated on band-limited noise", linewidth=0.9)
+    for column, source in enumerate(model.SOURCES, start=1):
+        axes.plot(table[:, 0], table[:, column], label=f"calibrated on {LEARNING_LABELS[source]}", linewidth=0.9)
+    axes.plot(table[:, 0], table[:, -1], color="black", linewidth=0.7, label="true weights")
+    axes.plot(table[:, 0], table[:, -1] - model.SETTLED_DB, color="black", linewidth=0.5, linestyle=":",
+              label=f"true weights less {model.SETTLED_DB} dB")
     axes.axvline(4096, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xscale("log")
     axes.set_xlabel("calibration frames")
     axes.set_ylabel("record SNDR (dB)")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
