@@ -2,7 +2,9 @@
 # test_model.py : channel model, LMS and block parameters
 # -----------------------------------------------------------------------------
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -487,3 +489,26 @@ def test_comparator_deck_swaps_its_own_include(tmp_path):
     bench.write_text("title\nxdut a b c d e f g comparator\n.end\n")
     with pytest.raises(parameters.ParameterError):
         parameters.comparator_deck(bench, tmp_path / "header.spice", tmp_path / "cells.spice", None)
+
+
+# ---- learning plot
+
+def plot_tool():
+    path = Path(__file__).resolve().parent.parent / "tools" / "plot_model.py"
+    specification = importlib.util.spec_from_file_location("plot_model", path)
+    tool = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(tool)
+    return tool
+
+
+@pytest.mark.parametrize("table", ["64 60 61 62 63\n128 61 62 63 64\n", "64 60 61 62 63 64\n128 61 62 x 64 64\n", ""])
+def test_learning_plot_refuses_a_missing_column_or_garbage(tmp_path, table):
+    (tmp_path / "learning.txt").write_text(table)
+    with pytest.raises(SystemExit):
+        plot_tool().learning(tmp_path, tmp_path / "learning.png", "test")
+
+
+def test_learning_plot_draws_four_inputs_and_the_true_line(tmp_path):
+    (tmp_path / "learning.txt").write_text("64 60 61 62 63 64\n128 61 62 63 64 64\n")
+    plot_tool().learning(tmp_path, tmp_path / "learning.png", "test")
+    assert (tmp_path / "learning.png").stat().st_size > 1000

@@ -58,6 +58,8 @@ LEARNING_LABELS = {"sine": "-1 dBFS sine", "random": "band-limited noise", "sine
 
 def learning(run, target, title):
     path = run / "learning.txt"
+    if not path.read_text().strip():
+        sys.exit(f"{path} is empty")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
