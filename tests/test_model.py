@@ -222,6 +222,17 @@ def test_lms_leaves_out_frames_whose_words_are_both_end_codes():
     assert skipped == 0
 
 
+def test_frames_beyond_the_range_are_overranged_and_left_out():
+    chip = model.Channel.ideal(noise_mv=0.25)
+    levels = np.r_[np.full(8, 2.6), np.full(8, -2.6), np.full(8, 0.3)]
+    frames = model.calibration_frames(chip, levels, np.zeros(levels.size), np.random.default_rng(12))
+    assert frames.overranged.tolist() == [True] * 16 + [False] * 8
+    _, _, history, skipped = model.learn(frames.direct, frames.reverse, checkpoint=8)
+    assert skipped == 16
+    assert np.array_equal(history[1], model.NOMINAL_UNITS)
+    assert not np.array_equal(history[2], model.NOMINAL_UNITS)
+
+
 # ---- settling against the true weights' SNDR
 
 def test_settled_frames_counts_from_the_last_checkpoint_below_the_target():
