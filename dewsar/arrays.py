@@ -142,6 +142,7 @@ SAMPLE_NS = 4 * CYCLE_NS
 SAMPLE_TO_TEST_NS = CYCLE_NS / 2
 DITHER_BEFORE_NS = 1.5 * CYCLE_NS
 HOLD_BEFORE_NS = 2 * CYCLE_NS
+RESET_WINDOW_NS = 100
 RESTORE_NS = 125
 HELD_NODES = {"top": ("topp", "topn"), "lsb": ("lsbp", "lsbn")}
 ETA_PLAN = 0.97
@@ -155,14 +156,16 @@ def dither_code(sign, draw):
     """The dither code of a calibration frame from the comparator's sign and 10 drawn bits.
 
     Bit 8 is forced where bits 9 and 8 are both clear, so the code always
-    points towards the centre. A positive input (sign 1) takes bit 10 and
-    the complement of the bits, with C0A high; a negative one takes bit 11
-    and the bits as drawn.
+    points towards the centre. Bit 5 is forced too, so that C5 never moves
+    against C11 at the first step of either search. A positive input (sign
+    1) takes bit 10 and the complement of the bits, with C0A high; a
+    negative one takes bit 11 and the bits as drawn.
     """
     if not 0 <= draw < 1 << 10:
         raise ArrayError(f"dither draw {draw} is not 10 bits")
     if not draw & 0x300:
         draw |= 0x100
+    draw |= 0x020
     if sign:
         return code([10, *(bit for bit in range(10) if not draw >> bit & 1)], 1)
     return code([11, *(bit for bit in range(10) if draw >> bit & 1)], 0)
@@ -177,6 +180,22 @@ def held_cases():
     for held in (-WRONG_SIGN_V, WRONG_SIGN_V):
         cases.append((f"{level_name(held)}_wrong", held, dither_code(held < 0, DITHER_FAR)))
     return cases
+
+
+def restore_steps(state, sampled, positive):
+    """The two codes of a restore from a search's last test code to the sampling code.
+
+    Plates that move the top node away from its held input go first and the
+    rest a clock later, so no plate lags against the others and the top
+    reaches its held input from the centre without overshoot. For a positive
+    input the plates that fall go first, the bits set in the sampling code;
+    for a negative one the bits clear in it. C0A takes its sampled state at
+    once.
+    """
+    bits, _ = state
+    target, term = sampled
+    first = bits | target if positive else bits & target
+    return [(frozenset(first), term), sampled]
 
 
 def level_name(held):
@@ -236,15 +255,26 @@ def plan():
     # Each level is sampled as in calibration mode and converted direct, then
     # reverse, with its sampling code restored between and after. A dither
     # code is taken 1.5 clocks before SAMPLE falls, as the controller does.
-    # The input moves inside the reset, never while a sample is held.
+    # The sampling code returns in two steps as the next reset starts, as
+    # after a reverse search, and each window runs on past that. The input moves later
+    # in the reset, never while a sample is held.
     windows, samplings, inputs = {}, [], [(0.0, 0.0)]
     changes.append((time, SAMPLING_CODE))
-    for name, held, sampled in held_cases():
+    previous, positive = None, False
+    for name, held, sampled in [*held_cases(), (None, None, None)]:
+        reset = time + 20
         if changes[-1][1] != SAMPLING_CODE:
-            changes.append((time + 5, SAMPLING_CODE))
-        inputs.append((time + 10, held))
-        resets.append((time + 20, time + 20 + RESET_NS))
-        start = time + 20 + RESET_NS + 30
+            for index, step in enumerate(restore_steps(changes[-1][1], SAMPLING_CODE, positive)):
+                changes.append((reset + index * CYCLE_NS, step))
+        resets.append((reset, reset + RESET_NS))
+        if previous:
+            windows[previous] = (windows[previous][0], reset + RESET_WINDOW_NS)
+        if name is None:
+            time = reset + RESET_NS
+            break
+        inputs.append((reset + RESET_WINDOW_NS + 10, held))
+        start = reset + RESET_NS + 30
+
         # A dither code reaches the LSB node only through the bridge: the LSB
         # node is let go half a clock before the code changes, while the tops
         # still track, so it swings no further than under the fixed code.
@@ -256,18 +286,17 @@ def plan():
         time = start + SAMPLE_NS + SAMPLE_TO_TEST_NS
         probes[f"{name}_before"] = time - PROBE_BEFORE_NS
         target = held_target(held, sampled=sampled)
-        for test in direct_tests(target):
-            changes.append((time, test))
-            time += CYCLE_NS
-        changes.append((time, sampled))
-        time += RESTORE_NS
-        for test in reverse_tests(target):
-            changes.append((time, test))
-            time += CYCLE_NS
-        changes.append((time, sampled))
-        time += STEP_HOLD_NS
+        for search in (direct_tests, reverse_tests):
+            for test in search(target):
+                changes.append((time, test))
+                time += CYCLE_NS
+            for step in restore_steps(changes[-1][1], sampled, held > 0):
+                changes.append((time, step))
+                time += CYCLE_NS
+        time += STEP_HOLD_NS - 2 * CYCLE_NS
         probes[f"{name}_after"] = time - PROBE_BEFORE_NS
         windows[name] = (start, time - PROBE_BEFORE_NS)
+        previous, positive = name, held > 0
     return changes, resets, probes, time, tests, windows, samplings, inputs
 
 

@@ -252,14 +252,15 @@ def lfsr_step(state):
 
 def dither_draws(count):
     """r' of calibration frames 0 to count - 1 after ENA rises: L[9:0] after 16 steps a frame,
-    with bit 8 forced high where bit 9 is low."""
+    with bit 8 forced high where bit 9 is low, and bit 5 always high so that C5
+    never moves against C11 at the first step of either search."""
     draws = np.empty(count, dtype=int)
     state = DITHER_SEED
     for frame in range(count):
         draws[frame] = state & 0x3FF
         for _ in range(DITHER_STEPS):
             state = lfsr_step(state)
-    return draws | (~draws >> 1 & 0x100)
+    return draws | (~draws >> 1 & 0x100) | 0x020
 
 
 def dither_codes(draws, signs):

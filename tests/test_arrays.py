@@ -150,7 +150,7 @@ def test_plan_strobes_and_probes_in_order():
     changes, resets, probes, stop, tests, windows, samplings, inputs = arrays.plan()
     times = [time for time, _ in changes]
     assert times == sorted(times) and stop > times[-1]
-    assert len(resets) == 2 + len(arrays.held_cases()) and resets[0][0] == 0.0
+    assert len(resets) == 3 + len(arrays.held_cases()) and resets[0][0] == 0.0
     assert not any(start <= time <= end for time in probes.values() for start, end in resets)
     first = next(time for time, state in changes if state == tests[0])
     assert probes["fast0"] - first == pytest.approx(arrays.STROBE_NS)
@@ -164,45 +164,62 @@ def test_plan_windows_hold_both_conversions():
     for (name, held, sampled), (sample_start, sample_end, hold_end) in zip(cases, samplings):
         start, end = windows[name]
         assert start == sample_start and sample_end - sample_start == pytest.approx(4 * arrays.CYCLE_NS)
-        assert not any(begin <= end and finish >= start for begin, finish in resets)
+        # the window ends inside the next reset, which starts with the sampling code
+        following = next(begin for begin, finish in resets if begin > sample_end)
+        assert end == pytest.approx(following + arrays.RESET_WINDOW_NS)
+        assert [state for time, state in changes if time <= following + arrays.CYCLE_NS][-1] == arrays.SAMPLING_CODE
+        back = [state for time, state in changes if following <= time <= following + arrays.CYCLE_NS]
+        if sampled != arrays.SAMPLING_CODE:
+            assert back == arrays.restore_steps(sampled, arrays.SAMPLING_CODE, held > 0)
+        assert not any(begin <= end and finish >= start for begin, finish in resets if begin != following)
         # the input moves inside the reset before its sampling, never in a window
-        moved = next(time for time, level in inputs[1:] if time > (start - 300) and level == held)
-        assert any(begin - 20 <= moved <= finish for begin, finish in resets if finish < start)
+        moved = next(time for time, level in inputs[1:] if start - 300 < time < start and level == held)
+        assert any(begin <= moved <= finish for begin, finish in resets if finish < start)
         assert not any(first <= moved <= last for first, last in windows.values())
-        # every reset sees the fixed sampling code
-        assert [state for time, state in changes if time <= moved][-1] == arrays.SAMPLING_CODE
-        inside = [(time, state) for time, state in changes if start < time < end]
+        inside = [(time, state) for time, state in changes if start < time < probes[f"{name}_after"]]
         states = [state for _, state in inside]
         if sampled != arrays.SAMPLING_CODE:
-            # the dither code is taken 1.5 clocks before SAMPLE falls
+            # the dither code is taken 1.5 clocks before SAMPLE falls, and the
+            # LSB node is let go half a clock before that
             assert inside[0] == (pytest.approx(sample_end - 1.5 * arrays.CYCLE_NS), sampled)
-            # the LSB node is let go half a clock before that
             assert hold_end == pytest.approx(sample_end - 2 * arrays.CYCLE_NS)
             states = states[1:]
         else:
             assert hold_end == sample_end
-        # 12 direct tests, restore, 12 reverse tests, restore
-        assert len(states) == 2 * arrays.BITS + 2
-        assert states[:arrays.BITS] == arrays.direct_tests(arrays.held_target(held, sampled=sampled))
-        assert states[arrays.BITS] == sampled
-        assert states[arrays.BITS + 1] == arrays.code(range(11), 1)
-        assert states[-1] == sampled
+        # 12 direct tests, restore in two steps, 12 reverse tests, restore
+        target = arrays.held_target(held, sampled=sampled)
+        direct, reverse = arrays.direct_tests(target), arrays.reverse_tests(target)
+        assert states == [*direct, *arrays.restore_steps(direct[-1], sampled, held > 0),
+                          *reverse, *arrays.restore_steps(reverse[-1], sampled, held > 0)]
+        assert states[arrays.BITS + 1] == sampled and states[-1] == sampled
         # the direct search starts half a clock after SAMPLE falls
         first = next(time for time, state in changes if time > sample_end)
         assert first - sample_end == pytest.approx(arrays.CYCLE_NS / 2)
         assert sample_end < probes[f"{name}_before"] < first
-        assert start < probes[f"{name}_after"] <= end
+        assert start < probes[f"{name}_after"] < end
+
+
+def test_restore_moves_away_from_the_held_input_first():
+    last = arrays.code((10, 7, 0), 0)
+    sampled = arrays.code((11, 9, 7, 5), 0)
+    # negative input: the plates of bits 10 and 0 rise first, then 11, 9 and 5 fall
+    assert arrays.restore_steps(last, sampled, False) == [arrays.code((7,), 0), sampled]
+    # positive input: 11, 9 and 5 fall first, then 10 and 0 rise
+    assert arrays.restore_steps(last, sampled, True) == [arrays.code((11, 10, 9, 7, 5, 0), 0), sampled]
+    # C0A takes its sampled state in the first step
+    assert arrays.restore_steps(arrays.code((3,), 1), arrays.code((10,), 0), True)[0] == arrays.code((10, 3), 0)
 
 
 def test_dither_codes_of_both_families():
     # sign 0: bit 11 and the draw; sign 1: bit 10, the draw's complement and C0A
-    assert arrays.units(arrays.dither_code(0, 0)) == pytest.approx(1.8 ** 11 + 1.8 ** 8)
-    assert arrays.units(arrays.dither_code(1, 0)) == pytest.approx(1445.79 - 1.8 ** 11 - 1.8 ** 8, abs=0.01)
+    assert arrays.units(arrays.dither_code(0, 0)) == pytest.approx(1.8 ** 11 + 1.8 ** 8 + 1.8 ** 5)
+    assert arrays.units(arrays.dither_code(1, 0)) == pytest.approx(1445.79 - 1.8 ** 11 - 1.8 ** 8 - 1.8 ** 5, abs=0.01)
     assert arrays.units(arrays.dither_code(0, 0x3FF)) == pytest.approx(1087.74, abs=0.01)
     assert arrays.units(arrays.dither_code(1, 0x3FF)) == pytest.approx(1.8 ** 10 + 1, abs=0.01)
-    # bit 8 is forced only where bits 9 and 8 are both clear
-    assert arrays.dither_code(0, 0x200) == arrays.code((11, 9), 0)
-    assert arrays.dither_code(0, 0x001) == arrays.code((11, 8, 0), 0)
+    # bit 8 is forced only where bits 9 and 8 are both clear, and bit 5 always
+    assert arrays.dither_code(0, 0x200) == arrays.code((11, 9, 5), 0)
+    assert arrays.dither_code(0, 0x001) == arrays.code((11, 8, 5, 0), 0)
+    assert 5 not in arrays.dither_code(1, 0x000)[0] and 11 in arrays.dither_code(0, 0x3DF)[0]
     with pytest.raises(ArrayError):
         arrays.dither_code(0, 1 << 10)
 
@@ -210,15 +227,15 @@ def test_dither_codes_of_both_families():
 def test_dither_points_towards_the_centre():
     zero = arrays.units(arrays.SAMPLING_CODE)
     for draw in range(1 << 10):
-        assert 29.8 < arrays.units(arrays.dither_code(0, draw)) - zero < 365.1
-        assert 29.8 < zero - arrays.units(arrays.dither_code(1, draw)) < 365.1
+        assert 48.7 < arrays.units(arrays.dither_code(0, draw)) - zero < 365.1
+        assert 48.7 < zero - arrays.units(arrays.dither_code(1, draw)) < 365.1
 
 
 def test_held_cases_fold_the_range_ends_inwards():
     zero = arrays.units(arrays.SAMPLING_CODE)
     cases = {name: (held, sampled) for name, held, sampled in arrays.held_cases()}
     assert cases["m1600mv"] == (-1.6, arrays.SAMPLING_CODE)
-    assert arrays.units(cases["p1600mv_near"][1]) == pytest.approx(zero - 29.95, abs=0.1)
+    assert arrays.units(cases["p1600mv_near"][1]) == pytest.approx(zero - 48.85, abs=0.1)
     assert arrays.units(cases["p1600mv_far"][1]) == pytest.approx(zero - 364.9, abs=0.2)
     assert arrays.units(cases["m1600mv_far"][1]) == pytest.approx(zero + 365.0, abs=0.2)
     # the wrong sign takes the outward family at its far end, still inside the range

@@ -146,9 +146,6 @@ def test_jitter_scales_with_the_slope():
 
 # ---- LMS
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the dither of calibration mode the LMS settles bit 1 "
-                                       "about 0.09 unit low on an exact array, the bias of bit 0 spread upwards, "
-                                       "because the dither gives every input the residues of band-limited noise")
 def test_lms_on_ideal_array_keeps_upper_weights_within_a_tenth_unit():
     chip = model.Channel.ideal(noise_mv=0.25)
     learned = model.calibrate(chip, "sine", np.random.default_rng(7)).weights
@@ -313,15 +310,16 @@ def test_lfsr_has_the_full_period():
     assert steps == 2 ** 16 - 1
 
 
-def test_dither_draws_take_16_steps_a_frame_and_force_bit_8():
-    # frame 0 is the seed's L[9:0] = 0x0E1, bits 9 and 8 low, so bit 8 is forced
+def test_dither_draws_take_16_steps_a_frame_and_force_bits_8_and_5():
+    # frame 0 is the seed's L[9:0] = 0x0E1, bits 9 and 8 low, so bit 8 is
+    # forced, and bit 5 is forced in every frame
     draws = model.dither_draws(40)
     assert draws[0] == 0x1E1
     for frame in range(40):
         raw = reference_lfsr(0xACE1, 16 * frame) & 0x3FF
-        forced = raw | (0 if raw & 0x200 else 0x100)
+        forced = raw | (0 if raw & 0x200 else 0x100) | 0x020
         assert draws[frame] == forced
-    assert np.all(draws & 0x300)
+    assert np.all(draws & 0x300) and np.all(draws & 0x020)
 
 
 def test_dither_codes_of_both_signs():
@@ -334,12 +332,12 @@ def test_dither_codes_of_both_signs():
 
 def test_dither_weight_sums_at_the_extremes_of_r():
     # nominal units: 1.8^11 = 642.68, 1.8^10 = 357.05, bits 9 to 0 sum to 445.06,
-    # C0A is 1, and the smallest r' is bit 8 alone, 110.20
+    # C0A is 1, and the smallest r' is bits 8 and 5, 129.10
     chip = model.Channel.ideal()
-    draws = np.array([0x100, 0x3FF, 0x100, 0x3FF])
+    draws = np.array([0x120, 0x3FF, 0x120, 0x3FF])
     codes, terminations = model.dither_codes(draws, np.array([0, 0, 1, 1]))
     units = chip.code_level(codes, terminations) / model.UNIT_V
-    assert units == pytest.approx([752.88, 1087.74, 692.91, 358.05], abs=0.01)
+    assert units == pytest.approx([771.78, 1087.74, 674.01, 358.05], abs=0.01)
     sampling = chip.thresholds()[2] / model.UNIT_V
     assert sampling == pytest.approx(722.80, abs=0.01)
 
