@@ -213,6 +213,38 @@ The table below holds the failing case, the severity, the fix and the test.
        (``analog/cdac.spice``). VREFP carries the predrivers' current.
      - The R17 runs, the C11 driver's rise and fall at ss -40 C, ff 85 C and
        ff -40 C at 1.98 V, and VREFP from the sine bench.
+   * - R21
+     - From nominal weights the LMS learns wrong weights from a weak or
+       constant input: 16384 frames of a -20 dBFS sine left 55.5 dB at
+       slow_cold, and 0 V left every weight further from the true one than
+       the nominal weight. The count of frames to come within 0.5 dB of the
+       LMS's own final SNDR reported both as settled.
+     - high
+     - In calibration mode the sampling code of each frame comes from a
+       16-bit LFSR, folded towards the centre by the sign of one comparator
+       strobe on the tracking tops, 49 to 365 units (0.11 to 0.79 V
+       differential). The LSB node is frozen before the code changes, and the
+       restores move in two steps, so the held nodes keep the window of R17.
+       Frames with two end codes are left out of the update, and settling is
+       judged against the SNDR of the array's true weights.
+     - The model bench at every corner and sample with a -1 dBFS sine,
+       band-limited noise, a -20 dBFS sine and 0 V (``sndr`` is the worst of
+       the four, and each input prints its frames). The arrays bench at the
+       worst dither codes of +/-1.45 V and +/-1.6 V and the wrong sign at
+       +/-0.41 V, four locked corners. The calibration bench (whole channel,
+       calibration mode, typical). calpair at every corner
+       (conversion_corners). The logic bench and the planted fault
+       ``sar_ctrl_restore_fixed_code``.
+   * - R25
+     - OPENROAD_CLKGATE is a plain wire unless the flow defines it, so the
+       routed netlist would hold no gate and an RTL bench reading the same
+       file would test none.
+     - medium
+     - The flow sets VERILOG_DEFINES to -D OPENROAD_CLKGATE and fails if the
+       synthesised netlist holds no dlclkp cell. Every gated register keeps
+       an explicit enable, and the RTL benches simulate the gate's function.
+     - The flow prints ``clock_gates`` beside its power, and the logic
+       bench and reset test run the gated RTL in Icarus and Verilator.
 
 2. Results of the review runs
 =============================

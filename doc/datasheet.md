@@ -52,17 +52,42 @@ Every bottom plate is driven by an inverter whose input comes from a predriver, 
 
 Once settled, a top node stays within its held input ±0.09 V, but the first step of a reverse conversion moves about 723 units of plates on each side at once while C11 moves the other way, so the drivers must switch together. C11's driver is sized on its early current against the plates that move the other way, not on its 63 % time, and with the top node held it falls slightly faster than it rises (fall-to-rise 0.885 at slow_cold to 0.988 at ff, -40 C, 1.98 V, array schematic, driver bench of `make review` and `make crossed` on commit 041f880). Throughout every conversion the top nodes must stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, so that no junction is forward-biased by more than 0.3 V and no device sees more than 1.98 V. The top-node and LSB-node reset switches are lvt NMOS alone, so no device on a floating node conducts in its off state anywhere in that swing.
 
-The table below gives the arrays bench at the four locked corners, with held inputs of -1.6, -1.45, +1.45 and +1.6 V sampled through the bootstraps and each taken through a direct conversion, the restore and a reverse conversion (`make review`, commit c62752f, core extracted, arrays on their schematic). A held input may drift by at most 0.1 LSB over the frame.
+The table below gives the arrays bench at the four locked corners (`make review`, commit 92ae907, core extracted, arrays on their schematic). It samples held inputs of -1.6, -1.45, +1.45 and +1.6 V through the bootstraps under the fixed sampling code, and again under both ends of the dither family that calibration mode takes for each (section 3.5), and ±0.41 V under the far end of the wrong family. Each level runs through a direct search, the restore, a reverse search and the return to the fixed code at the next reset. A held input may drift by at most 0.1 LSB over the frame.
 
 | Figure | typical | slow_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|
-| Top-node extremes | -0.121 to 1.865 V | -0.263 to 1.764 V | -0.127 to 1.935 V | -0.121 to 1.850 V |
+| Top-node extremes, all levels | -0.121 to 1.864 V | -0.264 to 1.764 V | -0.127 to 1.935 V | -0.121 to 1.849 V |
+| Top-node extremes, dither codes alone | -0.113 to 1.801 V | -0.236 to 1.742 V | -0.111 to 1.866 V | -0.098 to 1.775 V |
 | Upper bound of the window | 1.98 V | 1.92 V | 1.98 V | 1.92 V |
-| Smallest distance inside the window | 115 mV | 37 mV | 45 mV | 70 mV |
-| Largest drift of a held input over a calibration frame | 0.0024 LSB | 0.0011 LSB | 0.0076 LSB | 0.0064 LSB |
+| Smallest distance inside the window | 116 mV | 36 mV | 45 mV | 71 mV |
+| LSB-node extremes | -0.201 to 1.929 V | -0.139 to 1.868 V | -0.227 to 1.952 V | -0.183 to 1.951 V |
+| Largest drift of a held input over a calibration frame | 0.0018 LSB | 0.0022 LSB | 0.038 LSB | 0.037 LSB |
 | DAC error at the twelve strobes of a direct conversion | 0.0008 LSB | 0.0005 LSB | 0.0009 LSB | 0.0007 LSB |
 
-The crossed corners hold the window and the drift as well, with at least 31 mV of room (doc/crossed_corners.md). The room is small at slow_cold and at two crossings, so a drawn array must be judged again by the same bench.
+The crossed corners held the window and the drift under the fixed code, with at least 31 mV of room (doc/crossed_corners.md, run before the dither). The room is small at slow_cold and at two crossings, so a drawn array must be judged again by the same bench.
+
+### 3.5 Calibration mode and its dither
+
+The LMS learns a weight only from frames whose direct and reverse words differ in that bit, so a weak or constant input leaves some weights unobservable. In calibration mode the sampling code of every frame is therefore drawn from a pseudo-random sequence, and the held level is the input plus a dither. Both searches of a frame start from the same held charge, so their difference does not depend on the dither, and the receiver needs no knowledge of it. The dither must not carry an input at the end of the range further out, where the first test step would throw the top nodes out of their window, so the controller takes the sign of the input first and moves the held level towards the centre.
+
+A calibration frame runs as in the table below. Counts are clocks of the frame, and an event on a falling edge is given with the count it enters.
+
+| Count | Edge | Event |
+|---|---|---|
+| 31 of the frame before | rising | SAMPLE rises, the tops track the input, the DAC holds the fixed sampling code |
+| 1 | rising | CMPCLK strobes the comparator once on the tracking tops; HOLDLSB falls, so the LSB nodes are frozen under the fixed code |
+| 2 | falling | the sign is captured from OUTP, and the DAC takes the dither code |
+| 3 | rising | SAMPLE falls and the input is held |
+| 4 to 15 | | direct search; VALID with the direct word at 16 |
+| 16, 17 | falling | restore to the dither code in two steps |
+| 18 to 29 | | reverse search; VALID with the reverse word at 30 |
+| 30, 31 | falling | return to the fixed sampling code in two steps; the tops are reset |
+
+The dither code comes from a 16-bit Fibonacci LFSR (x^16 + x^14 + x^13 + x^11 + 1), which is loaded with 0xACE1 while ENA is low and takes 16 steps in each calibration frame, at the falling edges that leave counts 16 to 31. Its bits 9 to 0 give r, and r' is r with bit 8 set where bit 9 is clear and bit 5 always set. A positive sign gives DAC = {0, 1, ~r'} with C0A high, and a negative one DAC = {1, 0, r'} with C0A low. The held level then moves by 49 to 365 units towards the centre, 0.11 to 0.79 V differential, with every bit from 9 down except bit 5 drawn at random. The two families together span ±0.49 of full scale about the centre. A given input sees one of them, 0.43 of full scale wide, and an input near 0 V sees the family that the comparator's trip point picks.
+
+The LSB node is let go before the code changes, while the tops still track. The dither reaches the LSB section only through the bridge, and the held level is exactly that of sampling under the dither code, while the LSB node keeps the swing of the fixed code. Bit 5 is held so that C5 never moves against C11 at the first step of either search. Each restore moves first the plates that take the top away from its held input, and the others one clock later, so no plate lags against the rest. The note doc/notes/calibration-dither-swing.md gives the four cuts that led there.
+
+Normal mode is unchanged: the fixed sampling code, no sign strobe, and HOLDLSB falling with SAMPLE.
 
 ## 4. Calibration interface
 
