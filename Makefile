@@ -79,6 +79,7 @@ review: cosim layout
 	signoff sim $(CONFIG) bootstrap --corner $(LOCKED) -j $(JOBS)
 	signoff sim $(CONFIG) vcmstart --corner $(LOCKED) -j $(JOBS)
 	signoff sim $(CONFIG) metastable --corner slow_cold
+	signoff sim $(CONFIG) calibration --corner typical
 
 # ---- crossed corners, drawn blocks extracted, outside CI (results in doc/crossed_corners.md)
 CROSSED := slow_hot_low,fast_cold_high,fast_hot_low,typical_cold,typical_hot,slow_passives_low,fast_passives_high
