@@ -24,13 +24,20 @@ deps:
 # the order it found the ports. --x-initial-edge gives EN's low level at time
 # zero the effect of a falling edge, so the controller starts in power-down as
 # its asynchronous clear makes it do on silicon. The harness lists out_word
-# ahead of out_control, so any other order stops the build.
+# ahead of out_control, so any other order stops the build. The clock gates
+# are the kit's own dlclkp_1 model, read with zero delay.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+COSIM_RTL   := rtl/sar_cosim.v rtl/sar_ctrl.sv rtl/openroad_clkgate.v
+
 cosim: $(COSIM)/sar_cosim.so
 
-$(COSIM)/sar_cosim.so: rtl/sar_ctrl.sv rtl/sar_cosim.v
+$(COSIM)/sar_cosim.so: $(COSIM_RTL)
+	test -n "$(PDK_ROOT)" -a -f $(KIT_VERILOG)/sky130_fd_sc_hd.v || (echo "no kit Verilog models under PDK_ROOT"; exit 1)
 	rm -rf $(COSIM) && mkdir -p $(COSIM)
-	cp rtl/sar_cosim.v rtl/sar_ctrl.sv $(COSIM)/
-	cd $(COSIM) && ngspice vlnggen -- --x-initial-edge sar_cosim.v sar_ctrl.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	cp $(COSIM_RTL) $(COSIM)/
+	cd $(COSIM) && ngspice vlnggen -- --x-initial-edge -Wno-TIMESCALEMOD -DFUNCTIONAL -DUNIT_DELAY= \
+		$(notdir $(COSIM_RTL)) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+		> vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	grep -o 'out_[a-z]*' $(COSIM)/sar_cosim_obj_dir/outputs.h | tr '\n' ' ' | grep -qx 'out_word out_control ' \
 		|| (echo "vlnggen changed the order of the output vectors"; cat $(COSIM)/sar_cosim_obj_dir/outputs.h; exit 1)
 	test -f $@

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "rtl" / "sar_ctrl.sv"
+CLOCK_GATE = ROOT / "rtl" / "openroad_clkgate.v"
 BENCH = ROOT / "tb" / "sar_ctrl_tb.sv"
 RESET_TEST = ROOT / "tb" / "sar_ctrl_reset_tb.sv"
 
@@ -26,6 +27,26 @@ FIGURE_LINE = re.compile(r"([a-z_]+) = (\d+)")
 
 class LogicError(Exception):
     pass
+
+
+# -----------------------------------------------------------------------------
+# Kit model of the clock gate
+# -----------------------------------------------------------------------------
+
+# The clock gate is simulated with the kit's own dlclkp_1, read from the
+# functional models with zero delay.
+KIT_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=")
+
+
+def kit_models():
+    if not os.environ.get("PDK_ROOT"):
+        raise LogicError("PDK_ROOT not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for model in models:
+        if not model.is_file():
+            raise LogicError(f"missing kit model {model}")
+    return models
 
 
 # -----------------------------------------------------------------------------
@@ -103,15 +124,19 @@ def fresh(folder):
 
 
 def icarus(top, sources, folder):
-    run(["iverilog", "-g2012", "-s", top, "-o", "simulation.vvp", *sources], folder, "build.log", BUILD_SECONDS)
+    defines = [f"-D{define}" for define in KIT_DEFINES]
+    run(["iverilog", "-g2012", *defines, "-s", top, "-o", "simulation.vvp", *sources],
+        folder, "build.log", BUILD_SECONDS)
     return run(["vvp", "-n", "simulation.vvp"], folder, "run.log", RUN_SECONDS)
 
 
 # --x-initial-edge gives EN's low level at time zero the effect of a falling
 # edge, as in the controller that the channel benches build for d_cosim.
 def verilator(top, sources, folder):
+    defines = [f"-D{define}" for define in KIT_DEFINES]
     run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--x-initial-edge", "-j", "2",
-         "--top-module", top, "-Mdir", "model", "-o", top, *sources], folder, "build.log", BUILD_SECONDS)
+         "-Wno-TIMESCALEMOD", *defines, "--top-module", top, "-Mdir", "model", "-o", top, *sources],
+        folder, "build.log", BUILD_SECONDS)
     return run([folder / "model" / top], folder, "run.log", RUN_SECONDS)
 
 
@@ -122,14 +147,14 @@ def verilator(top, sources, folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for source in (CONTROLLER, BENCH, RESET_TEST):
+    for source in (CONTROLLER, CLOCK_GATE, BENCH, RESET_TEST):
         if not source.is_file():
             raise LogicError(f"missing source {source}")
+    design = [CONTROLLER, CLOCK_GATE, *kit_models()]
 
-    bench_sources = [BENCH, CONTROLLER]
-    by_icarus = bench_figures(icarus("sar_ctrl_tb", bench_sources, fresh(folder / "icarus")))
-    by_verilator = bench_figures(verilator("sar_ctrl_tb", bench_sources, fresh(folder / "verilator")))
-    reset = reset_figures(icarus("sar_ctrl_reset_tb", [RESET_TEST, CONTROLLER], fresh(folder / "reset")))
+    by_icarus = bench_figures(icarus("sar_ctrl_tb", [BENCH, *design], fresh(folder / "icarus")))
+    by_verilator = bench_figures(verilator("sar_ctrl_tb", [BENCH, *design], fresh(folder / "verilator")))
+    reset = reset_figures(icarus("sar_ctrl_reset_tb", [RESET_TEST, *design], fresh(folder / "reset")))
 
     print("\n".join(summary(by_icarus, by_verilator, reset)))
 

@@ -31,4 +31,4 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # ---- machine
 # The flow's rows come last in sign-off, when most cores are idle.
-export NUM_CORES = 4
+export NUM_CORES = 3

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
-THREADS = 4
+THREADS = 3
 FRAMES = 64
 
 # Each timing corner gets the extraction rules that sign-off pairs with it.

@@ -13,7 +13,7 @@ module sar_ctrl_reset_tb;
     localparam int HALF      = 31250;
     localparam int PERIOD    = 2 * HALF;
     localparam int INSTANCES = 4;
-    localparam int WIDTH     = 46;
+    localparam int WIDTH     = 63;
     localparam int REPORTED  = 20;
 
     // ---------------------------------------------------------------------------
@@ -59,9 +59,10 @@ module sar_ctrl_reset_tb;
             .valid   (valid)
         );
 
+        // outputs, then the dither's own registers
         always @*
             outputs[i] = {sample, rsttop, holdlsb, cmpclk, ena, vcmstart,
-                          dacp, dacn, termp, termn, dout, dir, valid};
+                          dacp, dacn, termp, termn, dout, dir, valid, dut.lfsr, dut.sign};
     end
 
     // ---------------------------------------------------------------------------

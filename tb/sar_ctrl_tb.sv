@@ -28,6 +28,12 @@ module sar_ctrl_tb;
     // bits 11, 7 and 5 high
     localparam logic [11:0] SAMPLING_CODE = 12'b1000_1010_0000;
 
+    // dither of calibration frames
+    localparam logic [15:0] LFSR_SEED     = 16'hace1;
+    localparam int          SIGN_STROBE   = 1;
+    localparam int          DITHER_FIRST  = 2;
+    localparam real         LEVEL_KEPT    = 0.75;
+
     // ---------------------------------------------------------------------------
     // Device under test
     // ---------------------------------------------------------------------------
@@ -127,6 +133,24 @@ module sar_ctrl_tb;
     endfunction
 
     // ---------------------------------------------------------------------------
+    // Dither
+    // ---------------------------------------------------------------------------
+
+    function automatic logic [15:0] lfsr_step(logic [15:0] state);
+        return {state[14:0], state[15] ^ state[13] ^ state[12] ^ state[10]};
+    endfunction
+
+    // bit 8 forced high when bit 9 is low, so the dither points inwards
+    function automatic logic [12:0] dither_code(bit positive, logic [9:0] random);
+        logic [9:0] bits;
+        bits    = random;
+        bits[8] = random[8] | !random[9];
+        if (positive)
+            return {2'b01, ~bits, 1'b1};
+        return {2'b10, bits, 1'b0};
+    endfunction
+
+    // ---------------------------------------------------------------------------
     // Frame table
     // ---------------------------------------------------------------------------
 
@@ -161,6 +185,7 @@ module sar_ctrl_tb;
     // ---------------------------------------------------------------------------
 
     real full_scale;
+    real zero;
     real level;
     real held;
 
@@ -168,9 +193,7 @@ module sar_ctrl_tb;
     // codes, and another sixteenth within 3 units of the sampling level.
     function automatic real draw_level();
         real pick;
-        real zero;
         pick = draw_fraction();
-        zero = dac_level(SAMPLING_CODE, 1'b0);
         if (pick < 1.0 / 32.0)
             return -300.0;
         if (pick < 2.0 / 32.0)
@@ -180,19 +203,22 @@ module sar_ctrl_tb;
         return -10.0 + (full_scale + 20.0) * draw_fraction();
     endfunction
 
-    always @(negedge clk) begin
-        #(HALF / 2);
-        level = draw_level();
-    end
+    // The input is sampled against the DAC code at that instant, so the held
+    // charge in DAC units is the level plus that code's offset from the
+    // sampling code.
+    function automatic real held_level(real input_level, logic [11:0] code, logic term);
+        return input_level + dac_level(code, term) - zero;
+    endfunction
 
     always @(negedge sample)
-        held = level;
+        held = held_level(level, dacp, termp);
 
     // The StrongArm resolves RESOLVE after the strobe, and the SR latch
-    // holds the last decision until then.
+    // holds the last decision until then. While SAMPLE is high the top nodes
+    // track the input, so the comparator sees the live level.
     always @(posedge cmpclk) begin : comparator
         logic decision;
-        decision = held > dac_level(dacp, termp);
+        decision = sample ? level > zero : held > dac_level(dacp, termp);
         #RESOLVE;
         outp = decision;
         outn = !decision;
@@ -224,6 +250,14 @@ module sar_ctrl_tb;
     logic [11:0] reverse_word;
     int          normal_frames;
     int          calibration_frames;
+    logic [15:0] model_lfsr;
+    logic [9:0]  frame_random;
+    bit          frame_sign;
+    real         strobe_level;
+    logic [12:0] frame_dither;
+    int          positive_frames;
+    int          negative_frames;
+    int          range_checks;
 
     // EN low powers down at once. Only the release waits, for two falling
     // edges of the clock.
@@ -231,6 +265,7 @@ module sar_ctrl_tb;
         enable_edges  = 0;
         model_ena     = 1'b0;
         first_sampled = 1'b0;
+        model_lfsr    = LFSR_SEED;
     end
 
     always @(negedge clk) begin
@@ -243,10 +278,14 @@ module sar_ctrl_tb;
                 end else if (position == frame_length(calibration) - 1) begin
                     position    = 0;
                     calibration = mode;
-                    if (calibration)
+                    if (calibration) begin
                         calibration_frames++;
-                    else
+                        frame_random = model_lfsr[9:0];
+                        repeat (16)
+                            model_lfsr = lfsr_step(model_lfsr);
+                    end else begin
                         normal_frames++;
+                    end
                 end else begin
                     position++;
                 end
@@ -260,12 +299,47 @@ module sar_ctrl_tb;
         end
     end
 
-    // end of sampling: the held level and both searches of it
+    // In most calibration frames the level stays put from the sign strobe to
+    // the sampling instant, as a slow input would. In the others it moves,
+    // so that the sign and the sampled level can disagree.
+    bit level_kept;
+
+    always @(negedge clk) begin
+        #(HALF / 2);
+        if (model_ena && !precharge && calibration && position == SIGN_STROBE + 1)
+            level_kept = draw_fraction() < LEVEL_KEPT;
+        if (!(level_kept && model_ena && !precharge && calibration &&
+              position > SIGN_STROBE && position < sample_clocks(1)))
+            level = draw_level();
+    end
+
+    // sign strobe of a calibration frame: the live level against the centre
     always @(posedge clk) begin
+        if (model_ena && !precharge && calibration && position == SIGN_STROBE) begin
+            strobe_level = level;
+            frame_sign   = level > zero;
+            frame_dither = dither_code(frame_sign, frame_random);
+        end
+    end
+
+    // end of sampling: the held level and both searches of it
+    always @(posedge clk) begin : sampling_end
+        real sampled;
         if (model_ena && !precharge && position == sample_clocks(calibration) - 1) begin
-            direct_word   = search(level, 1'b0);
-            reverse_word  = search(level, 1'b1);
+            if (calibration)
+                sampled = held_level(level, frame_dither[12:1], frame_dither[0]);
+            else
+                sampled = held_level(level, SAMPLING_CODE, 1'b0);
+            direct_word   = search(sampled, 1'b0);
+            reverse_word  = search(sampled, 1'b1);
             first_sampled = 1'b1;
+            if (calibration) begin
+                if (frame_sign)
+                    positive_frames++;
+                else
+                    negative_frames++;
+                check_range(sampled);
+            end
         end
     end
 
@@ -319,6 +393,16 @@ module sar_ctrl_tb;
                          (position == length - 1 && high);
         expect_holdlsb = expect_sample || position == length - 1 || (position == length - 2 && high);
         expect_rsttop  = position == length - 2;
+
+        // sign strobe, then the dither code from the decision to the end of
+        // sampling and again between the searches
+        if (calibration && position == SIGN_STROBE)
+            expect_cmpclk = high;
+        if (calibration && ((position >= DITHER_FIRST && position < sampling) ||
+                            (position >= sampling + DECISIONS && position < reverse_first(1)))) begin
+            expect_dac  = frame_dither[12:1];
+            expect_term = frame_dither[0];
+        end
 
         step = step_of(position, calibration);
         if (step >= 0) begin
@@ -432,6 +516,16 @@ module sar_ctrl_tb;
             changes[i] = 0;
         end
         last_check = $time;
+    endtask
+
+    // An input within the range stays within it once dithered, whenever the
+    // sign strobe saw the level that was sampled.
+    task automatic check_range(real sampled);
+        if (strobe_level != level || level < 0.0 || level > full_scale)
+            return;
+        range_checks++;
+        if (sampled < 0.0 || sampled > full_scale)
+            fail($sformatf("level %0.2f sampled as %0.2f, outside 0 to %0.2f", level, sampled, full_scale));
     endtask
 
     // The toggle of probe asks for a check while the clock is stopped.
@@ -615,6 +709,8 @@ module sar_ctrl_tb;
         stimulus_state = SEED;
         level_state    = SEED ^ 32'h9e37_79b9;
         full_scale     = dac_level(12'hfff, 1'b1);
+        zero           = dac_level(SAMPLING_CODE, 1'b0);
+        model_lfsr     = LFSR_SEED;
         level          = draw_level();
         en             = 1'b0;
         mode           = 1'b0;
@@ -645,6 +741,9 @@ module sar_ctrl_tb;
         tally("strobes",              strobes);
         tally("normal_frames",        normal_frames);
         tally("calibration_frames",   calibration_frames);
+        tally("positive_frames",      positive_frames);
+        tally("negative_frames",      negative_frames);
+        tally("range_checks",         range_checks);
         tally("mode_changes",         mode_changes);
         tally("drops_running",        drops_running);
         tally("drops_in_decision",    drops_in_decision);
