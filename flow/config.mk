@@ -14,6 +14,9 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sar_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/sar_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The platform's clock-gate map is a plain wire unless this is defined.
+export VERILOG_DEFINES += -D OPENROAD_CLKGATE
+
 # ---- corners
 # The flow repairs both corners at once. They are the two that sign-off of a
 # sky130hd block times, and the typical one is read only for power.
@@ -25,6 +28,11 @@ TYPICAL_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
 # ---- floorplan and placement
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
+
+# ---- clock tree
+# The tree drives a few clock gates and the free-running counter, so small
+# buffers are enough at 16 MHz and keep its power down.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
 # ---- repair
 export HOLD_SLACK_MARGIN = 0.1

@@ -58,53 +58,58 @@ module sar_ctrl (
     // Frame counter
     // ---------------------------------------------------------------------------
 
+    // The counter is kept as its offset from the power-down count, so that
+    // every stage clears to zero and needs no set flip-flop on the free clock.
+    localparam logic [4:0] POWER_DOWN_COUNT = LAST_NORMAL - 5'd1;
+
     logic       cal;
     logic [4:0] count;
-
+    logic [4:0] count_offset;
     logic [4:0] last;
     logic [4:0] next_count;
-    logic       next_cal;
-    logic [4:0] next_sample_clocks;
 
-    assign last               = cal ? LAST_CAL : LAST_NORMAL;
-    assign next_count         = (count == last) ? 5'd0 : count + 5'd1;
-    assign next_cal           = (next_count == 5'd0) ? mode : cal;
-    assign next_sample_clocks = next_cal ? SAMPLE_CAL : SAMPLE_NORMAL;
+    assign count      = count_offset ^ POWER_DOWN_COUNT;
+    assign last       = cal ? LAST_CAL : LAST_NORMAL;
+    assign next_count = (count == last) ? 5'd0 : count + 5'd1;
 
     always_ff @(negedge clk or negedge ena) begin
-        if (!ena) begin
-            cal   <= 1'b0;
-            count <= LAST_NORMAL - 5'd1;
-        end else begin
-            count <= next_count;
-            cal   <= next_cal;
-        end
+        if (!ena)
+            count_offset <= 5'd0;
+        else
+            count_offset <= next_count ^ POWER_DOWN_COUNT;
     end
 
     // ---------------------------------------------------------------------------
-    // Search position
+    // Frame events at the next falling edge
     // ---------------------------------------------------------------------------
 
-    // The bit under test follows from the frame position: bits 11 to 0 at
-    // counts 2 to 13 of a normal frame, 4 to 15 (direct) and 18 to 29
-    // (reverse) of a calibration frame.
+    // Every event follows from the frame position alone, never from MODE or
+    // a decision, since the clock gates latch them while CLK is low.
     logic       reverse;
-    logic       sign_strobe;
     logic [3:0] bit_index;
     logic       cmp_enable;
-    logic       next_cmp_enable;
+    logic       strobe_start;
+    logic       sign_capture;
+    logic       first_direct;
+    logic       first_reverse;
+    logic       search_capture;
     logic       last_capture;
+    logic       frame_end;
+    logic       reset_end;
 
-    assign reverse     = cal & count[4];
-    assign sign_strobe = cal & (count == SIGN_STROBE);
-    assign bit_index   = (cal & ~count[4]) ? ~count[3:0] : 4'd13 - count[3:0];
+    // bits 11 to 0 tested at counts 2 to 13 of a normal frame, 4 to 15
+    // (direct) and 18 to 29 (reverse) of a calibration frame
+    assign reverse        = cal & count[4];
+    assign bit_index      = (cal & ~count[4]) ? ~count[3:0] : 4'd13 - count[3:0];
 
-    assign next_cmp_enable = next_cal ? next_count == SIGN_STROBE ||
-                                        (next_count >= SAMPLE_CAL && next_count < SAMPLE_CAL + 5'd12) ||
-                                        (next_count >= REVERSE_START && next_count < REVERSE_START + 5'd12)
-                                      : next_count >= SAMPLE_NORMAL && next_count < SAMPLE_NORMAL + 5'd12;
-
-    assign last_capture = cmp_enable & ~sign_strobe & (bit_index == 4'd0);
+    assign strobe_start   = cal & (count == SIGN_STROBE - 5'd1);
+    assign sign_capture   = cal & (count == SIGN_STROBE);
+    assign first_direct   = count == (cal ? SAMPLE_CAL : SAMPLE_NORMAL) - 5'd1;
+    assign first_reverse  = cal & (count == REVERSE_START - 5'd1);
+    assign search_capture = cmp_enable & ~sign_capture;
+    assign last_capture   = search_capture & (bit_index == 4'd0);
+    assign frame_end      = count == last;
+    assign reset_end      = count == last - 5'd1;
 
     // The SR latch holds its last state, so an unresolved decision reads as
     // that state and the later redundant steps correct it. OUTN is the
@@ -130,75 +135,122 @@ module sar_ctrl (
     endfunction
 
     // ---------------------------------------------------------------------------
-    // Clock gates
-    // ---------------------------------------------------------------------------
-
-    // Each enable comes from falling-edge state only, so it is settled before
-    // CLK rises and the gate's latch closes. MODE and the decision change
-    // while CLK is high and must never reach an enable.
-    logic word_enable;
-    logic dither_enable;
-    logic word_clock;
-    logic dither_clock;
-
-    assign word_enable   = last_capture;
-    assign dither_enable = cal & (count[4] | count == SIGN_STROBE);
-
-    OPENROAD_CLKGATE word_gate   (.CK(clk), .E(word_enable),   .GCK(word_clock));
-    OPENROAD_CLKGATE dither_gate (.CK(clk), .E(dither_enable), .GCK(dither_clock));
-
-    // ---------------------------------------------------------------------------
-    // Frame state, falling-edge side
+    // Next DAC code
     // ---------------------------------------------------------------------------
 
     logic [11:0] dac;
+    logic [11:0] next_dac;
     logic        term;
-    logic        reset_top;
+    logic        next_term;
 
-    always_ff @(negedge clk or negedge ena) begin
+    always_comb begin
+        next_dac  = dac;
+        next_term = term;
+        if (first_direct)
+            {next_dac, next_term} = {12'b1000_0000_0000, 1'b0};
+        else if (first_reverse)
+            {next_dac, next_term} = {12'b0111_1111_1111, 1'b1};
+        else if (sign_capture)
+            {next_dac, next_term} = dither_code(decision, dither);
+        else if (last_capture && cal && !reverse)
+            {next_dac, next_term} = dither_code(sign, dither);
+        else if (last_capture)
+            {next_dac, next_term} = {SAMPLING_CODE, 1'b0};
+        else if (search_capture) begin
+            next_dac[bit_index] = decision;
+            if (bit_index != 4'd0)
+                next_dac[bit_index - 4'd1] = ~reverse;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Clock gates
+    // ---------------------------------------------------------------------------
+
+    // A gate latches its enable while CLK is low and passes the next rising
+    // edge and the falling edge after it. Each enable therefore comes from
+    // falling-edge state only and is settled before CLK rises.
+    localparam int GROUPS = 3;
+    localparam int WIDTH  = 12 / GROUPS;
+
+    logic              whole_dac;
+    logic [GROUPS-1:0] dac_enable;
+    logic              control_enable;
+    logic              edge_enable;
+    logic              word_enable;
+    logic              dither_enable;
+    logic              control_clock;
+    logic              edge_clock;
+    logic              word_clock;
+    logic              dither_clock;
+
+    assign whole_dac      = first_direct | first_reverse | sign_capture | last_capture;
+    assign control_enable = whole_dac | strobe_start | valid | frame_end | reset_end;
+    assign word_enable    = last_capture;
+    assign dither_enable  = cal & (count[4] | sign_capture);
+
+    OPENROAD_CLKGATE control_gate (.CK(clk), .E(control_enable), .GCK(control_clock));
+    OPENROAD_CLKGATE edge_gate    (.CK(clk), .E(edge_enable),    .GCK(edge_clock));
+    OPENROAD_CLKGATE word_gate    (.CK(clk), .E(word_enable),    .GCK(word_clock));
+    OPENROAD_CLKGATE dither_gate  (.CK(clk), .E(dither_enable),  .GCK(dither_clock));
+
+    // ---------------------------------------------------------------------------
+    // DAC code
+    // ---------------------------------------------------------------------------
+
+    // Each group of bits is clocked at the frame's whole-code moves and at the
+    // captures that touch it. The bits are kept as their offset from the
+    // sampling code, so they clear to zero.
+    for (genvar g = 0; g < GROUPS; g++) begin : dac_group
+        localparam int LOW  = g * WIDTH;
+        localparam int HIGH = LOW + WIDTH - 1;
+
+        logic             clock;
+        logic [WIDTH-1:0] offset;
+
+        assign dac_enable[g] = whole_dac |
+                               search_capture & int'(bit_index) >= LOW & int'(bit_index) <= HIGH + 1;
+
+        OPENROAD_CLKGATE gate (.CK(clk), .E(dac_enable[g]), .GCK(clock));
+
+        always_ff @(negedge clock or negedge ena) begin
+            if (!ena)
+                offset <= '0;
+            else if (dac_enable[g])
+                offset <= next_dac[HIGH:LOW] ^ SAMPLING_CODE[HIGH:LOW];
+        end
+
+        assign dac[HIGH:LOW] = offset ^ SAMPLING_CODE[HIGH:LOW];
+    end
+
+    // ---------------------------------------------------------------------------
+    // Frame control, falling-edge side
+    // ---------------------------------------------------------------------------
+
+    logic reset_top;
+
+    always_ff @(negedge control_clock or negedge ena) begin
         if (!ena) begin
+            cal        <= 1'b0;
             cmp_enable <= 1'b0;
-            dac        <= SAMPLING_CODE;
             term       <= 1'b0;
             reset_top  <= 1'b0;
             valid      <= 1'b0;
-        end else begin
-            cmp_enable <= next_cmp_enable;
-            valid      <= 1'b0;
+        end else if (control_enable) begin
+            valid <= last_capture;
+            term  <= next_term;
 
-            // first test of a direct or reverse search
-            if (next_count == next_sample_clocks || (next_cal && next_count == REVERSE_START)) begin
-                if (next_count == REVERSE_START) begin
-                    dac  <= 12'b0111_1111_1111;
-                    term <= 1'b1;
-                end else begin
-                    dac  <= 12'b1000_0000_0000;
-                    term <= 1'b0;
-                end
-            end
+            if (frame_end)
+                cal <= mode;
 
-            // sign of the input, and the dither code towards the centre
-            else if (sign_strobe) begin
-                {dac, term} <= dither_code(decision, dither);
-            end
+            if (strobe_start || first_direct || first_reverse)
+                cmp_enable <= 1'b1;
+            else if (sign_capture || last_capture)
+                cmp_enable <= 1'b0;
 
-            // capture and next test
-            else if (cmp_enable) begin
-                if (bit_index != 4'd0) begin
-                    dac[bit_index]        <= decision;
-                    dac[bit_index - 4'd1] <= ~reverse;
-                end else begin
-                    valid <= 1'b1;
-                    if (cal && !reverse)
-                        {dac, term} <= dither_code(sign, dither);
-                    else
-                        {dac, term} <= {SAMPLING_CODE, 1'b0};
-                    if (reverse || !cal)
-                        reset_top <= 1'b1;
-                end
-            end
-
-            if (next_count == last)
+            if (last_capture && (reverse || !cal))
+                reset_top <= 1'b1;
+            else if (reset_end)
                 reset_top <= 1'b0;
         end
     end
@@ -222,7 +274,7 @@ module sar_ctrl (
         end else if (dither_enable) begin
             if (count[4])
                 lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-            if (sign_strobe)
+            if (sign_capture)
                 sign <= decision;
         end
     end
@@ -231,24 +283,29 @@ module sar_ctrl (
     // Sampling and LSB hold, rising-edge side
     // ---------------------------------------------------------------------------
 
-    logic sample_next;
-    logic hold_next;
-    logic first_done;
+    // These change in at most four clocks of a frame. Their gate opens only
+    // for a rising edge that moves one of them.
+    logic       sample_next;
+    logic       hold_next;
+    logic       first_next;
+    logic       first_done;
     logic [4:0] sample_clocks;
 
     assign sample_clocks = cal ? SAMPLE_CAL : SAMPLE_NORMAL;
     assign sample_next   = count == last || count < sample_clocks - 5'd1;
     assign hold_next     = sample_next || count == last - 5'd1;
+    assign first_next    = first_done | sample & ~sample_next;
+    assign edge_enable   = (sample ^ sample_next) | (holdlsb ^ hold_next) | (first_done ^ first_next);
 
-    always_ff @(posedge clk or negedge ena) begin
+    always_ff @(posedge edge_clock or negedge ena) begin
         if (!ena) begin
             sample     <= 1'b0;
             holdlsb    <= 1'b1;
             first_done <= 1'b0;
-        end else begin
+        end else if (edge_enable) begin
             sample     <= sample_next;
             holdlsb    <= hold_next;
-            first_done <= first_done | sample & ~sample_next;
+            first_done <= first_next;
         end
     end
 
