@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// activity_tb.v : normal-mode switching activity of routed sar_ctrl
+// activity_tb.v : switching activity of routed sar_ctrl in one mode
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -9,11 +9,11 @@ module activity_tb;
     // ---- frame and dump window
     localparam real HALF_CLOCK = 31.25;
     localparam real WAKE_UP    = 4000.0;
-    localparam real FRAME      = 16 * 2 * HALF_CLOCK;
+    localparam real FRAME      = (`MODE ? 32 : 16) * 2 * HALF_CLOCK;
 
     reg         clk  = 1'b0;
     reg         en   = 1'b0;
-    reg         mode = 1'b0;
+    reg         mode = `MODE;
     reg         outp = 1'b0;
     reg  [15:0] lfsr = 16'hace1;
     wire        cmpclk, sample, rsttop, holdlsb, ena, vcmstart, termp, termn, dir, valid;

@@ -31,8 +31,19 @@ export PLACE_DENSITY    = 0.55
 
 # ---- clock tree
 # The tree drives a few clock gates and the free-running counter, so small
-# buffers are enough at 16 MHz and keep its power down.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+# buffers are enough at 16 MHz. Dummy loads and the delay buffers that
+# balance the gated branches against the free one are left out, since they
+# drew more power than the gates saved.
+CTS_BUFFERS = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 30 -sink_clustering_max_diameter 200 \
+                  -repair_clock_nets -buf_list {$(CTS_BUFFERS)} \
+                  -root_buf sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load -delay_buffer_derate 0 \
+                  -no_insertion_delay
+
+# ---- ports
+# Every output drives one kit cell next to the block, so the port buffers
+# that the flow would add draw power for nothing.
+export DONT_BUFFER_PORTS = 1
 
 # ---- repair
 export HOLD_SLACK_MARGIN = 0.1

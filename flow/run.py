@@ -19,6 +19,9 @@ CONFIG = FLOW / "config.mk"
 THREADS = 3
 FRAMES = 64
 
+# Words in FRAMES frames of each mode, and the activity run of each
+MODES = {"normal": (0, 1), "calibration": (1, 2)}
+
 # Each timing corner gets the extraction rules that sign-off pairs with it.
 RC_RULES = {"slow": "max", "fast": "min", "typical": "nom"}
 
@@ -100,6 +103,14 @@ def words_counted(text):
     return int(one_number(text, r"^words = (\d+)\s*$", "words in the activity window"))
 
 
+def clock_gates(text):
+    """Kit clock-gate cells in a synthesised netlist; none is a failure."""
+    count = len(re.findall(r"^\s*sky130_fd_sc_hd__dlclkp_\d+\s+\S+\s*\(", text, re.MULTILINE))
+    if count == 0:
+        raise FlowError("the synthesised netlist holds no dlclkp clock gate")
+    return count
+
+
 def worst(values):
     if not values:
         raise FlowError("no corner was timed")
@@ -131,7 +142,7 @@ def tool_paths():
     return Path(os.environ["FLOW_HOME"]), Path(os.environ["PDK_ROOT"])
 
 
-def figures(task, corner, liberty, folder, odb, pdk, extra=None):
+def figures(task, corner, liberty, folder, odb, pdk, extra=None, label=None):
     environment = dict(os.environ)
     environment.update({
         "FIGURES_TASK":     task,
@@ -146,7 +157,7 @@ def figures(task, corner, liberty, folder, odb, pdk, extra=None):
     environment.update(extra or {})
     command = ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
                str(FLOW / "figures.tcl")]
-    text = run(command, folder / f"{task}_{corner}.log", environment=environment)
+    text = run(command, folder / f"{label or task}_{corner}.log", environment=environment)
     if "figures complete" not in text:
         raise FlowError(f"figures.tcl stopped early at {corner} ({task})")
     return text
@@ -172,9 +183,11 @@ def main():
     results = Path(variables["RESULTS_DIR"])
     odb = results / "6_final.odb"
     netlist = results / "6_final.v"
-    for path in (odb, netlist):
+    synthesised = results / "1_2_yosys.v"
+    for path in (odb, netlist, synthesised):
         if not path.is_file():
             raise FlowError(f"the flow wrote no {path.name}")
+    gates = clock_gates(synthesised.read_text())
 
     # ---- slack at each corner, one session each
     setup, hold = {}, {}
@@ -189,25 +202,25 @@ def main():
     antennas = antenna_violations(text)
     unrouted = unrouted_nets(text)
 
-    # ---- activity of the routed netlist in normal mode
-    activity = out / "activity"
-    activity.mkdir()
+    # ---- activity of the routed netlist and power at the typical corner, in each mode
     models = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-DFRAMES={FRAMES}",
-         "-o", str(activity / "activity.vvp"), str(FLOW / "activity_tb.v"), str(netlist),
-         str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
-        activity / "iverilog.log")
-    words = words_counted(run(["vvp", "-n", "activity.vvp"], activity / "vvp.log", folder=activity))
-    if words != FRAMES:
-        raise FlowError(f"the routed netlist gave {words} words in {FRAMES} normal frames")
-
-    # ---- power at the typical corner
-    text = figures("power", "typical", variables["TYPICAL_LIB_FILES"], out, odb, pdk, {
-        "FIGURES_VCD":       str(activity / "activity.vcd"),
-        "FIGURES_VCD_SCOPE": "activity_tb/dut",
-    })
-    annotated_pins(text)
-    power = total_power_uw(text)
+    power = {}
+    for name, (mode, words_per_frame) in MODES.items():
+        activity = out / f"activity_{name}"
+        activity.mkdir()
+        run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-DFRAMES={FRAMES}", f"-DMODE={mode}",
+             "-o", str(activity / "activity.vvp"), str(FLOW / "activity_tb.v"), str(netlist),
+             str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
+            activity / "iverilog.log")
+        words = words_counted(run(["vvp", "-n", "activity.vvp"], activity / "vvp.log", folder=activity))
+        if words != FRAMES * words_per_frame:
+            raise FlowError(f"the routed netlist gave {words} words in {FRAMES} {name} frames")
+        text = figures("power", "typical", variables["TYPICAL_LIB_FILES"], out, odb, pdk, {
+            "FIGURES_VCD":       str(activity / "activity.vcd"),
+            "FIGURES_VCD_SCOPE": "activity_tb/dut",
+        }, label=f"power_{name}")
+        annotated_pins(text)
+        power[name] = total_power_uw(text)
 
     # ---- figures
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -222,7 +235,9 @@ def main():
         ("antenna_violations",  antennas),
         ("unrouted_nets",       unrouted),
         ("violations",          drc + antennas + unrouted),
-        ("power_uw",            power),
+        ("clock_gates",         gates),
+        ("power_uw",            power["normal"]),
+        ("power_calibration_uw", power["calibration"]),
         ("wall_s",              time.monotonic() - start),
         ("cpu_s",               usage.ru_utime + usage.ru_stime),
     ]

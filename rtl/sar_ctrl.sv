@@ -59,24 +59,39 @@ module sar_ctrl (
     // ---------------------------------------------------------------------------
 
     // The counter is kept as its offset from the power-down count, so that
-    // every stage clears to zero and needs no set flip-flop on the free clock.
+    // every stage clears to zero and needs no set flip-flop. Only bit 0 runs
+    // on the free clock. The upper bits move only when a count is odd, since
+    // both frames end on an odd count, and their gate opens only then.
     localparam logic [4:0] POWER_DOWN_COUNT = LAST_NORMAL - 5'd1;
 
     logic       cal;
     logic [4:0] count;
-    logic [4:0] count_offset;
+    logic       offset_low;
+    logic [3:0] offset_high;
     logic [4:0] last;
     logic [4:0] next_count;
+    logic       carry_enable;
+    logic       carry_clock;
 
-    assign count      = count_offset ^ POWER_DOWN_COUNT;
-    assign last       = cal ? LAST_CAL : LAST_NORMAL;
-    assign next_count = (count == last) ? 5'd0 : count + 5'd1;
+    assign count        = {offset_high, offset_low} ^ POWER_DOWN_COUNT;
+    assign last         = cal ? LAST_CAL : LAST_NORMAL;
+    assign next_count   = (count == last) ? 5'd0 : count + 5'd1;
+    assign carry_enable = count[0];
+
+    OPENROAD_CLKGATE carry_gate (.CK(clk), .E(carry_enable), .GCK(carry_clock));
 
     always_ff @(negedge clk or negedge ena) begin
         if (!ena)
-            count_offset <= 5'd0;
+            offset_low <= 1'b0;
         else
-            count_offset <= next_count ^ POWER_DOWN_COUNT;
+            offset_low <= next_count[0] ^ POWER_DOWN_COUNT[0];
+    end
+
+    always_ff @(negedge carry_clock or negedge ena) begin
+        if (!ena)
+            offset_high <= 4'd0;
+        else if (carry_enable)
+            offset_high <= next_count[4:1] ^ POWER_DOWN_COUNT[4:1];
     end
 
     // ---------------------------------------------------------------------------
@@ -173,6 +188,9 @@ module sar_ctrl (
     localparam int GROUPS = 3;
     localparam int WIDTH  = 12 / GROUPS;
 
+    // The frame control flip-flops (falling edge) and the sampling outputs
+    // (rising edge) share one gate. It opens for a whole clock when either
+    // side needs it, and each side keeps its own enable.
     logic              whole_dac;
     logic [GROUPS-1:0] dac_enable;
     logic              control_enable;
@@ -180,7 +198,6 @@ module sar_ctrl (
     logic              word_enable;
     logic              dither_enable;
     logic              control_clock;
-    logic              edge_clock;
     logic              word_clock;
     logic              dither_clock;
 
@@ -189,10 +206,9 @@ module sar_ctrl (
     assign word_enable    = last_capture;
     assign dither_enable  = cal & (count[4] | sign_capture);
 
-    OPENROAD_CLKGATE control_gate (.CK(clk), .E(control_enable), .GCK(control_clock));
-    OPENROAD_CLKGATE edge_gate    (.CK(clk), .E(edge_enable),    .GCK(edge_clock));
-    OPENROAD_CLKGATE word_gate    (.CK(clk), .E(word_enable),    .GCK(word_clock));
-    OPENROAD_CLKGATE dither_gate  (.CK(clk), .E(dither_enable),  .GCK(dither_clock));
+    OPENROAD_CLKGATE control_gate (.CK(clk), .E(control_enable | edge_enable), .GCK(control_clock));
+    OPENROAD_CLKGATE word_gate    (.CK(clk), .E(word_enable),                  .GCK(word_clock));
+    OPENROAD_CLKGATE dither_gate  (.CK(clk), .E(dither_enable),                .GCK(dither_clock));
 
     // ---------------------------------------------------------------------------
     // DAC code
@@ -283,8 +299,8 @@ module sar_ctrl (
     // Sampling and LSB hold, rising-edge side
     // ---------------------------------------------------------------------------
 
-    // These change in at most four clocks of a frame. Their gate opens only
-    // for a rising edge that moves one of them.
+    // These change in at most four clocks of a frame, and their enable asks
+    // for a rising edge only when one of them moves.
     logic       sample_next;
     logic       hold_next;
     logic       first_next;
@@ -297,7 +313,7 @@ module sar_ctrl (
     assign first_next    = first_done | sample & ~sample_next;
     assign edge_enable   = (sample ^ sample_next) | (holdlsb ^ hold_next) | (first_done ^ first_next);
 
-    always_ff @(posedge edge_clock or negedge ena) begin
+    always_ff @(posedge control_clock or negedge ena) begin
         if (!ena) begin
             sample     <= 1'b0;
             holdlsb    <= 1'b1;
