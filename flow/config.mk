@@ -26,8 +26,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 TYPICAL_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # ---- floorplan and placement
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.55
+# A dense placement keeps the clock and counter nets short, and their
+# switching is most of the block's power.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.80
 
 # ---- clock tree
 # The tree drives a few clock gates and the free-running counter, so small

@@ -59,39 +59,24 @@ module sar_ctrl (
     // ---------------------------------------------------------------------------
 
     // The counter is kept as its offset from the power-down count, so that
-    // every stage clears to zero and needs no set flip-flop. Only bit 0 runs
-    // on the free clock. The upper bits move only when a count is odd, since
-    // both frames end on an odd count, and their gate opens only then.
+    // every stage clears to zero and needs no set flip-flop on the free clock.
     localparam logic [4:0] POWER_DOWN_COUNT = LAST_NORMAL - 5'd1;
 
     logic       cal;
     logic [4:0] count;
-    logic       offset_low;
-    logic [3:0] offset_high;
+    logic [4:0] count_offset;
     logic [4:0] last;
     logic [4:0] next_count;
-    logic       carry_enable;
-    logic       carry_clock;
 
-    assign count        = {offset_high, offset_low} ^ POWER_DOWN_COUNT;
-    assign last         = cal ? LAST_CAL : LAST_NORMAL;
-    assign next_count   = (count == last) ? 5'd0 : count + 5'd1;
-    assign carry_enable = count[0];
-
-    OPENROAD_CLKGATE carry_gate (.CK(clk), .E(carry_enable), .GCK(carry_clock));
+    assign count      = count_offset ^ POWER_DOWN_COUNT;
+    assign last       = cal ? LAST_CAL : LAST_NORMAL;
+    assign next_count = (count == last) ? 5'd0 : count + 5'd1;
 
     always_ff @(negedge clk or negedge ena) begin
         if (!ena)
-            offset_low <= 1'b0;
+            count_offset <= 5'd0;
         else
-            offset_low <= next_count[0] ^ POWER_DOWN_COUNT[0];
-    end
-
-    always_ff @(negedge carry_clock or negedge ena) begin
-        if (!ena)
-            offset_high <= 4'd0;
-        else if (carry_enable)
-            offset_high <= next_count[4:1] ^ POWER_DOWN_COUNT[4:1];
+            count_offset <= next_count ^ POWER_DOWN_COUNT;
     end
 
     // ---------------------------------------------------------------------------

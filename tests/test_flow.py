@@ -129,3 +129,31 @@ def test_words_in_the_activity_window():
     assert flow.words_counted(case("flow_activity.log")) == 64
     with pytest.raises(flow.FlowError):
         flow.words_counted(case("flow_activity.log").replace("words = 64", "words ="))
+
+
+# ---- clock gates
+
+def test_clock_gates_in_the_synthesised_netlist():
+    assert flow.clock_gates(case("flow_synth_netlist.v")) == 7
+
+
+def test_netlist_without_clock_gates_fails():
+    text = case("flow_synth_netlist.v").replace("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dfrtn_1")
+    with pytest.raises(flow.FlowError, match="no dlclkp"):
+        flow.clock_gates(text)
+    with pytest.raises(flow.FlowError, match="no dlclkp"):
+        flow.clock_gates("")
+
+
+def test_mentions_of_the_gate_are_not_cells():
+    text = case("flow_synth_netlist.v")
+    one = text.count("sky130_fd_sc_hd__dlclkp_1")
+    assert one == 7
+    commented = text + "// sky130_fd_sc_hd__dlclkp_1 spare (\n(* cell = \"sky130_fd_sc_hd__dlclkp_1\" *)\n"
+    assert flow.clock_gates(commented) == 7
+
+
+# ---- activity runs
+
+def test_each_mode_drives_its_own_level_and_word_count():
+    assert flow.MODES == {"normal": (0, 1), "calibration": (1, 2)}
