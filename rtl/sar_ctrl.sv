@@ -85,9 +85,9 @@ module sar_ctrl (
 
     // Every event follows from the frame position alone, never from MODE or
     // a decision, since the clock gates latch them while CLK is low.
-    logic       reverse;
-    logic [3:0] bit_index;
-    logic       cmp_enable;
+    logic        reverse;
+    logic [11:0] pointer;
+    logic        cmp_enable;
     logic       strobe_start;
     logic       sign_capture;
     logic       first_direct;
@@ -97,17 +97,16 @@ module sar_ctrl (
     logic       frame_end;
     logic       reset_end;
 
-    // bits 11 to 0 tested at counts 2 to 13 of a normal frame, 4 to 15
-    // (direct) and 18 to 29 (reverse) of a calibration frame
+    // The bit under test is marked by a one-hot pointer that moves down with
+    // the captures, so no decision step decodes the counter.
     assign reverse        = cal & count[4];
-    assign bit_index      = (cal & ~count[4]) ? ~count[3:0] : 4'd13 - count[3:0];
 
     assign strobe_start   = cal & (count == SIGN_STROBE - 5'd1);
     assign sign_capture   = cal & (count == SIGN_STROBE);
     assign first_direct   = count == (cal ? SAMPLE_CAL : SAMPLE_NORMAL) - 5'd1;
     assign first_reverse  = cal & (count == REVERSE_START - 5'd1);
-    assign search_capture = cmp_enable & ~sign_capture;
-    assign last_capture   = search_capture & (bit_index == 4'd0);
+    assign search_capture = |pointer;
+    assign last_capture   = pointer[0];
     assign frame_end      = count == last;
     assign reset_end      = count == last - 5'd1;
 
@@ -140,26 +139,33 @@ module sar_ctrl (
 
     logic [11:0] dac;
     logic [11:0] next_dac;
+    logic [11:0] next_pointer;
     logic        term;
     logic        next_term;
 
     always_comb begin
-        next_dac  = dac;
-        next_term = term;
-        if (first_direct)
+        next_dac     = dac;
+        next_term    = term;
+        next_pointer = pointer >> 1;
+        if (first_direct) begin
             {next_dac, next_term} = {12'b1000_0000_0000, 1'b0};
-        else if (first_reverse)
+            next_pointer          = 12'b1000_0000_0000;
+        end else if (first_reverse) begin
             {next_dac, next_term} = {12'b0111_1111_1111, 1'b1};
-        else if (sign_capture)
+            next_pointer          = 12'b1000_0000_0000;
+        end else if (sign_capture)
             {next_dac, next_term} = dither_code(decision, dither);
         else if (last_capture && cal && !reverse)
             {next_dac, next_term} = dither_code(sign, dither);
         else if (last_capture)
             {next_dac, next_term} = {SAMPLING_CODE, 1'b0};
-        else if (search_capture) begin
-            next_dac[bit_index] = decision;
-            if (bit_index != 4'd0)
-                next_dac[bit_index - 4'd1] = ~reverse;
+        else begin
+            for (int i = 0; i < 12; i++)
+                if (pointer[i])
+                    next_dac[i] = decision;
+            for (int i = 0; i < 11; i++)
+                if (pointer[i + 1])
+                    next_dac[i] = ~reverse;
         end
     end
 
@@ -199,29 +205,34 @@ module sar_ctrl (
     // DAC code
     // ---------------------------------------------------------------------------
 
-    // Each group of bits is clocked at the frame's whole-code moves and at the
-    // captures that touch it. The bits are kept as their offset from the
-    // sampling code, so they clear to zero.
+    // Each group of bits, with its part of the pointer, is clocked at the
+    // frame's whole-code moves and at the captures that touch it. The bits
+    // are kept as their offset from the sampling code, so they clear to zero.
     for (genvar g = 0; g < GROUPS; g++) begin : dac_group
-        localparam int LOW  = g * WIDTH;
-        localparam int HIGH = LOW + WIDTH - 1;
+        localparam int LOW   = g * WIDTH;
+        localparam int HIGH  = LOW + WIDTH - 1;
+        localparam int REACH = HIGH < 11 ? HIGH + 1 : 11;
 
         logic             clock;
         logic [WIDTH-1:0] offset;
+        logic [WIDTH-1:0] mark;
 
-        assign dac_enable[g] = whole_dac |
-                               search_capture & int'(bit_index) >= LOW & int'(bit_index) <= HIGH + 1;
+        assign dac_enable[g] = whole_dac | (|pointer[REACH:LOW]);
 
         OPENROAD_CLKGATE gate (.CK(clk), .E(dac_enable[g]), .GCK(clock));
 
         always_ff @(negedge clock or negedge ena) begin
-            if (!ena)
+            if (!ena) begin
                 offset <= '0;
-            else if (dac_enable[g])
+                mark   <= '0;
+            end else if (dac_enable[g]) begin
                 offset <= next_dac[HIGH:LOW] ^ SAMPLING_CODE[HIGH:LOW];
+                mark   <= next_pointer[HIGH:LOW];
+            end
         end
 
-        assign dac[HIGH:LOW] = offset ^ SAMPLING_CODE[HIGH:LOW];
+        assign dac[HIGH:LOW]     = offset ^ SAMPLING_CODE[HIGH:LOW];
+        assign pointer[HIGH:LOW] = mark;
     end
 
     // ---------------------------------------------------------------------------
