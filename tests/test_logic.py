@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 import importlib.util
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -126,3 +128,25 @@ def test_failures_of_both_simulators_add(icarus, verilator):
                                             "reset_unknowns")) == {
         "failures": icarus + verilator, "icarus_failures": icarus,
         "verilator_failures": verilator, "reset_unknowns": 6}
+
+
+# ---- planted faults of the controller
+
+FAULTS = sorted((BENCH.parent.parent / "tests" / "faults").glob("sar_ctrl_*.patch"))
+
+
+def test_controller_faults_are_there():
+    assert [fault.name for fault in FAULTS] == ["sar_ctrl_restore_fixed_code.patch",
+                                                "sar_ctrl_word_before_last_decision.patch"]
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=lambda fault: fault.stem)
+def test_controller_fault_applies_to_the_rtl(fault, tmp_path):
+    assert fault.read_text().startswith("Deliberate test bug:")
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(BENCH.parent.parent / "rtl" / "sar_ctrl.sv", tmp_path / "rtl")
+    result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(fault)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "fuzz" not in result.stdout and "offset" not in result.stdout
+    assert (tmp_path / "rtl" / "sar_ctrl.sv").read_text() != (BENCH.parent.parent / "rtl" / "sar_ctrl.sv").read_text()
