@@ -86,7 +86,6 @@ module sar_ctrl (
     // Every event follows from the frame position alone, never from MODE or
     // a decision, since the clock gates latch them while CLK is low.
     logic        reverse;
-    logic [11:0] pointer;
     logic        cmp_enable;
     logic       strobe_start;
     logic       sign_capture;
@@ -97,16 +96,13 @@ module sar_ctrl (
     logic       frame_end;
     logic       reset_end;
 
-    // The bit under test is marked by a one-hot pointer that moves down with
-    // the captures, so no decision step decodes the counter.
     assign reverse        = cal & count[4];
 
     assign strobe_start   = cal & (count == SIGN_STROBE - 5'd1);
     assign sign_capture   = cal & (count == SIGN_STROBE);
     assign first_direct   = count == (cal ? SAMPLE_CAL : SAMPLE_NORMAL) - 5'd1;
     assign first_reverse  = cal & (count == REVERSE_START - 5'd1);
-    assign search_capture = |pointer;
-    assign last_capture   = pointer[0];
+    assign search_capture = cmp_enable & ~sign_capture;
     assign frame_end      = count == last;
     assign reset_end      = count == last - 5'd1;
 
@@ -137,23 +133,28 @@ module sar_ctrl (
     // Next DAC code
     // ---------------------------------------------------------------------------
 
+    // In a search every bit below the one under test still holds the
+    // search's own resting level, so the bit under test is the lowest one
+    // that differs from it. No decision step decodes the counter.
     logic [11:0] dac;
+    logic [11:0] untested;
+    logic [11:0] pointer;
     logic [11:0] next_dac;
-    logic [11:0] next_pointer;
     logic        term;
     logic        next_term;
 
+    assign untested     = dac ^ {12{reverse}};
+    assign pointer      = search_capture ? untested & (~untested + 12'd1) : 12'd0;
+    assign last_capture = pointer[0];
+
     always_comb begin
-        next_dac     = dac;
-        next_term    = term;
-        next_pointer = pointer >> 1;
-        if (first_direct) begin
+        next_dac  = dac;
+        next_term = term;
+        if (first_direct)
             {next_dac, next_term} = {12'b1000_0000_0000, 1'b0};
-            next_pointer          = 12'b1000_0000_0000;
-        end else if (first_reverse) begin
+        else if (first_reverse)
             {next_dac, next_term} = {12'b0111_1111_1111, 1'b1};
-            next_pointer          = 12'b1000_0000_0000;
-        end else if (sign_capture)
+        else if (sign_capture)
             {next_dac, next_term} = dither_code(decision, dither);
         else if (last_capture && cal && !reverse)
             {next_dac, next_term} = dither_code(sign, dither);
@@ -205,9 +206,9 @@ module sar_ctrl (
     // DAC code
     // ---------------------------------------------------------------------------
 
-    // Each group of bits, with its part of the pointer, is clocked at the
-    // frame's whole-code moves and at the captures that touch it. The bits
-    // are kept as their offset from the sampling code, so they clear to zero.
+    // Each group of bits is clocked at the frame's whole-code moves and at the
+    // captures that touch it. The bits are kept as their offset from the
+    // sampling code, so they clear to zero.
     for (genvar g = 0; g < GROUPS; g++) begin : dac_group
         localparam int LOW   = g * WIDTH;
         localparam int HIGH  = LOW + WIDTH - 1;
@@ -215,24 +216,19 @@ module sar_ctrl (
 
         logic             clock;
         logic [WIDTH-1:0] offset;
-        logic [WIDTH-1:0] mark;
 
         assign dac_enable[g] = whole_dac | (|pointer[REACH:LOW]);
 
         OPENROAD_CLKGATE gate (.CK(clk), .E(dac_enable[g]), .GCK(clock));
 
         always_ff @(negedge clock or negedge ena) begin
-            if (!ena) begin
+            if (!ena)
                 offset <= '0;
-                mark   <= '0;
-            end else if (dac_enable[g]) begin
+            else if (dac_enable[g])
                 offset <= next_dac[HIGH:LOW] ^ SAMPLING_CODE[HIGH:LOW];
-                mark   <= next_pointer[HIGH:LOW];
-            end
         end
 
-        assign dac[HIGH:LOW]     = offset ^ SAMPLING_CODE[HIGH:LOW];
-        assign pointer[HIGH:LOW] = mark;
+        assign dac[HIGH:LOW] = offset ^ SAMPLING_CODE[HIGH:LOW];
     end
 
     // ---------------------------------------------------------------------------
