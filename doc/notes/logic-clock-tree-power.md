@@ -21,3 +21,8 @@ only, with no dummy loads and no latency-balancing buffers. The skew left
 between a gated branch and the free one is small against a half clock, and
 the hold repair covers it. With the registers gated in groups the next run
 gave 46.5 uW, a setup slack of 0.116 ns and a hold slack of 0.123 ns.
+
+The step still gave every gated net a tree of three buffers, even for four
+flip-flops. It now builds a tree for CLK alone (`-clk_nets clk`), and each
+gate drives its flip-flops directly, which took the next run from 42.9 to
+38.9 uW.
