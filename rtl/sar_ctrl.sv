@@ -41,7 +41,9 @@ module sar_ctrl (
     // ---------------------------------------------------------------------------
 
     // EN low clears both stages at once, with or without a clock; only the
-    // release waits for two falling edges.
+    // release waits for two falling edges. The stages stay on the free clock:
+    // a gate's latch is shut while CLK is high, so after EN fell and rose with
+    // the clock stopped high, a gated synchroniser would miss the first edge.
     logic en_meta;
 
     always_ff @(negedge clk or negedge en) begin
@@ -83,10 +85,10 @@ module sar_ctrl (
     // Frame events at the next falling edge
     // ---------------------------------------------------------------------------
 
-    // Every event follows from the frame position alone, never from MODE or
-    // a decision, since the clock gates latch them while CLK is low.
-    logic        reverse;
-    logic        cmp_enable;
+    // Every event follows from falling-edge state alone, since the clock
+    // gates latch them while CLK is low.
+    logic       reverse;
+    logic       cmp_enable;
     logic       strobe_start;
     logic       sign_capture;
     logic       first_direct;
@@ -176,7 +178,8 @@ module sar_ctrl (
 
     // A gate latches its enable while CLK is low and passes the next rising
     // edge and the falling edge after it. Each enable therefore comes from
-    // falling-edge state only and is settled before CLK rises.
+    // flip-flops that settle while CLK is low, and never from MODE or a
+    // decision, which move while it is high.
     localparam int GROUPS = 3;
     localparam int WIDTH  = 12 / GROUPS;
 

@@ -210,9 +210,6 @@ module sar_ctrl_tb;
         return input_level + dac_level(code, term) - zero;
     endfunction
 
-    always @(negedge sample)
-        held = held_level(level, dacp, termp);
-
     // The StrongArm resolves RESOLVE after the strobe, and the SR latch
     // holds the last decision until then. While SAMPLE is high the top nodes
     // track the input, so the comparator sees the live level.
@@ -313,6 +310,13 @@ module sar_ctrl_tb;
             level = draw_level();
     end
 
+    // held charge of the controller's own sampling code
+    always @(negedge sample) begin
+        held = held_level(level, dacp, termp);
+        if (model_ena && !precharge && calibration && position == sample_clocks(1) - 1)
+            check_range(held);
+    end
+
     // sign strobe of a calibration frame: the live level against the centre
     always @(posedge clk) begin
         if (model_ena && !precharge && calibration && position == SIGN_STROBE) begin
@@ -338,7 +342,6 @@ module sar_ctrl_tb;
                     positive_frames++;
                 else
                     negative_frames++;
-                check_range(sampled);
             end
         end
     end
@@ -518,8 +521,9 @@ module sar_ctrl_tb;
         last_check = $time;
     endtask
 
-    // An input within the range stays within it once dithered, whenever the
-    // sign strobe saw the level that was sampled.
+    // An input within the range stays within it once the controller's
+    // dither is added, whenever the sign strobe saw the level that was
+    // sampled.
     task automatic check_range(real sampled);
         if (strobe_level != level || level < 0.0 || level > full_scale)
             return;
