@@ -34,12 +34,12 @@ export PLACE_DENSITY    = 0.80
 # ---- clock tree
 # Only CLK gets a tree. It drives the clock gates and a few free-running
 # flip-flops, so small buffers are enough at 16 MHz. Each gate drives its own
-# 4 to 17 flip-flops directly. Dummy loads and the delay buffers that would
+# 6 to 17 flip-flops directly. Dummy loads and the delay buffers that would
 # balance the gated branches against the free one are left out, since they
 # drew more power than the gates saved.
 CTS_BUFFERS = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUFFERS)} \
-                  -root_buf sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load -delay_buffer_derate 0 \
+                  -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load -delay_buffer_derate 0 \
                   -no_insertion_delay
 
 # ---- ports

@@ -180,7 +180,7 @@ module sar_ctrl (
     // edge and the falling edge after it. Each enable therefore comes from
     // flip-flops that settle while CLK is low, and never from MODE or a
     // decision, which move while it is high.
-    localparam int GROUPS = 3;
+    localparam int GROUPS = 2;
     localparam int WIDTH  = 12 / GROUPS;
 
     // The frame control flip-flops (falling edge) and the sampling outputs
