@@ -12,5 +12,10 @@ its eight flip-flops, and the wider enable added logic on the counter's
 fast bits. The two free flip-flops saved about as much as that cost, and
 the rest is the spread between placements.
 
+Bit 4 alone was later moved into the dither group, whose gate then also
+opened at count 15 of a calibration frame. Normal mode went from 37.15 to
+38.15 uW (flow runs of commit 12def70 and of that change), for the same
+reasons.
+
 ## Fix
-The change was not kept. The counter runs on the free clock.
+Neither change was kept. The counter runs on the free clock.
