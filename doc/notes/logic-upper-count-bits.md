@@ -9,13 +9,15 @@ to 39.05 uW in normal mode (flow runs of commit 49b3a6d and of that change).
 ## Cause
 The control gate then opened in one more clock of every normal frame for
 its eight flip-flops, and the wider enable added logic on the counter's
-fast bits. The two free flip-flops saved about as much as that cost, and
-the rest is the spread between placements.
+fast bits, which together cost more than the clock pins of the two free
+flip-flops saved. How much of the rise comes from the new placement alone
+was not measured.
 
 Bit 4 alone was later moved into the dither group, whose gate then also
-opened at count 15 of a calibration frame. Normal mode went from 37.15 to
-38.15 uW (flow runs of commit 12def70 and of that change), for the same
-reasons.
+opened at count 15 of a calibration frame, which leaves normal mode
+untouched. Normal mode still went from 37.15 to 38.15 uW (flow runs of
+commit 12def70 and of that change), so the added enable logic and the new
+placement outweighed the 0.65 uW of the flip-flop's clock pin.
 
 ## Fix
 Neither change was kept. The counter runs on the free clock.
