@@ -3,9 +3,9 @@
 ## What failed
 With the word register and the dither registers behind two sky130_fd_sc_hd
 dlclkp_1 gates, the routed `sar_ctrl` drew 81.0 uW at 16 MHz in normal mode
-(flow run of commit f28bce6), more than the 79.3 uW of the ungated first
-cut, and its setup slack at the slow corner fell to -0.29 ns on the paths
-from the DAC flip-flops to DACN.
+(flow run of commit f28bce6 with the clock-gate define set), more than the
+79.3 uW of the ungated first cut, and its setup slack at the slow corner
+fell to -0.29 ns on the paths from the DAC flip-flops to DACN.
 
 ## Cause
 The stock clock-tree step built every clock net, the gated ones included,
