@@ -97,6 +97,8 @@ module sar_ctrl (
     logic       last_capture;
     logic       frame_end;
     logic       reset_end;
+    logic       restore_end;
+    logic       return_end;
 
     assign reverse        = cal & count[4];
 
@@ -107,6 +109,8 @@ module sar_ctrl (
     assign search_capture = cmp_enable & ~sign_capture;
     assign frame_end      = count == last;
     assign reset_end      = count == last - 5'd1;
+    assign restore_end    = cal & (count == SAMPLE_CAL + 5'd12);
+    assign return_end     = cal & (count == LAST_CAL - 5'd1);
 
     // The SR latch holds its last state, so an unresolved decision reads as
     // that state and the later redundant steps correct it. OUTN is the
@@ -120,15 +124,25 @@ module sar_ctrl (
     // ---------------------------------------------------------------------------
 
     // Bit 8 is forced high whenever bit 9 is low, so the dither always points
-    // towards the centre of the range.
+    // towards the centre of the range. Bit 5 is always high, so that C5 never
+    // moves against C11 at the first step of either search.
     logic [15:0] lfsr;
     logic        sign;
     logic [9:0]  dither;
 
-    assign dither = {lfsr[9], lfsr[8] | ~lfsr[9], lfsr[7:0]};
+    assign dither = {lfsr[9], lfsr[8] | ~lfsr[9], lfsr[7:6], 1'b1, lfsr[4:0]};
 
     function automatic logic [12:0] dither_code(logic positive, logic [9:0] bits);
         return positive ? {2'b01, ~bits, 1'b1} : {2'b10, bits, 1'b0};
+    endfunction
+
+    // A restore moves first the plates that take the top away from its held
+    // input (for a positive input the bits set in the target, for a negative
+    // one the bits clear in it) and the rest a clock later. No plate then
+    // lags against the others, so the top reaches its held input from the
+    // centre without overshoot.
+    function automatic logic [12:0] restore_step(logic positive, logic [11:0] code, logic [12:0] target);
+        return {positive ? code | target[12:1] : code & target[12:1], target[0]};
     endfunction
 
     // ---------------------------------------------------------------------------
@@ -159,9 +173,13 @@ module sar_ctrl (
         else if (sign_capture)
             {next_dac, next_term} = dither_code(decision, dither);
         else if (last_capture && cal && !reverse)
-            {next_dac, next_term} = dither_code(sign, dither);
-        else if (last_capture)
+            {next_dac, next_term} = restore_step(sign, dac, dither_code(sign, dither));
+        else if (last_capture && cal)
+            {next_dac, next_term} = restore_step(sign, dac, {SAMPLING_CODE, 1'b0});
+        else if (last_capture || return_end)
             {next_dac, next_term} = {SAMPLING_CODE, 1'b0};
+        else if (restore_end)
+            {next_dac, next_term} = dither_code(sign, dither);
         else begin
             for (int i = 0; i < 12; i++)
                 if (pointer[i])
@@ -196,7 +214,7 @@ module sar_ctrl (
     logic              word_clock;
     logic              dither_clock;
 
-    assign whole_dac      = first_direct | first_reverse | sign_capture | last_capture;
+    assign whole_dac      = first_direct | first_reverse | sign_capture | last_capture | restore_end | return_end;
     assign control_enable = whole_dac | strobe_start | valid | frame_end | reset_end;
     assign word_enable    = last_capture;
     assign dither_enable  = cal & (count[4] | sign_capture);
@@ -304,7 +322,11 @@ module sar_ctrl (
 
     assign sample_clocks = cal ? SAMPLE_CAL : SAMPLE_NORMAL;
     assign sample_next   = count == last || count < sample_clocks - 5'd1;
-    assign hold_next     = sample_next || count == last - 5'd1;
+    // HOLDLSB opens at the rising edge of count 1 in both modes. In a
+    // calibration frame that is two clocks before SAMPLE, while the DAC still
+    // holds the sampling code, so the dither reaches the LSB section only
+    // through the bridge and the LSB node keeps the fixed code's swing.
+    assign hold_next     = count == last || count == last - 5'd1 || count == 5'd0;
     assign first_next    = first_done | sample & ~sample_next;
     assign edge_enable   = (sample ^ sample_next) | (holdlsb ^ hold_next) | (first_done ^ first_next);
 

@@ -140,14 +140,21 @@ module sar_ctrl_tb;
         return {state[14:0], state[15] ^ state[13] ^ state[12] ^ state[10]};
     endfunction
 
-    // bit 8 forced high when bit 9 is low, so the dither points inwards
+    // bit 8 forced high when bit 9 is low, so the dither points inwards, and
+    // bit 5 always high
     function automatic logic [12:0] dither_code(bit positive, logic [9:0] random);
         logic [9:0] bits;
         bits    = random;
         bits[8] = random[8] | !random[9];
+        bits[5] = 1'b1;
         if (positive)
             return {2'b01, ~bits, 1'b1};
         return {2'b10, bits, 1'b0};
+    endfunction
+
+    // first step of a restore from a search's last test code
+    function automatic logic [11:0] restore_code(bit positive, logic [11:0] code, logic [11:0] target);
+        return positive ? code | target : code & target;
     endfunction
 
     // ---------------------------------------------------------------------------
@@ -394,7 +401,8 @@ module sar_ctrl_tb;
         sampling       = sample_clocks(calibration);
         expect_sample  = position < sampling - 1 || (position == sampling - 1 && !high) ||
                          (position == length - 1 && high);
-        expect_holdlsb = expect_sample || position == length - 1 || (position == length - 2 && high);
+        expect_holdlsb = position == length - 1 || position == 0 || (position == 1 && !high) ||
+                         (position == length - 2 && high);
         expect_rsttop  = position == length - 2;
 
         // sign strobe, then the dither code from the decision to the end of
@@ -402,10 +410,19 @@ module sar_ctrl_tb;
         if (calibration && position == SIGN_STROBE)
             expect_cmpclk = high;
         if (calibration && ((position >= DITHER_FIRST && position < sampling) ||
-                            (position >= sampling + DECISIONS && position < reverse_first(1)))) begin
+                            (position > sampling + DECISIONS && position < reverse_first(1)))) begin
             expect_dac  = frame_dither[12:1];
             expect_term = frame_dither[0];
         end
+
+        // Each restore moves first the plates that take the top away from its
+        // held input, then the rest a clock later.
+        if (calibration && position == sampling + DECISIONS) begin
+            expect_dac  = restore_code(frame_sign, test_code(direct_word, 0, 1'b0), frame_dither[12:1]);
+            expect_term = frame_dither[0];
+        end
+        if (calibration && position == reverse_first(1) + DECISIONS)
+            expect_dac = restore_code(frame_sign, test_code(reverse_word, 0, 1'b1), SAMPLING_CODE);
 
         step = step_of(position, calibration);
         if (step >= 0) begin
