@@ -35,3 +35,9 @@ tried and dropped are described in the notes on the counter gate, the Gray
 counter and the upper counter bits. The EN synchroniser must stay on the
 free clock (see the comment in the RTL), so the free clock keeps at least
 the counter and the synchroniser.
+
+The restores in two steps and the return to the sampling code in two steps
+(see the note on the dither and the held nodes' window) added two events to
+the DAC groups' enables. The next flow run drew 40.98 uW in normal mode and
+61.08 uW in calibration mode, with a setup slack of 0.06 ns at the slow
+corner (flow bench, commit 28ba53c). The item stays in `signoff/pending`.
