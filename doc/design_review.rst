@@ -242,7 +242,8 @@ The table below holds the failing case, the severity, the fix and the test.
      - medium
      - The flow sets VERILOG_DEFINES to -D OPENROAD_CLKGATE and fails if the
        synthesised netlist holds no dlclkp cell. Every gated register keeps
-       an explicit enable, and the RTL benches simulate the gate's function.
+       an explicit enable, and the RTL benches and the d_cosim build simulate
+       the kit's own dlclkp_1 model.
      - The flow prints ``clock_gates`` beside its power, and the logic
        bench and reset test run the gated RTL in Icarus and Verilator.
 
@@ -510,3 +511,77 @@ slow_hot_low of ``make crossed``, where the bootstrap's Ron is 425.5 Ohm and
 the sampling network's HD3 is -99.1 dBc. That is far below the -75 dBc at
 which the switch would be widened, so the switch keeps its size. At ff, -40 C and
 1.98 V, R23's third case, the ratio is 0.988 (doc/crossed_corners.md).
+
+4. Results of the calibration-mode runs
+=======================================
+
+The R21 and R25 figures come from the CI run of de33f9a (model, calpair,
+logic and flow), from ``make review``'s arrays bench on commit 92ae907 with the
+core extracted, and from the calibration bench on commit 28ba53c. The table
+below gives each finding's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 12 12 12 12 8
+
+   * - Finding
+     - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+     - Bench
+   * - R21
+     - Calibrated SNDR, worst of a -1 dBFS sine, band-limited noise, a
+       -20 dBFS sine and 0 V over 8 samples (the sndr row)
+     - 63.71 dB
+     - 63.39 dB
+     - 63.63 dB
+     -
+     - model
+   * - R21
+     - Frames to stay within 0.5 dB of the true weights' SNDR, worst input,
+       over 8 samples (at most 4096)
+     - 64 to 128
+     - 1664 to 3008
+     - 1792 to 2560
+     -
+     - model
+   * - R21
+     - Top-node extremes of the dither codes at +/-1.45 V, +/-1.6 V and the
+       wrong sign at +/-0.41 V, and the largest drift of any held level
+     - -0.113 to 1.801 V, 0.0018 LSB
+     - -0.236 to 1.742 V, 0.0022 LSB
+     - -0.111 to 1.866 V, 0.038 LSB
+     - -0.098 to 1.775 V, 0.037 LSB
+     - arrays
+   * - R21
+     - conversion_corners in calibration mode with the dither
+     - 0.875 LSB
+     - 0.375 LSB
+     - 0.812 LSB
+     - 0.375 LSB
+     - calpair
+   * - R21
+     - Whole channel, calibration mode, levels -1.6 to +1.6 V: top-node
+       extremes, and frames whose dither pointed outwards
+     - -0.140 to 1.805 V, 0 of 12
+     -
+     -
+     -
+     - calibration
+   * - R25
+     - Clock gates in the synthesised netlist, and the controller's power
+       at 16 MHz in normal and calibration mode
+     - 5, 40.98 uW, 61.08 uW
+     -
+     -
+     -
+     - flow
+
+Without the dither the same model parameters at slow_cold left 55.9 dB after
+16384 frames of the -20 dBFS sine and 51.5 to 53.3 dB on 0 V (a hand-run
+model trial on two samples, not kept as a bench). The first cut of the dither
+threw the held nodes far out of their window; the note on the dither of
+calibration mode gives the four cuts and their figures. The controller's
+power is above the plan's 25 uW and is listed in ``signoff/pending``.

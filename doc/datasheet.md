@@ -130,16 +130,31 @@ In calibration mode every frame gives a direct word D and a reverse word R of th
 
 The step 2^-7 is a shift in a fixed-point engine. The constant takes the mean difference of the two residues, which is about 0.2 unit in the model even with exact capacitors (`tests/test_model.py`), because the residues of a sub-binary search are skewed towards the two ends in the two directions. The normal-mode words need only the weights.
 
-The table below gives the calibration frames that the LMS took to come within 0.5 dB of its final SNDR (16384 frames), from the model bench at each corner over the 8 mismatch samples (CI run of d7680cb). At typical the nominal weights are already within 0.5 dB of the learned ones, so the count is small. The LMS must settle within 4096 frames, and it does at every corner and sample.
+The LMS runs on calibration frames of any input, since the dither of section 3.5 spreads the held levels over about 0.43 of full scale. A frame whose direct and reverse words are both end codes (all zeros or all ones) is left out of the update. The model bench calibrates on four inputs, each with the dither, for 16384 frames, and judges settling against the SNDR that the array's true weights (from the parameter deck) give, not against the LMS's own final value. The table below gives the frames after which the record's SNDR stays within 0.5 dB of the true weights' SNDR, over the 8 mismatch samples at each corner (model bench, CI run of de33f9a). At typical the nominal weights are already within 0.5 dB of the true ones, so the count is small. The LMS must settle within 4096 frames, and it does for every input at every corner and sample. No frame of these inputs was overranged.
 
 | Calibration input | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Sine near 490 kHz, -1 dBFS | 64 to 256 | 1920 to 2112 | 1728 to 2048 |
-| Band-limited noise (flat to 490 kHz, 0.4 V rms) | 64 to 192 | 1408 to 2304 | 1024 to 1664 |
+| Sine near 490 kHz, -1 dBFS | 64 | 1344 to 1600 | 1280 to 1600 |
+| Band-limited noise (flat to 490 kHz, 0.4 V rms) | 64 | 1472 to 2112 | 1280 to 1600 |
+| Sine near 490 kHz, -20 dBFS | 64 | 1344 to 1856 | 960 to 1280 |
+| 0 V | 64 to 128 | 1664 to 3008 | 1792 to 2560 |
+
+The table below gives the calibrated SNDR after 16384 frames of each input, against the true weights' SNDR and the nominal weights', over the same samples and run. The sndr row takes the worst of the four inputs.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| After the -1 dBFS sine | 63.94 to 64.18 dB | 63.69 to 64.09 dB | 63.64 to 64.11 dB |
+| After band-limited noise | 63.86 to 64.14 dB | 63.65 to 64.09 dB | 63.71 to 64.14 dB |
+| After the -20 dBFS sine | 63.88 to 64.18 dB | 63.62 to 64.03 dB | 63.64 to 64.19 dB |
+| After 0 V | 63.71 to 64.00 dB | 63.39 to 63.94 dB | 63.63 to 64.03 dB |
+| True weights | 63.69 to 63.90 dB | 63.41 to 63.81 dB | 63.56 to 63.95 dB |
+| Nominal weights | 63.18 to 63.78 dB | 51.79 to 52.63 dB | 52.22 to 53.11 dB |
+
+Without the dither, from the same slow_cold parameters, 16384 frames of the -20 dBFS sine left 55.9 dB and 0 V left 51.5 to 53.3 dB (a model trial with the fixed sampling code on the parameters of two slow_cold samples, run by hand and not kept as a bench), which the earlier count against the LMS's own final value reported as settled.
 
 ![LMS learning curve](plots/model_learning.png)
 
-The learning curve above is the model at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit a5cfe85), where the nominal weights give 52.5 dB.
+The learning curve above is the model at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit 25c54b4), where the nominal weights give 52.6 dB and the true weights 63.75 dB. Each input settled within 1920 frames.
 
 ## 5. Conversion range and gain
 
@@ -156,28 +171,28 @@ The figures come from the CI run of d7680cb, and η at fast_hot_low from the arr
 
 ## 6. Specification
 
-The table below holds every row of the specification with its limit, its figure at each corner, and its source. Every figure comes from `.ci/run` in a fresh clone of commit d7680cb, with an empty HOME (the CI run), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and fast_hot_low (ff, 1.62 V, 85 C, low). Rows on the model take the worst of 8 mismatch samples at each of their corners.
+The table below holds every row of the specification with its limit, its figure at each corner, and its source. Every figure comes from `.ci/run` in a fresh clone of commit de33f9a, with an empty HOME (the CI run), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and fast_hot_low (ff, 1.62 V, 85 C, low). Rows on the model take the worst of 8 mismatch samples at each of their corners.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_hot_low | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | conversion_typical: SNDR, 484 kHz, -1 dBFS, 64-point record, model weights | ≥ 58 dB | 59.60 dB | | | | core extracted | sine |
-| conversion_corners: direct minus reverse of one held level, 5 levels to ±1.45 V | ≤ 2 LSB | 0.812 LSB | 0.438 LSB | 0.750 LSB | 0.688 LSB | core extracted | calpair |
-| dc_linearity: 8 DC levels to ±1.45 V, distance from the best-fit line | ≤ 3 LSB | 0.553 LSB | 0.446 LSB | 0.522 LSB | 0.536 LSB | core extracted | dc |
-| model_agreement: model against transistors on the 8 DC levels | ≤ 2 LSB | 0.625 LSB | 0.625 LSB | 1.000 LSB | 1.250 LSB | model and core extracted | dc |
+| conversion_corners: direct minus reverse of one held level, calibration mode with the dither, 5 levels to ±1.45 V | ≤ 2 LSB | 0.875 LSB | 0.375 LSB | 0.812 LSB | 0.375 LSB | core extracted | calpair |
+| dc_linearity: 8 DC levels to ±1.45 V, distance from the best-fit line | ≤ 3 LSB | 0.614 LSB | 0.408 LSB | 0.498 LSB | 0.531 LSB | core extracted | dc |
+| model_agreement: model against transistors on the 8 DC levels | ≤ 2 LSB | 0.625 LSB | 0.625 LSB | 0.938 LSB | 1.250 LSB | model and core extracted | dc |
 | wake_up: code 2 µs after EN against the settled code | ≤ 2 LSB | 0 LSB | 0 LSB | 0.188 LSB | 0 LSB | core extracted | wakeup |
 | comparator_speed: 0.4 mV about the trip point, strobe to decision | ≤ 5 ns | | 2.87 ns | | | comparator extracted | comparator |
 | comparator_noise: input-referred, estimate from .noise | ≤ 0.6 mV | 0.258 mV | 0.206 mV | 0.313 mV | 0.305 mV | comparator extracted | cmpnoise |
 | supply_current: VDDA at 1 MS/s, normal mode | ≤ 150 µA | 2.48 µA | | | | core extracted | sine |
 | power_down_current: VDDA plus VREFP, EN low | ≤ 2 µA | | | 0.287 µA | | core extracted | powerdown |
-| sndr: calibrated, 490 kHz, -1 dBFS, 4096 points, worst of 8 samples | ≥ 58 dB | 63.89 dB | 63.63 dB | 63.74 dB | | model | model |
-| offset after calibration, over 8 samples (reported) | | -3.91 to 3.63 LSB | -3.87 to 3.68 LSB | -4.10 to 3.57 LSB | | model | model |
-| sfdr: calibrated, worst of 8 samples (stretch) | ≥ 72 dB | 85.91 dB | 83.60 dB | 84.28 dB | | model | model |
+| sndr: calibrated, 490 kHz, -1 dBFS, 4096 points, worst of 4 calibration inputs and 8 samples | ≥ 58 dB | 63.71 dB | 63.39 dB | 63.63 dB | | model | model |
+| offset after calibration, over 8 samples (reported) | | -3.94 to 3.60 LSB | -3.85 to 3.65 LSB | -4.02 to 3.53 LSB | | model | model |
+| sfdr: calibrated, worst of 4 calibration inputs and 8 samples (stretch) | ≥ 72 dB | 85.15 dB | 84.03 dB | 84.03 dB | | model | model |
 | logic_bench: mismatches against the frame model | 0 | 0 | | | | RTL | logic |
 | logic_reset: unknown outputs after EN falls | 0 | 0 | | | | RTL | logic |
-| flow_setup_slack: worst of ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.340 ns | | | | routed netlist | flow |
-| flow_hold_slack: worst of the same corners | ≥ 0 ns | 0.139 ns | | | | routed netlist | flow |
+| flow_setup_slack: worst of ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.060 ns | | | | routed netlist | flow |
+| flow_hold_slack: worst of the same corners | ≥ 0 ns | 0.144 ns | | | | routed netlist | flow |
 | flow_violations: routing DRC, antenna, unrouted nets | 0 | 0 | | | | routed layout | flow |
-| logic_power: 16 MHz, normal mode, tt_025C_1v80 (reported) | | 79.3 µW | | | | routed netlist | flow |
+| logic_power: 16 MHz, normal mode, tt_025C_1v80 (reported) | | 40.98 µW | | | | routed netlist | flow |
 
 `signoff` words the channel's transistor rows as met on the schematic, although they simulate the drawn bootstrap, comparator and reset switches as Magic extracts them (capacitance only). The Source column says which netlist was simulated. The arrays, the kit buffers and the channel level are schematic with estimated wire loads everywhere. The sndr, offset and sfdr rows carry their own corner list, and so do the rows at one corner.
 
@@ -214,10 +229,12 @@ The table below gives the current of each rail at typical, 1 MS/s, normal mode.
 | VDDA: comparator, SR latch, bootstraps, reset switches | 2.48 µA | 4.5 µW | core extracted, sine |
 | VREFP: array predrivers and drivers, VCM hold divider | 11.02 µA | 17.6 µW | core extracted, sine |
 | VDDD: kit buffers between the controller and the blocks | 1.02 µA | 1.8 µW | core extracted, sine |
-| VDDD: controller, routed | | 79.3 µW | routed netlist, flow |
+| VDDD: controller, routed, normal mode | | 40.98 µW | routed netlist, flow |
+| VDDD: controller, routed, calibration mode (reported) | | 61.08 µW | routed netlist, flow |
 
-The figures come from the CI run of d7680cb. VREFP carries the predrivers, which moved there from VDDD with the drivers, within the plan's 12 µA. The channel transient runs the controller in d_cosim, so its VDDD figure holds only the kit buffers. The controller's power comes from the routed netlist with the typical Liberty corner and the switching activity of 64 normal-mode frames simulated on that netlist in Icarus.
+The figures come from the CI run of de33f9a. VREFP carries the predrivers, which moved there from VDDD with the drivers, within the plan's 12 µA. The channel transient runs the controller in d_cosim, so its VDDD figure holds only the kit buffers. The controller's power comes from the routed netlist with the typical Liberty corner and the switching activity of 64 normal-mode frames, or 32 calibration frames, simulated on that netlist in Icarus.
 
+The controller holds its registers behind five clock gates (sky130_fd_sc_hd__dlclkp_1, counted in the synthesised netlist by the flow): the output word, the LFSR and sign, the DAC in two groups, and the frame control with the rising-edge outputs. Only the frame counter and the EN synchroniser run on the free clock. The first cut drew 79.3 µW, and the plan's budget of 25 µW is not yet met (section 10).
 
 ## 8. Power-down and wake-up
 
@@ -237,7 +254,7 @@ The start-up string takes 5.8 to 6.3 pC from VREFP per wake-up at the four corne
 
 ## 9. Plots
 
-The spectrum of the model below is the calibrated 4096-point record at fast_hot with no mismatch (`make model CORNER=fast_hot`, commit a5cfe85).
+The spectrum of the model below is the calibrated 4096-point record at fast_hot with no mismatch, calibrated on the -1 dBFS sine (`make model CORNER=fast_hot`, commit 25c54b4).
 
 ![Model spectrum](plots/model_spectrum.png)
 
@@ -266,7 +283,7 @@ The items below are open and listed in `signoff/pending`, which CI prints on eve
 | The transistor sine record reads 59.6 dB with the core extracted (CI run of d7680cb) against 63.96 dB with every block on its schematic and the earlier drivers (sine bench, commit 502873d). At the sine bench's transient settings the time step flips decisions of the slower extracted comparator on residues below about 1.5 mV. At tighter settings the same record with the earlier drivers, run as a hand-written deck of the same netlist, gave 62.48 dB. The tighter settings take twice the CPU, over the bench's budget, and the remaining 1.5 dB is within two sigma of what a 64-point record resolves. | 59.6 dB at the bench's settings, 62.48 dB at tighter ones | doc/notes/channel-decision-timestep.md |
 | The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot, bootstrap extracted | design review R10 |
 | With EN low at fast_hot_low the predrivers' PMOS leak from VREFP, because the kit inverters in front of them swing to a VDDD only 20 mV above VREFP. | 0.773 µA against the plan's 0.5 µA (limit 2 µA at fast_hot, met at 0.287 µA) | doc/crossed_corners.md |
+| The routed controller draws more than the plan's 25 µW in normal mode. The free-running counter and EN synchroniser, the clock tree and the gates alone draw about 15 µW. | 40.98 µW, routed netlist (CI run of de33f9a) | doc/notes/logic-power-budget.md |
 | On an exact array the LMS settles w0 about 0.13 unit low. | 0.11 to 0.13 unit, model (`tests/test_model.py`) | doc/notes/model-lms-bit0-bias.md |
-| The sine record's four transients take 1218 s of CPU in all (longest piece 311 s) on a loaded CI host, against the plan's 15 minutes for the whole record. | 1218 s of CPU, 4 pieces side by side | doc/notes/ci-time-fourth-corner.md |
 
 A decision that the comparator has not resolved by its capture edge reads as the SR latch's held state. The model reads every decision within 1 µV of the trip point so, after the metastability run at slow_cold (doc/metastability.md), and the later redundant steps correct it.

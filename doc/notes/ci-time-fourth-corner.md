@@ -71,3 +71,12 @@ once it ends at the strobe's half clock), 28 s (the sampling transient) and
 into two halves and to run cmpnoise's transient apart from its .noise, so
 that a model run is bound by about 25 s and the fault phase falls by about
 3 minutes.
+
+## Later runs
+The clean-clone run of de33f9a, with the dither of calibration mode and the
+gated controller, took 17 min 40 s (1060 s) on 8 cores, and its sine record's
+four transients took 568 s of CPU in all, the longest piece 144 s, against
+1218 s and 311 s in the run of d7680cb. The channel's figures were the same to
+the last digit (59.596 dB, 2.475 uA), so the machine itself ran faster this
+time. Both pending rows on CI time and the sine transient's CPU were closed on
+that run and the confirming run of the final commit.
