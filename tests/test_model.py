@@ -158,7 +158,7 @@ def test_lms_on_ideal_array_keeps_bits_11_to_2_within_a_tenth_unit():
     assert np.abs(learned[:-2] - model.NOMINAL_UNITS[:-2]).max() < 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the LMS settles bit 0 about 0.13 unit low on an exact "
+@pytest.mark.xfail(strict=True, reason="listed miss: the LMS settles bit 0 about 0.12 to 0.17 unit low on an exact "
                                        "array, because the direct and reverse residues are skewed in opposite ways")
 def test_lms_on_ideal_array_keeps_bit_0_within_a_tenth_unit():
     chip = model.Channel.ideal(noise_mv=0.25)
