@@ -144,6 +144,7 @@ The project needs these tools on the machine:
 - the sine bench's transient settings understate the extracted channel, by about 2.3 dB when last measured at tighter settings;
 - with EN low at fast_hot_low the channel draws 0.773 uA, above the plan's 0.5 uA, because the predrivers' PMOS are barely off there;
 - the routed controller draws 40.98 uW in normal mode, above the plan's 25 uW;
+- the calibration dither holds bit 5 and forces bit 8 where bit 9 is low, where the plan draws every bit from 9 down at random;
 - on an exact array the LMS settles w0 about 0.12 to 0.17 unit low.
 
 Two more are signoff's wording and naming, marked 'tool:'.

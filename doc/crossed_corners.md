@@ -34,6 +34,22 @@ The arrays bench samples held levels of -1.6, -1.45, +1.45 and +1.6 V through th
 
 Every crossing holds the window and the drift. Hot and at 1.62 V the same held inputs drifted by 1.3 LSB (ss) and 2.7 LSB (ff) before the fix, while the top nodes reached 2.09 to 2.18 V in the multi-bit steps and the reset switches' PMOS drained the held charge into VDDA (see the note on the NMOS-alone reset and the note on the first reverse step). The worst drift is now 0.0064 LSB. The room inside the window is small at two crossings, 31 mV at fast_passives_high, where TOPN peaks at 1.949 V at the first reverse step of -1.6 V, and 37 mV at slow_passives_low, where TOPP dips to -0.263 V at a restore. The LSB nodes stay within -0.156 and 1.880 V.
 
+### 2.1 With the dither of calibration mode
+
+The arrays bench was run again at the same crossings once calibration mode dithered its sampling code (`signoff sim sweeps/crossed.toml arrays` on commit 476eaab, core extracted, arrays on their schematic). Each range end is now also held under both ends of the dither family it takes, and ±0.41 V under the far end of the wrong family, with the LSB node frozen under the fixed code and the restores in two steps (datasheet, section 3.5). The table below gives the extremes over all levels, those of the dither codes alone, and the worst drift.
+
+| Crossing           | Top nodes, all  | Top nodes, dither codes | Room   | LSB nodes       | Worst drift                  |
+|--------------------|-----------------|-------------------------|--------|-----------------|------------------------------|
+| slow_hot_low       | -0.117 to 1.862 | -0.095 to 1.774         | 58 mV  | -0.186 to 1.944 | 0.0033 LSB (+1.6 V, near)    |
+| fast_cold_high     | -0.128 to 1.911 | -0.125 to 1.851         | 69 mV  | -0.174 to 1.907 | 0.0020 LSB (-1.6 V, fixed)   |
+| fast_hot_low       | -0.121 to 1.849 | -0.098 to 1.775         | 71 mV  | -0.183 to 1.951 | 0.037 LSB (+1.6 V, far)      |
+| typical_cold       | -0.144 to 1.821 | -0.134 to 1.769         | 156 mV | -0.162 to 1.895 | 0.0013 LSB (-1.6 V, fixed)   |
+| typical_hot        | -0.123 to 1.920 | -0.114 to 1.838         | 60 mV  | -0.222 to 1.948 | 0.010 LSB (+1.6 V, far)      |
+| slow_passives_low  | -0.263 to 1.762 | -0.234 to 1.735         | 37 mV  | -0.124 to 1.878 | 0.0028 LSB (-1.6 V, fixed)   |
+| fast_passives_high | -0.133 to 1.949 | -0.115 to 1.876         | 31 mV  | -0.225 to 1.950 | 0.029 LSB (+1.6 V, far)      |
+
+Every crossing holds the window and the drift with the dither. The dither codes stay inside the extremes that the fixed code already sets, so the room is unchanged. The far codes drift most when hot, up to 0.037 LSB against 0.1 LSB.
+
 ## 3. Array drivers
 
 The driver bench gives the fall-to-rise ratio of the C11 plate through its predriver, with the top node held, at the corner's VDDD and with its kit inverter at 1.98 V. Before the drivers moved to the reference rails it ran from 0.51 to 1.50 over the corners.

@@ -284,6 +284,7 @@ The items below are open and listed in `signoff/pending`, which CI prints on eve
 | The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot, bootstrap extracted | design review R10 |
 | With EN low at fast_hot_low the predrivers' PMOS leak from VREFP, because the kit inverters in front of them swing to a VDDD only 20 mV above VREFP. | 0.773 µA against the plan's 0.5 µA (limit 2 µA at fast_hot, met at 0.287 µA) | doc/crossed_corners.md |
 | The routed controller draws more than the plan's 25 µW in normal mode. The free-running counter and EN synchroniser, the clock tree and the gates alone draw about 15 µW. | 40.98 µW, routed netlist (CI run of de33f9a) | doc/notes/logic-power-budget.md |
+| The calibration dither holds bit 5 high and forces bit 8 where bit 9 is low, where the plan draws every bit from 9 down at random, so that the held nodes keep their window (section 3.5). | every input within 0.5 dB of the true weights in at most 3008 frames, model | doc/notes/calibration-dither-swing.md |
 | On an exact array the LMS settles w0 about 0.12 to 0.17 unit low with the dither. | 0.155 unit at seed 7, model (`tests/test_model.py`) | doc/notes/model-lms-bit0-bias.md |
 
 A decision that the comparator has not resolved by its capture edge reads as the SR latch's held state. The model reads every decision within 1 µV of the trip point so, after the metastability run at slow_cold (doc/metastability.md), and the later redundant steps correct it.
