@@ -64,7 +64,7 @@ The table below gives the arrays bench at the four locked corners (`make review`
 | Largest drift of a held input over a calibration frame | 0.0018 LSB | 0.0022 LSB | 0.038 LSB | 0.037 LSB |
 | DAC error at the twelve strobes of a direct conversion | 0.0008 LSB | 0.0005 LSB | 0.0009 LSB | 0.0007 LSB |
 
-The crossed corners held the window and the drift under the fixed code, with at least 31 mV of room (doc/crossed_corners.md, run before the dither). The room is small at slow_cold and at two crossings, so a drawn array must be judged again by the same bench.
+The crossed corners hold the window and the drift with the dither codes as well, with at least 31 mV of room and at most 0.037 LSB of drift (doc/crossed_corners.md, commit 476eaab). The room is small at slow_cold and at two crossings, so a drawn array must be judged again by the same bench.
 
 ### 3.5 Calibration mode and its dither
 
