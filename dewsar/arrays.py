@@ -131,7 +131,7 @@ RESET_CODE = code((10, 8, 5))
 HELD_LEVELS = (-1.6, -1.45, 1.45, 1.6)
 
 # Calibration mode samples against a dither code whose family follows the
-# input's sign, so the held level moves towards the centre by 30 to 365
+# input's sign, so the held level moves towards the centre by 49 to 365
 # units. Each range end is held at both extremes of its family. A sine of
 # -1 dBFS at 490 kHz moves 0.41 V between the sign strobe and the sampling
 # edge, so a level that small may take the outward family, at its far end.
@@ -143,7 +143,6 @@ SAMPLE_TO_TEST_NS = CYCLE_NS / 2
 DITHER_BEFORE_NS = 1.5 * CYCLE_NS
 HOLD_BEFORE_NS = 2 * CYCLE_NS
 RESET_WINDOW_NS = 100
-RESTORE_NS = 125
 HELD_NODES = {"top": ("topp", "topn"), "lsb": ("lsbp", "lsbn")}
 ETA_PLAN = 0.97
 REFERENCE_V = 1.6
@@ -255,9 +254,9 @@ def plan():
     # Each level is sampled as in calibration mode and converted direct, then
     # reverse, with its sampling code restored between and after. A dither
     # code is taken 1.5 clocks before SAMPLE falls, as the controller does.
-    # The sampling code returns in two steps as the next reset starts, as
-    # after a reverse search, and each window runs on past that. The input moves later
-    # in the reset, never while a sample is held.
+    # The fixed code returns in two steps as the next reset starts, as after
+    # a reverse search, and each window runs on past that. The input moves
+    # later in the reset, never while a sample is held.
     windows, samplings, inputs = {}, [], [(0.0, 0.0)]
     changes.append((time, SAMPLING_CODE))
     previous, positive = None, False
@@ -522,6 +521,14 @@ def parameter_figures(values):
     return result
 
 
+def window(lowest, highest, vdda):
+    """The top-node window's upper bound at a VDDA and the least room inside it, in V."""
+    if not 1.0 < vdda < 2.5:
+        raise ArrayError(f"VDDA reads {vdda} V")
+    high = min(vdda + WINDOW_ABOVE_VDDA_V, WINDOW_HIGH_V)
+    return high, min(lowest - WINDOW_LOW_V, high - highest)
+
+
 def figures(values):
     """Figures from the measures: those of parameter_figures, settling in LSB, held-node
     extremes and the top-node window margin in V, and the drift of each held
@@ -543,12 +550,8 @@ def figures(values):
                 result[f"{node}_{extreme}_v"] = pick(values[f"{name}_{node}_{extreme}"] for name in windows)
             result[f"{group}_{extreme}_v"] = pick(result[f"{node}_{extreme}_v"] for node in nodes)
 
-    vdda = values["vdda_v"]
-    if not 1.0 < vdda < 2.5:
-        raise ArrayError(f"VDDA reads {vdda} V")
-    high = min(vdda + WINDOW_ABOVE_VDDA_V, WINDOW_HIGH_V)
-    result["top_window_high_v"] = high
-    result["top_window_margin_v"] = min(result["top_min_v"] - WINDOW_LOW_V, high - result["top_max_v"])
+    result["top_window_high_v"], result["top_window_margin_v"] = window(
+        result["top_min_v"], result["top_max_v"], values["vdda_v"])
 
     drifts = {name: (difference(values, f"{name}_after") - difference(values, f"{name}_before")) / LSB_V
               for name in windows}

@@ -109,6 +109,28 @@ def decode(words, weights_mv):
     return fractional(bits @ weights / (LSB_V * 1e3))
 
 
+def shifts(words, levels, weights_mv, zero_lsb):
+    """Code of each word less the code of its input under the fixed sampling code, in LSB.
+
+    In calibration mode this is the dither that the word's frame carried.
+    zero_lsb is the code of a zero input under the fixed code.
+    """
+    inputs = _finite(levels, "shifts levels", 1)
+    codes = decode(words, weights_mv)
+    if codes.size != inputs.size:
+        raise MeasureError("shifts needs as many levels as words")
+    return codes - zero_lsb - inputs / LSB_V
+
+
+def outward(levels, shifts_lsb):
+    """Frames of a nonzero input whose dither moved it further from zero."""
+    inputs = _finite(levels, "outward levels", 1)
+    moved = _finite(shifts_lsb, "outward shifts", 1)
+    if inputs.size != moved.size:
+        raise MeasureError("outward needs as many levels as shifts")
+    return int(np.count_nonzero(inputs * moved > 0))
+
+
 def words(changes):
     """(time, dir, [bit 11 .. bit 0]) at each rising edge of VALID in a dump."""
     needed = ["valid", "dir", *(f"dout{bit}" for bit in range(BITS - 1, -1, -1))]

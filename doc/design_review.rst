@@ -517,7 +517,8 @@ which the switch would be widened, so the switch keeps its size. At ff, -40 C an
 
 The R21 and R25 figures come from the CI run of de33f9a (model, calpair,
 logic and flow), from ``make review``'s arrays bench on commit 92ae907 with the
-core extracted, and from the calibration bench on commit 28ba53c. The table
+core extracted, and from the calibration bench on commit 28ba53c, also with
+the core extracted. The arrays stay on their schematic in both. The table
 below gives each finding's figures.
 
 .. list-table::

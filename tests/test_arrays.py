@@ -515,3 +515,13 @@ def test_main_fails_on_missing_files(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert arrays.main() == 1
+
+
+def test_window_room_on_either_side_in_both_orders():
+    # 1.62 V puts the upper bound at 1.92 V; 1.8 V at 1.98 V
+    assert arrays.window(-0.25, 1.80, 1.62) == (pytest.approx(1.92), pytest.approx(0.05))
+    assert arrays.window(-0.10, 1.90, 1.62) == (pytest.approx(1.92), pytest.approx(0.02))
+    assert arrays.window(-0.10, 1.90, 1.80)[1] == pytest.approx(0.08)
+    assert arrays.window(-0.35, 1.00, 1.80)[1] == pytest.approx(-0.05)
+    with pytest.raises(ArrayError):
+        arrays.window(0.0, 1.0, 0.0)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dewsar import measure, vcd
+from dewsar import measure, model, vcd
 
 CASES = Path(__file__).parent / "cases"
 
@@ -242,3 +242,41 @@ def test_a_failing_bench_exits_non_zero():
     with pytest.raises(SystemExit) as stop:
         channel.run_bench("test", broken)
     assert stop.value.code == 1
+
+
+# ---- dither of calibration mode, read back from direct words
+
+def dithered_words(levels, shift_units):
+    """Direct words of an ideal channel whose sampling code sits shift_units above the fixed one."""
+    chip = model.Channel.ideal()
+    zero = chip.thresholds()[2] + shift_units * model.UNIT_V
+    return chip.convert(levels, False, np.random.default_rng(0), zero_v=zero)
+
+
+def test_shifts_read_the_dither_in_lsb():
+    levels = np.array([-0.9, 0.0, 0.4])
+    weights = model.NOMINAL_UNITS * model.UNIT_V * 1e3
+    zero = model.zero_code(model.NOMINAL_UNITS)
+    for units in (100.0, -250.0):
+        found = measure.shifts(dithered_words(levels, units), levels, weights, zero)
+        # the direct code lies within one unit below the held level
+        assert np.all(found <= units * model.UNIT_LSB + 1 / 16)
+        assert np.all(found >= (units - 1) * model.UNIT_LSB - 1 / 16)
+
+
+def test_outward_counts_shifts_away_from_zero_only():
+    assert measure.outward([1.45, -1.45, 0.0, 0.4], [-40.0, 30.0, 50.0, 20.0]) == 1
+    assert measure.outward([1.45, -1.45, 0.0, 0.4], [40.0, -30.0, -50.0, -20.0]) == 2
+    assert measure.outward([0.0], [12.0]) == 0
+
+
+def test_shifts_and_outward_refuse_garbled_inputs():
+    weights = model.NOMINAL_UNITS * model.UNIT_V * 1e3
+    with pytest.raises(measure.MeasureError):
+        measure.shifts([[1] * 12, [0] * 12], [0.1], weights, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.shifts([[1] * 11], [0.1], weights, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.outward([0.1, float("nan")], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.outward([0.1], [1.0, 2.0])

@@ -79,7 +79,7 @@ The whole `.ci/run` took 17 min 40 s on 8 cores in that run, where the sine reco
 
 Calibration mode dithers its sampling code, so the LMS learns from any input a receiver gives between packets, 0 V included. The controller strobes the comparator once while the tops still track, draws the code from a 16-bit LFSR and moves the held level towards the centre by 49 to 365 units (0.11 to 0.79 V differential), so an input at the end of the range is never carried further out. The LSB nodes are frozen under the fixed sampling code before the code changes, and every restore moves in two steps. The datasheet (section 3.5) gives the frame clock by clock, and [the note](doc/notes/calibration-dither-swing.md) the four cuts that led there.
 
-The held input at the ends of the range is judged by the arrays bench, outside CI (`make review` and `make crossed`). At the four locked corners, held inputs of up to +/-1.6 V under the fixed code and under the worst dither codes drift by at most 0.038 LSB over a calibration frame, against 0.1 LSB. The top nodes stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, with 36 mV of room at slow_cold (`make review` on commit 92ae907, [the design review](doc/design_review.rst)). The dither codes alone reach -0.236 to 1.866 V. The seven crossed corners hold the window and the drift with the dither too, with 31 mV of room at the tightest crossing and at most 0.037 LSB of drift ([doc/crossed_corners.md](doc/crossed_corners.md), commit 476eaab). The whole channel in calibration mode at typical, with levels from -1.6 to +1.6 V, keeps its top nodes within -0.140 and 1.805 V, and every frame's dither pointed inwards (calibration bench, commit 28ba53c).
+The held input at the ends of the range is judged by the arrays bench, outside CI (`make review` and `make crossed`). At the four locked corners, held inputs of up to +/-1.6 V under the fixed code and under the worst dither codes drift by at most 0.038 LSB over a calibration frame, against 0.1 LSB. The top nodes stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, with 36 mV of room at slow_cold (`make review` on commit 92ae907, core extracted, arrays on their schematic, [the design review](doc/design_review.rst)). The dither codes alone reach -0.236 to 1.866 V. The seven crossed corners hold the window and the drift with the dither too, with 31 mV of room at the tightest crossing and at most 0.037 LSB of drift ([doc/crossed_corners.md](doc/crossed_corners.md), commit 476eaab). The whole channel in calibration mode at typical, with levels from -1.6 to +1.6 V, keeps its top nodes within -0.140 and 1.805 V, and every frame's dither pointed inwards (calibration bench, core extracted, arrays on their schematic, commit 28ba53c).
 
 The model's SNDR is about 4 dB above the transistor sine record. A 64-point record resolves SNDR to about 0.8 dB (1 sigma) and spurs only to about -70 dBc, so the model's SFDR, which carries the sampling network's fitted distortion, is the figure for distortion. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted before the drivers changed. Most of the loss is numerical: the bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gave 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
 
