@@ -10,6 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dewsar import arrays, channel, measure, model
 
+# The channel deck keeps the sine bench's trapezoidal steps with xtrtol 7.
+# Against the reference settings (gear, reltol 1e-4, trtol 1) on commit
+# 0445c9d, its top-node extremes read up to 6.9 mV wider, so the window's
+# room reads 3.3 mV smaller, and every dither shift agrees within 0.7 LSB.
+# Only the first 0 V frame's sign strobe flips, an input on the trip point
+# picking either family, and no frame points outwards under either setting.
 LEVELS = [-1.6, -1.45, -0.41, 0.0, 0.41, 1.45, 1.6]
 FRAMES_PER_LEVEL = 2
 FRAME = 2e-6

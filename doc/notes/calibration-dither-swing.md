@@ -56,3 +56,21 @@ Four cuts were run at slow_cold and fast_hot (`signoff sim ... arrays`).
   dither cases now stay inside the window the fixed-code cases already set.
   In a model trial with bit 5 held, every calibration input still reached
   the true weights' SNDR within 0.5 dB in 2432 frames or fewer.
+
+## Solver settings of the calibration bench
+The whole-channel calibration bench keeps the sine bench's transient settings
+(trapezoidal, xtrtol 7). Its deck was run again by hand at gear with trtol 1
+and at the full reference (gear, reltol 1e-4, trtol 1), core extracted, on
+commit 0445c9d.
+
+| Settings | TOPP | TOPN | Room | CPU |
+|---|---|---|---|---|
+| bench | -0.1395 to 1.7855 V | -0.0963 to 1.8053 V | 160.5 mV | 215 s |
+| gear, trtol 1 | -0.1370 to 1.7795 V | -0.0972 to 1.7991 V | 163.0 mV | 483 s |
+| reference | -0.1362 to 1.7797 V | -0.0956 to 1.7984 V | 163.8 mV | 849 s |
+
+The bench reads the extremes up to 6.9 mV wider than the reference, so its
+room errs on the safe side. Every frame's dither shift agreed within 0.7 LSB,
+except the first frame at 0 V, whose sign strobe took the other family: an
+input on the comparator's trip point may pick either. No frame pointed
+outwards under any of the three settings.
