@@ -246,6 +246,13 @@ The table below holds the failing case, the severity, the fix and the test.
        the kit's own dlclkp_1 model.
      - The flow prints ``clock_gates`` beside its power, and the logic
        bench and reset test run the gated RTL in Icarus and Verilator.
+   * - R26
+     - The drawn bootstrap passes 1.2e-3 to 1.5e-3 of a held input's change
+       to TOP, against the plan's 1.5e-4, so a moving calibration input
+       biases the LMS.
+     - medium
+     - None yet; listed in ``signoff/pending``.
+     - Hand runs in the hold-feedthrough note.
 
 2. Results of the review runs
 =============================
@@ -542,7 +549,7 @@ below gives each finding's figures.
      - model
    * - R21
      - Frames to stay within 0.5 dB of the true weights' SNDR, worst input,
-       over 8 samples (at most 4096)
+       over 8 samples (at most 4096), without the hold feedthrough
      - 64 to 128
      - 1664 to 3008
      - 1792 to 2560

@@ -67,7 +67,7 @@ The same CI run gave these further figures.
 | VDDD current of the kit buffers at 1 MS/s | 1.02 uA | | | | sine |
 | eta of the P array | 0.9797 | 0.9820 | 0.9770 | | model |
 | Sampling network HD2 and HD3, worst of 8 samples | -102.2, -94.5 dBc | -98.1, -95.2 dBc | -98.2, -88.4 dBc | | model |
-| LMS frames to come within 0.5 dB of the true weights' SNDR, worst of 4 calibration inputs, 8 samples | 64 to 128 | 1664 to 3008 | 1792 to 2560 | | model |
+| LMS frames to come within 0.5 dB of the true weights' SNDR, worst of 4 calibration inputs, 8 samples, model without the hold feedthrough | 64 to 128 | 1664 to 3008 | 1792 to 2560 | | model |
 | True weights' SNDR, 8 samples | 63.69 to 63.90 dB | 63.41 to 63.81 dB | 63.56 to 63.95 dB | | model |
 | Controller power in calibration mode, routed (reported) | 61.08 uW | | | | flow |
 | First word after EN rises | 1.083 us | 1.083 us | 1.083 us | 1.083 us | wakeup |
@@ -81,7 +81,7 @@ Calibration mode dithers its sampling code, so the LMS learns from any input a r
 
 The held input at the ends of the range is judged by the arrays bench, outside CI (`make review` and `make crossed`). At the four locked corners, held inputs of up to +/-1.6 V under the fixed code and under the worst dither codes drift by at most 0.038 LSB over a calibration frame, against 0.1 LSB. The top nodes stay within -0.3 V and the lower of VDDA + 0.3 V and 1.98 V, with 36 mV of room at slow_cold (`make review` on commit 92ae907, core extracted, arrays on their schematic, [the design review](doc/design_review.rst)). The dither codes alone reach -0.236 to 1.866 V. The seven crossed corners hold the window and the drift with the dither too, with 31 mV of room at the tightest crossing and at most 0.037 LSB of drift ([doc/crossed_corners.md](doc/crossed_corners.md), commit 476eaab). The whole channel in calibration mode at typical, with levels from -1.6 to +1.6 V, keeps its top nodes within -0.140 and 1.805 V, and every frame's dither pointed inwards (calibration bench, core extracted, arrays on their schematic, commit 28ba53c).
 
-The model's SNDR is about 4 dB above the transistor sine record. A 64-point record resolves SNDR to about 0.8 dB (1 sigma) and spurs only to about -70 dBc, so the model's SFDR, which carries the sampling network's fitted distortion, is the figure for distortion. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted before the drivers changed. Most of the loss is numerical: the bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gave 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
+The model's SNDR is about 4 dB above the transistor sine record. Part of the gap is the hold feedthrough of the sampling switches, which the transistor record carries and the model leaves out. A 64-point record resolves SNDR to about 0.8 dB (1 sigma) and spurs only to about -70 dBc, so the model's SFDR, which carries the sampling network's fitted distortion, is the figure for distortion. The sine record lost about 4 dB when the comparator was drawn: 63.96 dB with every block on its schematic (sine bench with `--schematic` on commit 502873d, weights from the array simulation) and 60.2 dB with the core extracted before the drivers changed. Most of the loss is numerical: the bench's trapezoidal steps with `xtrtol=7` flip decisions of the slower extracted comparator on residues below about 1.5 mV, and the same record at tighter settings (gear, reltol 1e-4, trtol 1, a hand-run deck of 53 minutes of CPU) gave 62.48 dB. The bench keeps its settings to stay within its CPU budget, so conversion_typical understates the channel, and `signoff/pending` lists the item ([the note](doc/notes/channel-decision-timestep.md)).
 
 The block mismatch (`make mismatch`) is recorded in [doc/mismatch.md](doc/mismatch.md), run on the schematic before the drivers moved to the reference rails. On the schematic, the comparator's offset sigma is 6.4 mV at every corner over 30 samples, and every redundancy margin stays positive over 8 samples. In the CI run the model's smallest redundancy margin over the 8 samples of each corner, with the new drivers, stays positive too.
 
@@ -144,6 +144,7 @@ The project needs these tools on the machine:
 - the sine bench's transient settings understate the extracted channel, by about 2.3 dB when last measured at tighter settings;
 - with EN low at fast_hot_low the channel draws 0.773 uA, above the plan's 0.5 uA, because the predrivers' PMOS are barely off there;
 - the routed controller draws 40.98 uW in normal mode, above the plan's 25 uW;
+- the drawn bootstrap holds 1.2e-3 to 1.5e-3 of a change of VIN on its top node, against the plan's 1.5e-4, and with that term in the model a -1 dBFS sine does not calibrate the LMS within 0.5 dB in 4096 frames;
 - the calibration dither holds bit 5 and forces bit 8 where bit 9 is low, where the plan draws every bit from 9 down at random;
 - on an exact array the LMS settles w0 about 0.12 to 0.17 unit low.
 

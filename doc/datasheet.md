@@ -130,7 +130,7 @@ In calibration mode every frame gives a direct word D and a reverse word R of th
 
 The step 2^-7 is a shift in a fixed-point engine. The constant takes the mean difference of the two residues, which is about 0.2 unit in the model even with exact capacitors (`tests/test_model.py`), because the residues of a sub-binary search are skewed towards the two ends in the two directions. The normal-mode words need only the weights.
 
-The LMS runs on calibration frames of any input, since the dither of section 3.5 spreads the held levels over about 0.43 of full scale. A frame whose direct and reverse words are both end codes (all zeros or all ones) is left out of the update. The model bench calibrates on four inputs, each with the dither, for 16384 frames, and judges settling against the SNDR that the array's true weights (from the parameter deck) give, not against the LMS's own final value. The table below gives the frames after which the record's SNDR stays within 0.5 dB of the true weights' SNDR, over the 8 mismatch samples at each corner (model bench, CI run of de33f9a). At typical the nominal weights are already within 0.5 dB of the true ones, so the count is small. The LMS must settle within 4096 frames, and it does for every input at every corner and sample. No frame of these inputs was overranged.
+The LMS runs on calibration frames of any input, since the dither of section 3.5 spreads the held levels over about 0.43 of full scale. A frame whose direct and reverse words are both end codes (all zeros or all ones) is left out of the update. The model bench calibrates on four inputs, each with the dither, for 16384 frames, and judges settling against the SNDR that the array's true weights (from the parameter deck) give, not against the LMS's own final value. The table below gives the frames after which the record's SNDR stays within 0.5 dB of the true weights' SNDR, over the 8 mismatch samples at each corner (model bench, CI run of de33f9a). At typical the nominal weights are already within 0.5 dB of the true ones, so the count is small. The LMS must settle within 4096 frames. In the model, which holds the sampled level through both searches of a frame, it does for every input at every corner and sample. On the channel the held level follows the input through the off sampling switches, so a moving input adds its change between the two searches to their difference. With that term, a -1 dBFS sine near 490 kHz fails to settle within 0.5 dB of the true weights' SNDR (section 10). No frame of these inputs was overranged.
 
 | Calibration input | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The table below holds every row of the specification with its limit, its figure 
 
 `signoff` words the channel's transistor rows as met on the schematic, although they simulate the drawn bootstrap, comparator and reset switches as Magic extracts them (capacitance only). The Source column says which netlist was simulated. The arrays, the kit buffers and the channel level are schematic with estimated wire loads everywhere. The sndr, offset and sfdr rows carry their own corner list, and so do the rows at one corner.
 
-The model's SNDR is about 4 dB above the transistor sine record at typical. The model holds the array, the comparator's offset and its noise estimate, the sampling network's gain and distortion, sampling noise and jitter, but not the decisions that the channel transient's time step flips on the slower extracted comparator, which cost the transistor record about 2.3 dB (see section 10), and a 64-point record scatters by about 0.8 dB (section 6.1). The model and the transistors agree on the DC levels within 1.25 LSB, and the largest difference is at fast_hot_low.
+The model's SNDR is about 4 dB above the transistor sine record at typical. The model holds the array, the comparator's offset and its noise estimate, the sampling network's gain and distortion, sampling noise and jitter, but not the decisions that the channel transient's time step flips on the slower extracted comparator, which cost the transistor record about 2.3 dB (see section 10), nor the hold feedthrough of the sampling switches, which the transistor record carries and which lowers the model's SNDR, the learned weights' most on a moving calibration input. A 64-point record also scatters by about 0.8 dB (section 6.1). The model and the transistors agree on the DC levels within 1.25 LSB, and the largest difference is at fast_hot_low.
 
 Each drawn block also has a configuration of its own, signed off in the same CI run (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen, and one row on the extracted block.
 
@@ -284,7 +284,8 @@ The items below are open and listed in `signoff/pending`, which CI prints on eve
 | The bootstrap's device voltage during edges is above what the kit buffer that drives SAMPLE shows across its own devices. | 2.071 V against 2.026 V at fast_hot, bootstrap extracted | design review R10 |
 | With EN low at fast_hot_low the predrivers' PMOS leak from VREFP, because the kit inverters in front of them swing to a VDDD only 20 mV above VREFP. | 0.773 µA against the plan's 0.5 µA (limit 2 µA at fast_hot, met at 0.287 µA) | doc/crossed_corners.md |
 | The routed controller draws more than the plan's 25 µW in normal mode. The free-running counter and EN synchroniser, the clock tree and the gates alone draw about 15 µW. | 40.98 µW, routed netlist (CI run of de33f9a) | doc/notes/logic-power-budget.md |
-| The calibration dither holds bit 5 high and forces bit 8 where bit 9 is low, where the plan draws every bit from 9 down at random, so that the held nodes keep their window (section 3.5). | every input within 0.5 dB of the true weights in at most 3008 frames, model | doc/notes/calibration-dither-swing.md |
+| The drawn bootstrap couples its open switch's VIN to TOP eight to ten times more than the plan allows (1.5e-4 of the top node), through 1.96 fF of layout between the two, so the held level follows the input during the searches and a moving calibration input biases the LMS (section 4.3). | 1.171e-3 to 1.519e-3 of the input's change, core extracted (hand-run decks, commit a40680a). With it, the -1 dBFS sine leaves the record 0.24 to 0.84 dB below the true weights' SNDR after 4096 frames and 61.40 dB worst after 16384, model trial run by hand | doc/notes/bootstrap-hold-feedthrough.md |
+| The calibration dither holds bit 5 high and forces bit 8 where bit 9 is low, where the plan draws every bit from 9 down at random, so that the held nodes keep their window (section 3.5). | every input within 0.5 dB of the true weights in at most 3008 frames, model without the hold feedthrough | doc/notes/calibration-dither-swing.md |
 | On an exact array the LMS settles w0 about 0.12 to 0.17 unit low with the dither. | 0.155 unit at seed 7, model (`tests/test_model.py`) | doc/notes/model-lms-bit0-bias.md |
 
 A decision that the comparator has not resolved by its capture edge reads as the SR latch's held state. The model reads every decision within 1 µV of the trip point so, after the metastability run at slow_cold (doc/metastability.md), and the later redundant steps correct it.
