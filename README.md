@@ -144,7 +144,7 @@ The project needs these tools on the machine:
 - the sine bench's transient settings understate the extracted channel, by about 2.3 dB when last measured at tighter settings;
 - with EN low at fast_hot_low the channel draws 0.773 uA, above the plan's 0.5 uA, because the predrivers' PMOS are barely off there;
 - the routed controller draws 40.98 uW in normal mode, above the plan's 25 uW;
-- the drawn bootstrap holds 1.2e-3 to 1.5e-3 of a change of VIN on its top node, against the plan's 1.5e-4, and with that term in the model a -1 dBFS sine does not calibrate the LMS within 0.5 dB in 4096 frames;
+- the drawn bootstrap holds 1.2e-3 to 1.5e-3 of a change of VIN on its top node (core extracted, hand-run decks on commit a40680a, [the note](doc/notes/bootstrap-hold-feedthrough.md)), against the plan's 1.5e-4, and with that term in the model a -1 dBFS sine does not calibrate the LMS within 0.5 dB in 4096 frames;
 - the calibration dither holds bit 5 and forces bit 8 where bit 9 is low, where the plan draws every bit from 9 down at random;
 - on an exact array the LMS settles w0 about 0.12 to 0.17 unit low.
 

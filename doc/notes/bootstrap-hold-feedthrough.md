@@ -2,11 +2,11 @@
 
 ## What failed
 The plan holds the feedthrough from VIN to TOP of an open sampling switch to
-1.5e-4 of the top node, extracted. The drawn bootstrap gives about ten times
-that. Once the tops are held, the held difference follows the input by the
+1.5e-4 of the top node, extracted. The drawn bootstrap gives eight to ten
+times that. Once the tops are held, the held difference follows the input by the
 ratio in the table below.
 
-| Corner | Core extracted | Every block on its schematic |
+| Corner | Core extracted, arrays on their schematic | Every block on its schematic |
 |---|---|---|
 | typical | 1.325e-3 | |
 | slow_cold | 1.171e-3 | |
@@ -25,8 +25,8 @@ ratio was the same within 0.01 % at reltol 1e-6 as at the bench's 1e-4. The
 decks were not kept as a bench.
 
 ## Cause
-Magic extracts 1.96 fF between TOP and VIN in the drawn bootstrap. The
-schematic's switch alone couples about 0.02 fF. In the layout the TOP strap
+Magic extracts 1.96 fF between TOP and VIN in the drawn bootstrap. With
+every block on its schematic the ratio of 1.33e-5 amounts to about 0.02 fF. In the layout the TOP strap
 of XMSW runs between its two VIN straps down to the met2 tracks, and the TOP
 and VIN tracks lie side by side at 0.5 um pitch. Which of the two carries
 most of the capacitance was not measured.
